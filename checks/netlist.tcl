@@ -1,0 +1,98 @@
+# Extracted netlist access
+
+namespace eval tmc_netlist {}
+
+# Return the path of a cell's extracted netlist, or fail when it is missing,
+# holds no subcircuit of the cell, or is older than the layout or schematic
+# it was extracted from.
+proc tmc_netlist::fresh {cell {root .}} {
+    set path [file join $root build extracted $cell.spice]
+    if {![file exists $path]} {
+        error "extracted netlist $path is missing; run make extract"
+    }
+    set sources [list [file join $root build gds $cell.gds] [file join $root build netlist $cell.spice]]
+    foreach source $sources {
+        if {![file exists $source]} {
+            error "$source is missing, so $path can't be dated; run make"
+        }
+        if {[file mtime $source] > [file mtime $path]} {
+            error "extracted netlist $path is older than $source; run make extract"
+        }
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]} {
+        error "extracted netlist $path has no .subckt $cell"
+    }
+    return $path
+}
+
+# Read the transistors of a netlist as a list of dicts with the keys name,
+# d, g, s, b, model, w and l (um). A card that can't be read fails.
+proc tmc_netlist::devices {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    # join continuation lines
+    regsub -all {\n\+} $text { } text
+
+    set devices {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] in {* .}} {
+            continue
+        }
+        if {![regexp -nocase {^[xm]} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set nodes {}
+        set params {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                lassign [split $word =] key value
+                dict set params [string tolower $key] $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        set model [lindex $nodes end]
+        if {![string match -nocase *fet* $model]} {
+            continue
+        }
+        if {[llength $nodes] != 5 || ![dict exists $params w] || ![dict exists $params l]} {
+            error "can't read the transistor card: $line"
+        }
+        lassign $nodes d g s b
+        set w [tmc_netlist::number [dict get $params w] $line]
+        set l [tmc_netlist::number [dict get $params l] $line]
+        set mult 1
+        foreach key {m mult} {
+            if {[dict exists $params $key]} {
+                set mult [expr {$mult * [tmc_netlist::number [dict get $params $key] $line]}]
+            }
+        }
+        lappend devices [dict create name [lindex $words 0] d $d g $g s $s b $b \
+            model $model w [expr {$w * $mult}] l $l]
+    }
+    if {[llength $devices] == 0} {
+        error "no transistor found in $path"
+    }
+    return $devices
+}
+
+# Convert a SPICE number in um (plain, or with a u or n suffix) to um.
+proc tmc_netlist::number {word line} {
+    if {[regexp -nocase {^([-+0-9.eE]+)(u|n)?$} $word -> value unit]} {
+        if {![string is double -strict $value]} {
+            error "can't read the number $word in: $line"
+        }
+        switch -nocase -- $unit {
+            n {return [expr {$value / 1000.0}]}
+            default {return $value}
+        }
+    }
+    error "can't read the number $word in: $line"
+}

@@ -1,0 +1,3 @@
+# A list with no tests
+
+set tests {}

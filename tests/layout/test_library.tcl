@@ -1,0 +1,253 @@
+# Layout library test
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set out [file join $root build layout test_library]
+file mkdir $out
+foreach stale [glob -nocomplain -directory $out *.mag *.ext *.spice *.gds] {
+    file delete $stale
+}
+
+set passed 0
+set failed 0
+
+proc check {name ok {detail ""}} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "ok   $name"
+    } else {
+        incr failed
+        puts "FAIL $name $detail"
+    }
+}
+
+# Run a body that must raise an error matching a pattern
+proc refuses {name pattern body} {
+    set code [catch {uplevel 1 $body} message]
+    check $name [expr {$code == 1 && [string match $pattern $message]}] "(got: $message)"
+}
+
+proc inside {box outer} {
+    lassign $box x0 y0 x1 y1
+    lassign $outer ox0 oy0 ox1 oy1
+    expr {$x0 >= $ox0 - 1e-6 && $y0 >= $oy0 - 1e-6 && $x1 <= $ox1 + 1e-6 && $y1 <= $oy1 + 1e-6}
+}
+
+proc report_size {result} {
+    lassign [dict get $result bbox] x0 y0 x1 y1
+    puts [format "size: %-18s %6.3f x %6.3f um" [dict get $result cell] [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+}
+
+proc length {rect} {
+    lassign $rect x0 y0 x1 y1
+    expr {$x1 - $x0}
+}
+
+puts "test: loading the package"
+lappend auto_path [file join $root tyrmatchcells]
+check "package loads" [expr {![catch {package require tyrmatchcells} version]}] $version
+
+puts "test: rule table"
+set bad {}
+dict for {key entry} $tmc::rules {
+    lassign $entry value name
+    if {$name eq "" || ![string is double -strict $value] || $value <= 0} {
+        lappend bad $key
+    }
+}
+check "every rule has a value and a kit rule name ([dict size $tmc::rules] rules)" \
+    [expr {[llength $bad] == 0}] $bad
+
+drc off
+cellname create tmc_demo
+load tmc_demo -silent
+
+puts "test: refused arguments"
+refuses "pfet_01v8_lvt below 0.35 um is refused" "*L >= 0.35*" {
+    tmc::pair bad_p -type p -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VDD
+}
+refuses "nfet_01v8_lvt below 0.42 um is refused" "*below 0.42*" {
+    tmc::pair bad_n -type n -w 0.3 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS
+}
+refuses "off-grid size is refused" "*grid*" {
+    tmc::pair bad_grid -type n -w 1.0003 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS
+}
+refuses "two sources without -split are refused" "*-split 1*" {
+    tmc::pair bad_source -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source {SA SB} -off VSS
+}
+refuses "unknown option is refused" "*unknown option*" {
+    tmc::guard_ring bad_ring -type p -box {0 0 5 5} -net VSS -colour red
+}
+
+puts "test: building the n pair in a p-tap ring"
+set npair [tmc::pair demo_npair -type n -w 1.0 -l 0.15 -gates {GA GB} -drains {DA DB} \
+    -source S -off VSS -at {0 0}]
+set nring [tmc::guard_ring demo_npair_ring -type p -around [dict get $npair bbox] -net VSS]
+refuses "an existing cell name is refused" "*exists already*" {
+    tmc::pair demo_npair -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS
+}
+set terms [dict get $npair terms]
+check "n pair names every net" [expr {[lsort [dict keys $terms]] eq [lsort {S DA DB VSS GA GB}]}] \
+    [dict keys $terms]
+check "n pair drain tracks have equal length" [expr {
+    abs([length [lindex [dict get $terms DA] 0 1]] - [length [lindex [dict get $terms DB] 0 1]]) < 1e-6}]
+check "n pair fills the ring's clear box" [inside [dict get $npair bbox] [dict get $nring clear]]
+check "ring returns four metal 1 sides" [expr {[llength [dict get $nring ring]] == 4}]
+
+puts "test: building the p pair in an n-tap ring"
+set ppair [tmc::pair demo_ppair -type p -w 0.84 -l 0.35 -gates {GA GB} -drains {DA DB} \
+    -source S -off VDD -at {12 0}]
+set pring [tmc::guard_ring demo_ppair_ring -type n -around [dict get $ppair bbox] -net VDD]
+check "p pair fits the ring's clear box" [inside [dict get $ppair bbox] [dict get $pring clear]]
+
+puts "test: building the split n pair in a p-tap ring"
+set split [tmc::pair demo_nsplit -type n -w 0.6 -l 0.2 -gates {GA GB} -drains {DA DB} \
+    -source {SA SB} -off VSS -split 1 -at {0 10}]
+set split_ring [tmc::guard_ring demo_nsplit_ring -type p -around [dict get $split bbox] -net VSS]
+check "split pair names both sources" [expr {[dict exists $split terms SA] && [dict exists $split terms SB]}]
+
+puts "test: building the cross-coupled n pair in a p-tap ring"
+set latch [tmc::pair demo_nlatch -type n -w 0.5 -l 0.15 -gates {OUTB OUT} -drains {OUT OUTB} \
+    -source VSS -off VSS -at {12 10}]
+set latch_ring [tmc::guard_ring demo_nlatch_ring -type p -around [dict get $latch bbox] -net VSS]
+set straps [lmap net {OUT OUTB} {llength [lsearch -all -index 0 [dict get $latch terms $net] met3]}]
+check "cross-coupled nets are strapped on metal 3" [expr {$straps eq {1 1}}] $straps
+
+puts "test: building a broken p row in an n-tap ring"
+set row [tmc::row demo_prow -type p -w 0.6 -l 0.35 -pattern DPPD|DQQD \
+    -gates {P PB Q QB D VDD} -sd {VDD VDD X VDD VDD VDD VDD Y VDD VDD} -at {22 10}]
+set row_ring [tmc::guard_ring demo_prow_ring -type n -around [dict get $row bbox] -net VDD]
+check "row tracks follow first use" [expr {
+    [lmap item [dict get $row sd_tracks] {lindex $item 0}] eq {VDD X Y} &&
+    [lmap item [dict get $row gate_tracks] {lindex $item 0}] eq {VDD PB QB}}]
+check "row has two diffusion pieces" [expr {[llength [dict get $row diff]] == 2}]
+set moved [tmc::translate $row 1 -2]
+lassign [dict get $row bbox] x0 y0
+check "translate moves every rectangle" [expr {
+    [dict get $moved bbox] eq [list [format %.3f [expr {$x0 + 1}]] [format %.3f [expr {$y0 - 2}]] \
+        [format %.3f [expr {[lindex [dict get $row bbox] 2] + 1}]] \
+        [format %.3f [expr {[lindex [dict get $row bbox] 3] - 2}]]] &&
+    [lindex [dict get $moved terms X] 0 1 1] == [lindex [dict get $row terms X] 0 1 1] - 2}]
+
+puts "test: building via stacks"
+set stack [tmc::via_stack . -from li1 -to met3 -box {24 0 24.6 0.8}]
+check "stack li1 to met3 holds 4 mcon, 4 via1, 2 via2" \
+    [expr {[dict get $stack cuts] eq {mcon 4 v1 4 v2 2}}] [dict get $stack cuts]
+set stack [tmc::via_stack demo_via -from met1 -to met2 -box {26 0 26.32 0.3}]
+check "smallest via1 stack holds one cut" [expr {[dict get $stack cuts] eq {v1 1}}] [dict get $stack cuts]
+set stack [tmc::via_stack . -from met2 -to met3 -box {30 0 30.4 0.28}]
+check "via2 stack on a 0.28 um track notes its short met3" \
+    [expr {[dict get $stack below_area] eq {met3}}] [dict get $stack below_area]
+
+# Widen the short met3 the way a joining wire would
+box 29.98um -0.025um 30.42um 0.6um
+paint m3
+refuses "a stack too small for a cut is refused" "*holds no*" {
+    tmc::via_stack . -from met2 -to met3 -box {28 0 28.3 0.3}
+}
+
+foreach result [list $npair $nring $ppair $pring $split $split_ring $latch $latch_ring $row $row_ring] {
+    report_size $result
+}
+
+puts "test: cell properties"
+set expected {
+    demo_npair tmc_pattern DAABBBBAAD
+    demo_ppair tmc_pattern DAABBBBAAD
+    demo_nsplit tmc_pattern DAAD|DBBBBD|DAAD
+    demo_nlatch tmc_pattern DAABBBBAAD
+    demo_npair_ring tmc_ring {ptap VSS}
+    demo_ppair_ring tmc_ring {ntap VDD}
+    demo_nsplit_ring tmc_ring {ptap VSS}
+    demo_nlatch_ring tmc_ring {ptap VSS}
+    demo_prow tmc_pattern DPPD|DQQD
+    demo_prow_ring tmc_ring {ntap VDD}
+}
+set cells [list tmc_demo demo_via]
+foreach {cell key value} $expected {
+    lappend cells $cell
+    load $cell -silent
+    set found [property $key]
+    check "$cell has $key {$value}" [expr {$found eq $value}] "(got {$found})"
+}
+
+puts "test: saving"
+cd $out
+writeall force {*}$cells
+load tmc_demo -silent
+gds write tmc_demo.gds
+foreach {cell key value} $expected {
+    set handle [open $cell.mag]
+    set text [read $handle]
+    close $handle
+    check "$cell.mag keeps $key" [expr {[string first "string $key $value" $text] >= 0}]
+}
+check "GDS written" [file exists tmc_demo.gds]
+
+puts "test: Magic DRC, drc(full)"
+drc style drc(full)
+drc on
+load tmc_demo -silent
+flatten tmc_demo_flat
+foreach cell {tmc_demo tmc_demo_flat} {
+    load $cell -silent
+    select top cell
+    drc check
+    drc catchup
+    set count [drc list count total]
+    set why [drc listall why]
+    check "$cell has no DRC error" [expr {$count == 0 && [llength $why] == 0}] "($count errors: $why)"
+}
+drc off
+
+# Extract a cell and count its devices by model, gate, diffusion nets and size
+proc extract_devices {cell} {
+    load $cell -silent
+    extract all
+    ext2spice lvs
+    ext2spice
+    set kinds {}
+    if {[catch {open $cell.spice} handle]} {
+        return [list error $handle]
+    }
+    foreach line [split [read $handle] \n] {
+        if {[string match X* $line]} {
+            lassign $line name drain gate source body model
+            regexp { w=(\S+)} $line -> width
+            regexp { l=(\S+)} $line -> gate_length
+            set sides [lsort [list $drain $source]]
+            dict incr kinds [list $model $gate {*}$sides [format %.3f $width] [format %.3f $gate_length]]
+        }
+    }
+    close $handle
+    return $kinds
+}
+
+proc same_counts {found want} {
+    expr {[lsort -stride 2 $found] eq [lsort -stride 2 $want]}
+}
+
+puts "test: extracting the n pair"
+set nfet sky130_fd_pr__nfet_01v8_lvt
+set found [extract_devices demo_npair]
+set want [list [list $nfet GA DA S 1.000 0.150] 4 [list $nfet GB DB S 1.000 0.150] 4 \
+    [list $nfet VSS S S 1.000 0.150] 2]
+check "n pair extracts 4 GA fingers on DA, 4 GB on DB, 2 dummies shorted to S, all 1/0.15 um" \
+    [same_counts $found $want] "(got: $found)"
+
+puts "test: extracting the split n pair"
+set found [extract_devices demo_nsplit]
+set want [list [list $nfet GA DA SA 0.600 0.200] 4 [list $nfet GB DB SB 0.600 0.200] 4 \
+    [list $nfet VSS SA SA 0.600 0.200] 4 [list $nfet VSS SB SB 0.600 0.200] 2]
+check "split pair extracts its pieces with their own sources and dummies" \
+    [same_counts $found $want] "(got: $found)"
+
+puts "test: extracting the p row"
+set pfet sky130_fd_pr__pfet_01v8_lvt
+set found [extract_devices demo_prow]
+set want [list [list $pfet PB VDD X 0.600 0.350] 2 [list $pfet QB VDD Y 0.600 0.350] 2 \
+    [list $pfet VDD VDD VDD 0.600 0.350] 4]
+check "p row extracts both pieces and its strapped dummies" [same_counts $found $want] "(got: $found)"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

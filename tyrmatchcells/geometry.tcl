@@ -1,0 +1,274 @@
+# Geometry helpers of tyrmatchcells
+
+namespace eval tmc {
+    variable shapes {}
+    variable labels {}
+
+    # Contacts are painted last, so that they replace the layers they join
+    variable paint_order {
+        nwell ndiff pdiff psd nsd poly nmoslvt pmoslvt li m1 m2 m3
+        ndc pdc psc nsc pc mcon v1 v2
+    }
+}
+
+# Convert micrometres to internal units, refusing values off the grid
+proc tmc::du {um} {
+    set units [expr {$um / [tmc::rule grid]}]
+    set rounded [expr {round($units)}]
+    if {abs($units - $rounded) > 1e-6} {
+        error "tmc: $um um is not on the [tmc::rule grid] um grid"
+    }
+    return [expr {int($rounded)}]
+}
+
+# Return a rule value in internal units
+proc tmc::r {key} {
+    return [tmc::du [tmc::rule $key]]
+}
+
+# Convert internal units back to micrometres
+proc tmc::um {units} {
+    return [format %.3f [expr {$units * [tmc::rule grid]}]]
+}
+
+proc tmc::du_rect {rect} {
+    if {[llength $rect] != 4} {
+        error "tmc: a rectangle needs four coordinates, got {$rect}"
+    }
+    lassign [lmap value $rect {tmc::du $value}] x0 y0 x1 y1
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "tmc: empty rectangle {$rect}"
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+proc tmc::max {args} {
+    tcl::mathfunc::max {*}$args
+}
+
+proc tmc::min {args} {
+    tcl::mathfunc::min {*}$args
+}
+
+# Parse -key value options against defaults; keys in required must be given
+proc tmc::Options {arguments defaults required} {
+    if {[llength $arguments] % 2} {
+        error "tmc: options must come in pairs: $arguments"
+    }
+    set options $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            error "tmc: unknown option $key (known: [dict keys $defaults])"
+        }
+        dict set options $key $value
+    }
+    foreach key $required {
+        if {[dict get $options $key] eq ""} {
+            error "tmc: option $key is required"
+        }
+    }
+    return $options
+}
+
+# Start a fresh shape list
+proc tmc::Begin {} {
+    variable shapes {}
+    variable labels {}
+}
+
+# Add a rectangle in internal units
+proc tmc::Rect {layer x0 y0 x1 y1} {
+    variable shapes
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "tmc: internal error, empty $layer rectangle $x0 $y0 $x1 $y1"
+    }
+    lappend shapes [list $layer $x0 $y0 $x1 $y1]
+}
+
+# Add a port label on a rectangle in internal units
+proc tmc::Label {layer text x0 y0 x1 y1} {
+    variable labels
+    lappend labels [list $layer $text $x0 $y0 $x1 $y1]
+}
+
+proc tmc::Bbox {} {
+    variable shapes
+    set x0 {}
+    foreach shape $shapes {
+        lassign $shape layer a b c d
+        if {$x0 eq ""} {
+            lassign [list $a $b $c $d] x0 y0 x1 y1
+        } else {
+            set x0 [tmc::min $x0 $a]
+            set y0 [tmc::min $y0 $b]
+            set x1 [tmc::max $x1 $c]
+            set y1 [tmc::max $y1 $d]
+        }
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# Run a body with Magic set to internal units, restoring the caller's settings
+proc tmc::InternalUnits {body} {
+    set old_units [units]
+    set old_snap [snap]
+    units internal
+    snap internal
+    set code [catch {uplevel 1 $body} result options]
+    units $old_units
+    snap $old_snap
+    return -options $options $result
+}
+
+# Paint the shape list and labels into the edit cell, moved by dx dy
+proc tmc::Paint {dx dy} {
+    variable shapes
+    variable labels
+    variable paint_order
+    tmc::CheckGrid
+    tmc::InternalUnits {
+        foreach layer $paint_order {
+            foreach shape $shapes {
+                lassign $shape type x0 y0 x1 y1
+                if {$type ne $layer} continue
+                box values [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
+                    [expr {$x1 + $dx}] [expr {$y1 + $dy}]
+                paint $type
+            }
+        }
+        foreach label $labels {
+            lassign $label layer text x0 y0 x1 y1
+            box values [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
+                [expr {$x1 + $dx}] [expr {$y1 + $dy}]
+            label $text c $layer
+            port make
+        }
+    }
+}
+
+# Keys of a result dict that hold one rectangle, or lists of {name rectangle} pairs
+namespace eval tmc {
+    variable rect_keys {bbox inner clear}
+    variable list_keys {ring diff gates layers sd_tracks gate_tracks}
+}
+
+# Apply xcmd to every x coordinate and ycmd to every y coordinate of a result dict
+proc tmc::MapResult {result xcmd ycmd} {
+    variable rect_keys
+    variable list_keys
+    set rect {{rect xcmd ycmd} {
+        lassign $rect x0 y0 x1 y1
+        list [{*}$xcmd $x0] [{*}$ycmd $y0] [{*}$xcmd $x1] [{*}$ycmd $y1]
+    }}
+    set items {{items xcmd ycmd rect} {
+        lmap item $items {
+            list [lindex $item 0] [apply $rect [lindex $item 1] $xcmd $ycmd]
+        }
+    }}
+    foreach key $rect_keys {
+        if {[dict exists $result $key]} {
+            dict set result $key [apply $rect [dict get $result $key] $xcmd $ycmd]
+        }
+    }
+    if {[dict exists $result origin]} {
+        lassign [dict get $result origin] x y
+        dict set result origin [list [{*}$xcmd $x] [{*}$ycmd $y]]
+    }
+    foreach key $list_keys {
+        if {[dict exists $result $key]} {
+            dict set result $key [apply $items [dict get $result $key] $xcmd $ycmd $rect]
+        }
+    }
+    if {[dict exists $result terms]} {
+        set terms {}
+        dict for {net list} [dict get $result terms] {
+            dict set terms $net [apply $items $list $xcmd $ycmd $rect]
+        }
+        dict set result terms $terms
+    }
+    return $result
+}
+
+proc tmc::Add {offset value} {
+    expr {$value + $offset}
+}
+
+proc tmc::AddUm {offset value} {
+    format %.3f [expr {$value + $offset}]
+}
+
+# Move a result dict in internal units
+proc tmc::ShiftResult {result dx dy} {
+    tmc::MapResult $result [list tmc::Add $dx] [list tmc::Add $dy]
+}
+
+proc tmc::ResultToUm {result} {
+    tmc::MapResult $result tmc::um tmc::um
+}
+
+# Translate a returned dict by dx dy micrometres, for an instance moved after placement
+proc tmc::translate {result dx dy} {
+    tmc::MapResult $result [list tmc::AddUm $dx] [list tmc::AddUm $dy]
+}
+
+# Refuse to draw when Magic's internal unit is not the rule grid
+proc tmc::CheckGrid {} {
+    set unit [cif scale out]
+    if {abs($unit - [tmc::rule grid]) > 1e-6} {
+        error "tmc: Magic's internal unit is $unit um, the library needs [tmc::rule grid] um\
+            (start Magic with the kit's magicrc)"
+    }
+}
+
+# Draw the shape list into a new cell and place one instance of it in the edit cell.
+# The cell's bounding box starts at its own origin and is placed at "at" (internal
+# units). The result dict, in local units, comes back in the edit cell's micrometres.
+proc tmc::Emit {name properties at result} {
+    variable shapes
+    tmc::CheckGrid
+    if {[llength $shapes] == 0} {
+        error "tmc: nothing to draw for $name"
+    }
+    if {[cellname list exists $name] ne "0"} {
+        error "tmc: cell $name exists already; every generator draws a new cell"
+    }
+    lassign [tmc::Bbox] bx0 by0 bx1 by1
+    lassign $at ax ay
+
+    # Clear the selection first, because "cellname list self" names a selected cell
+    select clear
+    set parent [cellname list self]
+
+    # Draw the new cell
+    cellname create $name
+    load $name -silent
+    tmc::Paint [expr {-$bx0}] [expr {-$by0}]
+    dict for {key value} $properties {
+        property $key $value
+    }
+
+    # Place it in the caller's cell
+    load $parent -silent
+    tmc::InternalUnits {
+        box values $ax $ay $ax $ay
+        getcell $name
+    }
+    set use [lindex [instance list self] 0]
+    select clear
+
+    set result [tmc::ShiftResult $result [expr {$ax - $bx0}] [expr {$ay - $by0}]]
+    dict set result bbox [list $ax $ay [expr {$ax + $bx1 - $bx0}] [expr {$ay + $by1 - $by0}]]
+    dict set result origin [list $ax $ay]
+    set result [tmc::ResultToUm $result]
+    dict set result cell $name
+    dict set result use $use
+    return $result
+}
+
+# Placement point from an -at option in micrometres
+proc tmc::At {at} {
+    if {[llength $at] != 2} {
+        error "tmc: -at needs {x y}, got {$at}"
+    }
+    lmap value $at {tmc::du $value}
+}

@@ -1,0 +1,119 @@
+# Layout library
+
+The `tyrmatchcells` package draws matched SKY130 layout in Magic from parameters. Every device is painted from mask types (`nmoslvt` on `ndiff`, `pmoslvt` on `pdiff` in `nwell`, `poly` and the contact types), so the fingers of the two devices of a pair share one diffusion strip. No kit device generator and no kit cell is used. The rule values come from one table, `tyrmatchcells/rules.tcl`, where each value stands beside the name of the kit rule that sets it.
+
+## Loading the package
+
+Start Magic with the kit's startup file, so that the internal grid is 5 nm, and load the package:
+
+```tcl
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+
+lappend auto_path /path/to/repo/tyrmatchcells
+package require tyrmatchcells
+```
+
+## Coordinates and results
+
+Every size and coordinate is in micrometres and must lie on the 5 nm grid. `tmc::row`, `tmc::pair` and `tmc::guard_ring` each draw a new cell of the name you give, then place one instance of it in the cell you are editing. The new cell's bounding box starts at its own origin, and the instance is placed with that corner at `-at {x y}` (at the lower-left corner of `-box` for a ring). A name that already exists is refused.
+
+Each procedure returns a Tcl dict whose coordinates are those of the cell you are editing, so you can route to the terminals at once. If you move the instance afterwards, `tmc::translate $result dx dy` returns the same dict moved by dx and dy.
+
+| Key | Contents |
+| --- | --- |
+| `cell`, `use` | Name of the new cell and of its instance |
+| `origin` | Placement point `{x y}` |
+| `bbox` | `{x0 y0 x1 y1}` of the placed cell |
+| `terms` | Dict from net name to a list of `{layer {x0 y0 x1 y1}}` terminal rectangles |
+
+Layers in results are named `li1`, `met1`, `met2` and `met3`, which Magic also accepts for painting. Every net is labelled once in the new cell as a port on its first track, so an extraction of the cell alone names its nets.
+
+## Rows
+
+```tcl
+set row [tmc::row prech -type p -w 0.6 -l 0.35 -pattern DPPD|DQQD \
+    -gates {P PB Q QB D VDD} -sd {VDD VDD X VDD VDD VDD VDD Y VDD VDD} -at {0 0}]
+```
+
+A row is one strip of gates in the order of `-pattern`. Each letter is one gate, and `-gates` maps each letter to its net. A `|` breaks the diffusion at that place, and each piece gets its own end diffusions. `-sd` lists the net of every diffusion from left to right, one more per piece than there are gates in it. `-type` is `n` (nfet_01v8_lvt) or `p` (pfet_01v8_lvt, with an n-well over the whole row). `-w` is the width of each finger and `-l` the gate length. W below 0.42 um, and L below 0.35 um for the p type, is refused.
+
+Every diffusion carries a column of licon and mcon with a metal 1 strap, and every gate has its own poly contact above the strip. The gate pitch is the larger of 0.48 um and L + 0.28 um, so that neighbouring poly contact pads keep their spacing. Gates are joined on metal 2 tracks above the strip and diffusions on metal 2 tracks below it. The diffusion tracks lie over the strip when all of them fit on it, and below it otherwise. Each track runs the full width of the row and is 0.28 um high, so a via2 can land anywhere on it. `-gatetracks` and `-sdtracks` set the order of the tracks, nearest the strip first. A net may have more than one track. By default each net gets one track, in the order in which it first appears. Every metal 1 column and gate strap runs across all the tracks of its side, so that each track crosses the same wires.
+
+A net that has tracks on both sides (a cross-coupled gate and drain, or an off rail that is also the source) is joined by a metal 3 strap over the row. The straps are spread evenly about the middle of the row, in the order of `-straps` and then of `-sdtracks`.
+
+| Extra key | Contents |
+| --- | --- |
+| `sd_tracks`, `gate_tracks` | Lists of `{net {x0 y0 x1 y1}}`, nearest the strip first |
+| `diff` | Diffusion rectangles, one per piece |
+| `gates` | `{letter {x0 y0 x1 y1}}` for every gate, left to right |
+| `pattern`, `pitch` | The pattern and the gate pitch |
+
+The cell carries the Magic properties `tmc_pattern` (the pattern, with `|` at each break), `tmc_gates` (the letter map) and `tmc_sd` (the diffusion nets).
+
+## Matched pairs
+
+```tcl
+set input [tmc::pair sa_input -type n -w 1.0 -l 0.15 -gates {BL BLB} \
+    -drains {DA DB} -source TAIL -off VSS -at {0 0}]
+```
+
+A pair is a row with the pattern `DAABBBBAAD`. Each device is made of two-finger units with the unit's drain between its own two gates, and every end and A/B boundary diffusion is the common source. The two end dummies have their gate on the off rail (`-off`, VSS for n and VDD for p) and both diffusions on the source, so each extracts as a shorted device that LVS drops. The diffusion tracks are ordered source, A drain, B drain, source, and the gate tracks off rail, A gate, B gate, off rail. Each drain track therefore has the other drain and one source track as neighbours, and both drain tracks have the same length and cross the same wires.
+
+With `-split 1` and two sources (`-source {SA SB}`), the strip is broken at each A/B boundary and every piece gets its own end dummies. The pattern becomes `DAAD|DBBBBD|DAAD`, the A pieces and their dummies sit on SA, and the B piece and its dummies on SB. The diffusion tracks are then SA, DA, DB, SB.
+
+A cross-coupled pair is drawn by naming each drain as the other device's gate, as in `-gates {OUTB OUT} -drains {OUT OUTB}`. The row then straps each gate track to its drain track on metal 3, at mirrored places about the middle of the row.
+
+## Guard rings
+
+```tcl
+set ring [tmc::guard_ring sa_pring -type p -around [dict get $input bbox] -net VSS]
+```
+
+A ring is a closed band of tap (p-tap for `-type p`, n-tap for `-type n`), with contacts all the way round, and closed local interconnect and metal 1 over it. It is 0.29 um wide unless `-width` says otherwise. `-box` gives its outer edge. `-around` gives instead the box that must fit inside, and the ring is grown around it. An n-tap ring also paints the n-well over everything it encloses and 0.18 um beyond the tap, so the p rows placed inside share that well.
+
+| Extra key | Contents |
+| --- | --- |
+| `inner` | Inner edge of the tap band |
+| `clear` | Box inside which anything can be placed with the ring's spacings met |
+| `ring` | The four metal 1 sides, also given as the terms of the net |
+| `type`, `net` | `ptap` or `ntap`, and the net |
+
+The cell carries the Magic property `tmc_ring` with the tap type and the net, for example `ptap VSS`.
+
+## Via stacks
+
+```tcl
+set stack [tmc::via_stack . -from met2 -to met3 -box {2.0 1.03 2.4 1.31}]
+```
+
+A stack fills a rectangle of its lowest layer with as many cuts of each via as fit. With the name `.` it is painted straight into the cell you are editing, and any other name makes a new cell placed on the rectangle. `-from` is `li1`, `met1` or `met2` and `-to` a higher metal up to `met3`. The lowest layer is exactly the box. Each higher layer covers the box and also the enclosure that its own rules need around the cuts, so met1 over mcon stands 0.06 um out of the box and met3 over via2 stands 0.025 um out. Note that a stack of the height of a track fits the track exactly.
+
+| Extra key | Contents |
+| --- | --- |
+| `layers` | `{layer {x0 y0 x1 y1}}` of every layer painted |
+| `cuts` | Number of cuts of each via, for example `mcon 4 v1 4 v2 2` |
+| `below_area` | Layers whose area in the stack alone is under the kit's minimum, which the wire joining the stack must make up |
+
+## Placing cells together
+
+Keep ndiff 0.34 um from any n-well (difftap.9) and n-wells 1.27 um apart unless they merge (nwell.2a). Both values are in the rule table. A row placed inside a ring's `clear` box meets the ring's spacings. A row alone has no tap, so Magic's full rules flag its latch-up distance (LU.2, LU.3) until it is placed in a ring.
+
+## Checking
+
+The test builds an n pair and a cross-coupled n pair, a split n pair and a broken p row, each in its own ring, and a p pair in an n-tap ring, with via stacks beside them. It checks the results, the properties, Magic's `drc(full)` rules on the top cell and on a flattened copy, and the extracted netlists of the n pair, the split pair and the p row. It writes its cells and `tmc_demo.gds` to `build/layout/test_library/` and ends with a line `N passed, N failed`:
+
+```sh
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/layout/test_library.tcl
+```
+
+The kit's KLayout decks can be run on the same GDS:
+
+```sh
+klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc \
+    -rd input=build/layout/test_library/tmc_demo.gds -rd report=build/layout/lydrc.xml
+klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
+    -rd input=build/layout/test_library/tmc_demo.gds -rd top_cell=tmc_demo \
+    -rd report=build/layout/mr.xml -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2
+```
+
+The first deck runs its back-end and grid rules only, because its front-end switch is fixed off in the deck. The second runs the front-end, back-end and grid rules.

@@ -1,0 +1,67 @@
+# Topology of the sense amplifier
+
+The sense amplifier is a double-tail latch. It was chosen over a StrongARM latch by a schematic-level comparison
+at tt and ff_hot, 40 fixed-seed mismatch samples each, with the offset bench's bisection and decision rule and the
+energy bench's SAE charge accounting. The double-tail latch meets the offset row with room at both corners, and
+the StrongARM does not. Neither meets the energy row at every corner, and the double-tail latch draws more.
+Offset is what the library exists for, so the double-tail latch is laid out, and its energy stands on
+`signoff/pending` for the sizing procedure.
+
+## Candidates
+
+Both candidates have the same input pair (nfet_01v8_lvt, 4 fingers of 1.0/0.35 um per device, so a pair sigma of
+about 6.5 mV from the kit's 5.456 mV um coefficient) and the same 5 fF output loads. Their netlists are
+`benches/topology/double_tail.spice` and `benches/topology/strongarm.spice`.
+
+| Candidate | Circuit |
+| --- | --- |
+| Double-tail | The input pair on a footer (SAE) discharges two nodes DI and DIB that PMOS switches precharge to VDD while SAE is low. DI and DIB drive two PMOS (the feed pair) that supply the cross-coupled latch, so the side whose node falls first pulls its latch node X or XB up first. NMOS reset switches on SAEB, made by an inverter in the cell, hold X and XB low while SAE is low. Two inverters buffer each latch node, so both outputs are low while SAE is low. |
+| StrongARM | Input pair on a footer (SAE), NMOS latch pair with its sources on the input pair's drains, PMOS latch pair, four PMOS reset switches on SAE, one inverter on each latch node. |
+
+The double-tail latch of the plan feeds its latch through a PMOS header on SAEB, with NMOS switches on DI and DIB
+holding the latch nodes low. In that form the header and the switches conduct together until DI and DIB have
+fallen, and exploratory runs of it (not kept) drew over 100 fJ at tt. Feeding the latch through PMOS on DI and DIB removes that path, and
+the reset switches on SAEB take the place of the header's enable. A footer of 0.42/0.35 um keeps the first stage
+slow enough to integrate. In an exploratory run (not kept) with a footer of 2/0.15 um the first stage discharged
+in about 150 ps and the samples spread by tens of millivolts, because the latch then decided on its own mismatch.
+
+## Results
+
+Runs from the repository root after `make netlists`. Offset is |mean| + 3 sigma of 40 samples and sigma is the
+sample's; energy is the mean of both polarities with the SAE charge counted on its rising edge.
+
+| Figure | Corner | Double-tail | StrongARM | Limit |
+| --- | --- | --- | --- | --- |
+| Offset, sigma (mV) | tt | 25.5, 7.8 | 45.9, 14.6 | 40 |
+| Offset, sigma (mV) | ff_hot | 28.9, 8.8 | 56.2, 17.8 | 40 |
+| Resolved at +-100 mV | tt, ff_hot | 40 of 40 | 40 of 40 | every sample |
+| Energy (fJ) | tt | 91.5 | 68.7 | 80 |
+| Energy (fJ) | tt_hot | 108.8 | 83.2 | 80 |
+| Energy (fJ) | ff_hot | 150.1 | 110.3 | 80 (held at tt only) |
+| SAE charge (fC) | tt | 5.1 | 12.8 | |
+| Delay, worst corner (ns) | ss_hot | 0.98 | 0.31 | 1.0 |
+
+Commands, each with `-D schematic=benches/topology/NAME.spice` for NAME `double_tail` or `strongarm`:
+
+    signoff sim signoff/sense_amp.toml offset --schematic --corner tt -j 2 -D schematic=... --out build/topology/NAME_offset_tt
+    signoff sim signoff/sense_amp.toml offset --schematic --corner ff_hot -j 2 -D schematic=... --out build/topology/NAME_offset_ff_hot
+    signoff sim signoff/sense_amp.toml energy --schematic -j 4 -D schematic=... --out build/topology/NAME_energy
+    signoff sim signoff/sense_amp.toml energy --schematic --corner ff_hot -j 1 -D schematic=... --out build/topology/NAME_energy_ff_hot
+    signoff sim signoff/sense_amp.toml delay --schematic -j 4 -D schematic=... --out build/topology/NAME_delay
+
+## Why the double-tail latch wins on offset
+
+In the StrongARM the NMOS latch pair sits in series with the input pair and is referred to the input with a gain
+near 1, so its mismatch adds almost in full (sigma 14.6 mV against about 6.5 mV from the input pair alone). In the
+double-tail latch the first stage integrates the input difference on DI and DIB before the feed pair turns on,
+so the latch and feed pairs are divided by that integration gain, and the sample sigma (7.8 mV at tt) is close to
+the input pair's own.
+
+## Where the energy goes
+
+An exploratory run (not kept) of an earlier double-tail sizing at tt integrated the current of each PMOS over one
+enable cycle. The precharge switches and the feed pair each carried close to 40 % of the charge from VDD, the
+output buffers and their loads most of the rest. The precharge part is the two nodes DI and DIB and the input
+pair's source node, which the pair charges through its gate capacitance each cycle, so it grows with the input
+pair's area. The latch part is large because both latch nodes rise together until the latch regenerates. Both
+parts are the sizing procedure's to trade against the offset row.
