@@ -50,11 +50,11 @@ clean:
 check_symbols = ! grep -H 'IS MISSING' $@
 
 # Cell netlists
-# lvs_netlist writes the top level as a .subckt with its pin directions and
-# leaves out the diffusion area expressions, which LVS does not compare.
+# top_is_subckt writes the top level as a .subckt and keeps the diffusion
+# areas, so that runs on the schematic see the junction capacitance.
 build/netlist/%.spice: cells/%/$$*.sch $(SCHEMATICS)
 	@mkdir -p $(@D)
-	$(XSCHEM) --tcl 'set undo_type memory; set lvs_netlist 1' -o $(@D) -N $(@F) $<
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	@$(check_symbols)
 
 # Testbench decks

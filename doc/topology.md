@@ -27,7 +27,8 @@ in about 150 ps and the samples spread by tens of millivolts, because the latch 
 
 ## Results
 
-Runs from the repository root after `make netlists`. Offset is |mean| + 3 sigma of 40 samples and sigma is the
+Runs from the repository root after `make netlists`. The hand netlists give no diffusion areas, so junction
+capacitance is left out for both candidates alike. Offset is |mean| + 3 sigma of 40 samples and sigma is the
 sample's; energy is the mean of both polarities with the SAE charge counted on its rising edge.
 
 | Figure | Corner | Double-tail | StrongARM | Limit |
