@@ -290,7 +290,8 @@ proc tmc::row {name args} {
 # Common-centroid pair of two-finger units, D AA BBBB AA D
 proc tmc::pair {name args} {
     set o [tmc::Options $args {
-        -type n -w {} -l {} -gates {} -drains {} -source {} -off {} -split 0 -at {0 0}
+        -type n -w {} -l {} -gates {} -drains {} -source {} -off {} -split 0
+        -gatetracks {} -sdtracks {} -straps {} -at {0 0}
     } {-w -l -gates -drains -source -off}]
     lassign [dict get $o -gates] gate_a gate_b
     lassign [dict get $o -drains] drain_a drain_b
@@ -300,39 +301,74 @@ proc tmc::pair {name args} {
         error "tmc: -gates and -drains each need two nets"
     }
     if {[llength $source] ni {1 2}} {
-        error "tmc: -source needs one net, or two with -split 1"
+        error "tmc: -source needs one net, or two with -split"
+    }
+    if {[llength $off] ni {1 2}} {
+        error "tmc: -off needs one net, or two with -split"
     }
     lassign [concat $source $source] source_a source_b
+    lassign [concat $off $off] off_a off_b
     if {$gate_a eq $gate_b || $drain_a eq $drain_b} {
         error "tmc: the two gates and the two drains must be on different nets"
     }
     foreach net [list $drain_a $drain_b] {
-        if {$net in $source || $net eq $off} {
+        if {$net in $source || $net in $off} {
             error "tmc: drain $net is also a source or the off rail"
         }
     }
-    if {$off in [list $gate_a $gate_b]} {
-        error "tmc: gate on the off rail $off"
+    foreach net $off {
+        if {$net in [list $gate_a $gate_b]} {
+            error "tmc: gate on the off rail $net"
+        }
     }
 
-    if {[dict get $o -split]} {
-        set pattern DAAD|DBBBBD|DAAD
-        set sd [list $source_a $source_a $drain_a $source_a $source_a \
-            $source_b $source_b $drain_b $source_b $drain_b $source_b $source_b \
-            $source_a $source_a $drain_a $source_a $source_a]
+    # Dummies of the B pieces take letter E when they have their own off net
+    set split [dict get $o -split]
+    if {$split ni {0 1 2}} {
+        error "tmc: -split must be 0, 1 or 2, got $split"
+    }
+    set gates [list A $gate_a B $gate_b D $off_a]
+    set dummy_b D
+    if {$off_a ne $off_b} {
+        if {!$split} {
+            error "tmc: two off nets need -split 1 or 2"
+        }
+        set dummy_b E
+        lappend gates E $off_b
+    }
+    set piece_a [list $source_a $source_a $drain_a $source_a $source_a]
+    set piece_b [list $source_b $source_b $drain_b $source_b $source_b]
+    if {$split == 1} {
+        set pattern DAAD|${dummy_b}BBBB${dummy_b}|DAAD
+        set middle [list $source_b $source_b $drain_b $source_b $drain_b $source_b $source_b]
+        set sd [concat $piece_a $middle $piece_a]
+    } elseif {$split == 2} {
+        set pattern DAAD|${dummy_b}BB${dummy_b}|${dummy_b}BB${dummy_b}|DAAD
+        set sd [concat $piece_a $piece_b $piece_b $piece_a]
     } else {
         if {$source_a ne $source_b} {
-            error "tmc: two source nets need -split 1"
+            error "tmc: two source nets need -split 1 or 2"
         }
         set pattern DAABBBBAAD
         set sd [list $source_a $source_a $drain_a $source_a $drain_b $source_a \
             $drain_b $source_a $drain_a $source_a $source_a]
     }
 
-    # Give each drain track one source neighbour and the other drain as the second
-    set sd_tracks [list $source_a $drain_a $drain_b $source_b]
+    # Give each drain track one source neighbour and the other drain as the second,
+    # unless the caller orders the tracks and the straps
+    set gate_tracks [dict get $o -gatetracks]
+    if {$gate_tracks eq ""} {
+        set gate_tracks [list $off_a $gate_a $gate_b $off_b]
+    }
+    set sd_tracks [dict get $o -sdtracks]
+    if {$sd_tracks eq ""} {
+        set sd_tracks [list $source_a $drain_a $drain_b $source_b]
+    }
+    set straps [dict get $o -straps]
+    if {$straps eq ""} {
+        set straps [list $drain_a $source_a $source_b $drain_b]
+    }
     tmc::row $name -type [dict get $o -type] -w [dict get $o -w] -l [dict get $o -l] \
-        -pattern $pattern -gates [list A $gate_a B $gate_b D $off] -sd $sd \
-        -gatetracks [list $off $gate_a $gate_b $off] -sdtracks $sd_tracks \
-        -straps [list $drain_a $source_a $source_b $drain_b] -at [dict get $o -at]
+        -pattern $pattern -gates $gates -sd $sd \
+        -gatetracks $gate_tracks -sdtracks $sd_tracks -straps $straps -at [dict get $o -at]
 }

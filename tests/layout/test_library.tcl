@@ -106,6 +106,15 @@ set split [tmc::pair demo_nsplit -type n -w 0.6 -l 0.2 -gates {GA GB} -drains {D
 set split_ring [tmc::guard_ring demo_nsplit_ring -type p -around [dict get $split bbox] -net VSS]
 check "split pair names both sources" [expr {[dict exists $split terms SA] && [dict exists $split terms SB]}]
 
+puts "test: building the p pair split unit by unit in an n-tap ring"
+set unit [tmc::pair demo_punits -type p -w 0.42 -l 0.35 -gates {GA GB} -drains {DA DB} \
+    -source {SA SB} -off {SA SB} -split 2 -at {34 10}]
+set unit_ring [tmc::guard_ring demo_punits_ring -type n -around [dict get $unit bbox] -net VDD]
+check "unit split pair has four pieces" [expr {[llength [dict get $unit diff]] == 4}]
+refuses "two off nets without -split are refused" "*two off nets*" {
+    tmc::pair bad_off -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off {S VSS}
+}
+
 puts "test: building the cross-coupled n pair in a p-tap ring"
 set latch [tmc::pair demo_nlatch -type n -w 0.5 -l 0.15 -gates {OUTB OUT} -drains {OUT OUTB} \
     -source VSS -off VSS -at {12 10}]
@@ -146,7 +155,8 @@ refuses "a stack too small for a cut is refused" "*holds no*" {
     tmc::via_stack . -from met2 -to met3 -box {28 0 28.3 0.3}
 }
 
-foreach result [list $npair $nring $ppair $pring $split $split_ring $latch $latch_ring $row $row_ring] {
+foreach result [list $npair $nring $ppair $pring $split $split_ring $unit $unit_ring \
+        $latch $latch_ring $row $row_ring] {
     report_size $result
 }
 
@@ -155,10 +165,12 @@ set expected {
     demo_npair tmc_pattern DAABBBBAAD
     demo_ppair tmc_pattern DAABBBBAAD
     demo_nsplit tmc_pattern DAAD|DBBBBD|DAAD
+    demo_punits tmc_pattern DAAD|EBBE|EBBE|DAAD
     demo_nlatch tmc_pattern DAABBBBAAD
     demo_npair_ring tmc_ring {ptap VSS}
     demo_ppair_ring tmc_ring {ntap VDD}
     demo_nsplit_ring tmc_ring {ptap VSS}
+    demo_punits_ring tmc_ring {ntap VDD}
     demo_nlatch_ring tmc_ring {ptap VSS}
     demo_prow tmc_pattern DPPD|DQQD
     demo_prow_ring tmc_ring {ntap VDD}
@@ -240,6 +252,14 @@ set found [extract_devices demo_nsplit]
 set want [list [list $nfet GA DA SA 0.600 0.200] 4 [list $nfet GB DB SB 0.600 0.200] 4 \
     [list $nfet VSS SA SA 0.600 0.200] 4 [list $nfet VSS SB SB 0.600 0.200] 2]
 check "split pair extracts its pieces with their own sources and dummies" \
+    [same_counts $found $want] "(got: $found)"
+
+puts "test: extracting the unit split p pair"
+set pfet sky130_fd_pr__pfet_01v8_lvt
+set found [extract_devices demo_punits]
+set want [list [list $pfet GA DA SA 0.420 0.350] 4 [list $pfet GB DB SB 0.420 0.350] 4 \
+    [list $pfet SA SA SA 0.420 0.350] 4 [list $pfet SB SB SB 0.420 0.350] 4]
+check "unit split pair extracts both devices alike, each dummy wholly on its own source" \
     [same_counts $found $want] "(got: $found)"
 
 puts "test: extracting the p row"

@@ -57,11 +57,13 @@ set input [tmc::pair sa_input -type n -w 1.0 -l 0.15 -gates {BL BLB} \
     -drains {DA DB} -source TAIL -off VSS -at {0 0}]
 ```
 
-A pair is a row with the pattern `DAABBBBAAD`. Each device is made of two-finger units with the unit's drain between its own two gates, and every end and A/B boundary diffusion is the common source. The two end dummies have their gate on the off rail (`-off`, VSS for n and VDD for p) and both diffusions on the source, so each extracts as a shorted device that LVS drops. The diffusion tracks are ordered source, A drain, B drain, source, and the gate tracks off rail, A gate, B gate, off rail. Each drain track therefore has the other drain and one source track as neighbours, and both drain tracks have the same length and cross the same wires.
+A pair is a row with the pattern `DAABBBBAAD`. Each device is made of two-finger units with the unit's drain between its own two gates, and every end and A/B boundary diffusion is the common source. The two end dummies have their gate on the off rail (`-off`, VSS for n and VDD for p) and both diffusions on the source. The sign-off LVS drops a dummy only when its gate and both diffusions are on one net, so a pair whose source is not a rail (the tail of an input pair) takes its source as the off net, which keeps the dummy off just as well. The diffusion tracks are ordered source, A drain, B drain, source, and the gate tracks off rail, A gate, B gate, off rail. Each drain track therefore has the other drain and one source track as neighbours, and both drain tracks have the same length and cross the same wires.
 
-With `-split 1` and two sources (`-source {SA SB}`), the strip is broken at each A/B boundary and every piece gets its own end dummies. The pattern becomes `DAAD|DBBBBD|DAAD`, the A pieces and their dummies sit on SA, and the B piece and its dummies on SB. The diffusion tracks are then SA, DA, DB, SB.
+With `-split 1` and two sources (`-source {SA SB}`), the strip is broken at each A/B boundary and every piece gets its own end dummies. The pattern becomes `DAAD|DBBBBD|DAAD`, the A pieces and their dummies sit on SA, and the B piece and its dummies on SB. The diffusion tracks are then SA, DA, DB, SB. Note that SA then carries two pieces' worth of end diffusions and dummies against one for SB. With `-split 2` every unit is a piece of its own, `DAAD|DBBD|DBBD|DAAD`, so both sources carry the same diffusions and dummies, at the cost of one more break. Two off nets, as in `-off {SA SB}`, put the dummies of each piece on that piece's own source, and the B pieces' dummies then take the letter E.
 
 A cross-coupled pair is drawn by naming each drain as the other device's gate, as in `-gates {OUTB OUT} -drains {OUT OUTB}`. The row then straps each gate track to its drain track on metal 3, at mirrored places about the middle of the row.
+
+`-gatetracks`, `-sdtracks` and `-straps` are passed to the row and replace the orders above. Note that the A gates sit beside the end dummies, so the A gate net couples more to the off net than the B gate net does. Where that matters, give the B gate track one more off-net neighbour than the A gate track, as in `-gatetracks {DI VDD DIB VDD}`.
 
 ## Guard rings
 
@@ -100,7 +102,7 @@ Keep ndiff 0.34 um from any n-well (difftap.9) and n-wells 1.27 um apart unless 
 
 ## Checking
 
-The test builds an n pair and a cross-coupled n pair, a split n pair and a broken p row, each in its own ring, and a p pair in an n-tap ring, with via stacks beside them. It checks the results, the properties, Magic's `drc(full)` rules on the top cell and on a flattened copy, and the extracted netlists of the n pair, the split pair and the p row. It writes its cells and `tmc_demo.gds` to `build/layout/test_library/` and ends with a line `N passed, N failed`:
+The test builds an n pair and a cross-coupled n pair, a split n pair and a broken p row, each in its own ring, and a p pair and a p pair split unit by unit in n-tap rings, with via stacks beside them. It checks the results, the properties, Magic's `drc(full)` rules on the top cell and on a flattened copy, and the extracted netlists of the n pair, both split pairs and the p row. It writes its cells and `tmc_demo.gds` to `build/layout/test_library/` and ends with a line `N passed, N failed`:
 
 ```sh
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/layout/test_library.tcl
