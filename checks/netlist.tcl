@@ -96,3 +96,30 @@ proc tmc_netlist::number {word line} {
     }
     error "can't read the number $word in: $line"
 }
+
+# Sum the capacitors (fF) that have one terminal on the net
+proc tmc_netlist::wiring_cap {path net} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set total 0.0
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^c} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 4} {
+            error "can't read the capacitor card: $line"
+        }
+        lassign $words - a b value
+        set on [expr {[string equal -nocase $a $net] + [string equal -nocase $b $net]}]
+        if {$on != 1} {
+            continue
+        }
+        if {![regexp -nocase {^([-+0-9.eE]+)(f)?$} $value -> number unit] || ![string is double -strict $number]} {
+            error "can't read the capacitance in: $line"
+        }
+        set total [expr {$total + ($unit eq "" ? $number * 1e15 : $number)}]
+    }
+    return $total
+}

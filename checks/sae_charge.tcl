@@ -88,15 +88,17 @@ proc tmc_sae::charges {log} {
 # Run the energy bench on the extracted netlist at tt and judge its SAE part
 proc tmc_sae::main {} {
     set netlist [tmc_netlist::fresh sense_amp]
-    set cap [tmc_sae::gate_cap [tmc_netlist::devices $netlist] SAE]
-    puts [format "C_SAE from the gate areas of %s: %.3f fF" $netlist $cap]
+    set gates [tmc_sae::gate_cap [tmc_netlist::devices $netlist] SAE]
+    set wiring [tmc_netlist::wiring_cap $netlist SAE]
+    set cap [expr {$gates + $wiring}]
+    puts [format "C_SAE of %s: %.3f fF of gates from their areas and %.3f fF of wiring" $netlist $gates $wiring]
 
     set out build/checks/sae_charge
     file delete -force $out
     puts "running the energy bench at tt on the extracted netlist"
-    if {[catch {exec signoff sim signoff/sense_amp.toml energy --corner tt --samples 0 -j 1 --out $out 2>@1} result]} {
-        error "signoff sim failed: $result"
-    }
+    # signoff sim exits non-zero when the energy row is missed, which is not this check's
+    # matter, so the run is judged by the two charges that its log must hold
+    catch {exec signoff sim signoff/sense_amp.toml energy --corner tt --samples 0 -j 1 --out $out 2>@1} result
     puts $result
     set charges [tmc_sae::charges $out/spec/energy/tt/run.log]
     set ratio [tmc_sae::judge $charges $cap 1.2]

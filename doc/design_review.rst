@@ -63,7 +63,7 @@ part; the part stands in ``signoff/pending`` until it is built.
      - The charge that the SAE source delivers while it rises is counted with no credit for its return and added to
        the net charge from VDD.
      - ``checks/sae_charge.tcl`` in ``make test``: the SAE charge of the energy bench on the extracted netlist
-       against C_SAE VDD from the gate areas on SAE, within 35 %.
+       against C_SAE VDD, with C_SAE from the gate areas on SAE and the extracted wiring on SAE, within 35 %.
    * - R7
      - medium
      - A write driver on each column of a pair, with no column select, writes both columns.

@@ -13,6 +13,9 @@ passes "reads three transistors and a continued card" {
 passes "gate capacitance on SAE" {
     near [tmc_sae::gate_cap $devices SAE] [expr {8.325 * 1.0 + 0.479 * 2 + 8.164 * 0.35 + 0.040 * 1}]
 }
+passes "wiring capacitance on SAE" {near [tmc_netlist::wiring_cap $cases/sae_devices.spice SAE] 1.25}
+passes "no wiring on a net without capacitors" {near [expr {[tmc_netlist::wiring_cap $cases/sae_devices.spice OUT] + 1}] 1}
+fails "garbled capacitor value" "can't read the capacitance*" {tmc_netlist::wiring_cap $cases/garbled_cap.spice SAE}
 fails "no gate on the net" "no transistor*" {tmc_sae::gate_cap $devices NOSUCH}
 fails "garbled transistor card" "can't read the transistor card*" {tmc_netlist::devices $cases/garbled_card.spice}
 fails "missing netlist file" "*no such file*" {tmc_netlist::devices $cases/absent.spice}
