@@ -33,8 +33,22 @@ proc tmc::CheckDevice {type w l} {
 proc tmc::row {name args} {
     set o [tmc::Options $args {
         -type n -w {} -l {} -pattern {} -gates {} -sd {}
-        -gatetracks {} -sdtracks {} -straps {} -at {0 0}
+        -gatetracks {} -sdtracks {} -straps {} -stubs full -alike {} -shields {} -trim {} -at {0 0}
     } {-w -l -pattern -gates -sd}]
+    set own [expr {[dict get $o -stubs] eq "own"}]
+    if {[dict get $o -stubs] ni {full own}} {
+        error "tmc: -stubs must be full or own, got [dict get $o -stubs]"
+    }
+
+    # Nets whose wires reach as far as each other's, each net alone by default.
+    # A shield net's wires stop at its nearest track.
+    set shields [dict get $o -shields]
+    set reach {}
+    foreach group [dict get $o -alike] {
+        foreach net $group {
+            dict set reach $net $group
+        }
+    }
     set type [dict get $o -type]
     tmc::CheckDevice $type [dict get $o -w] [dict get $o -l]
     set W [tmc::du [dict get $o -w]]
@@ -197,10 +211,23 @@ proc tmc::row {name args} {
         tmc::Rect $contact_type $cx0 $contact_inset $cx1 [expr {$W - $contact_inset}]
         tmc::Rect li $cx0 [expr {-$li_past}] $cx1 [expr {$W + $li_past}]
         tmc::Rect mcon $cx0 $contact_inset $cx1 [expr {$W - $contact_inset}]
-        tmc::Rect m1 [expr {$xc - $half_column}] $column_bottom [expr {$xc + $half_column}] $column_top
+        set bottom $column_bottom
+        if {$own} {
+            set bottom [expr {$contact_inset - [tmc::r m1_over_mcon_one]}]
+            set group [expr {[dict exists $reach $net] ? [dict get $reach $net] : [list $net]}]
+            foreach row $sd_rows {
+                if {[lindex $row 0] in $group} {
+                    set bottom [tmc::min $bottom [expr {[lindex $row 1] - $via_extra}]]
+                    if {$net in $shields} {
+                        break
+                    }
+                }
+            }
+        }
+        tmc::Rect m1 [expr {$xc - $half_column}] $bottom [expr {$xc + $half_column}] $column_top
         foreach row $sd_rows {
             lassign $row track_net y0 y1
-            if {$track_net eq $net} {
+            if {$track_net eq $net && $y0 >= $bottom} {
                 tmc::Rect v1 [expr {$xc - $half_column}] $y0 [expr {$xc + $half_column}] $y1
             }
         }
@@ -214,25 +241,48 @@ proc tmc::row {name args} {
         tmc::Rect pc $cx0 $contact_y $cx1 [expr {$contact_y + $licon}]
         tmc::Rect li $cx0 $li_pad_y0 $cx1 [expr {$li_pad_y0 + $li_pad}]
         tmc::Rect mcon $cx0 $contact_y $cx1 [expr {$contact_y + $licon}]
+        set top $stub_top
+        if {$own} {
+            set group [expr {[dict exists $reach $net] ? [dict get $reach $net] : [list $net]}]
+            set top 0
+            foreach row $gate_rows {
+                if {[lindex $row 0] in $group} {
+                    set top [tmc::max $top [expr {[lindex $row 2] + $via_extra}]]
+                    if {$net in $shields} {
+                        break
+                    }
+                }
+            }
+        }
         tmc::Rect m1 [expr {$xg - $half_column}] [expr {$contact_y - [tmc::r m1_over_mcon_one]}] \
-            [expr {$xg + $half_column}] $stub_top
+            [expr {$xg + $half_column}] $top
         foreach row $gate_rows {
             lassign $row track_net y0 y1
-            if {$track_net eq $net} {
+            if {$track_net eq $net && $y1 <= $top} {
                 tmc::Rect v1 [expr {$xg - $half_column}] $y0 [expr {$xg + $half_column}] $y1
             }
         }
     }
 
-    # Run every track over the full row and label each net once
+    # Run every track over the full row, or a trimmed net's track from its
+    # first to its last contact on that side, and label each net once
+    foreach net [dict get $o -trim] {
+        if {$net ni $gate_list && $net ni $sd_nets} {
+            error "tmc: -trim names $net, which is on no gate or diffusion"
+        }
+    }
     set centres [concat [lmap item $columns {lindex $item 1}] [lmap item $stubs {lindex $item 1}]]
-    set tx0 [expr {[tmc::min {*}$centres] - $half_column - $via_end}]
-    set tx1 [expr {[tmc::max {*}$centres] + $half_column + $via_end}]
     set terms {}
     set track_lists {}
-    foreach side {sd_tracks gate_tracks} rows [list $sd_rows $gate_rows] {
+    foreach side {sd_tracks gate_tracks} rows [list $sd_rows $gate_rows] items [list $columns $stubs] {
         foreach row $rows {
             lassign $row net y0 y1
+            set own_centres $centres
+            if {$net in [dict get $o -trim]} {
+                set own_centres [lmap item [lsearch -all -inline -index 0 $items $net] {lindex $item 1}]
+            }
+            set tx0 [expr {[tmc::min {*}$own_centres] - $half_column - $via_end}]
+            set tx1 [expr {[tmc::max {*}$own_centres] + $half_column + $via_end}]
             tmc::Rect m2 $tx0 $y0 $tx1 $y1
             if {![dict exists $terms $net]} {
                 tmc::Label m2 $net $tx0 $y0 [expr {$tx0 + $via_end}] $y1
@@ -250,18 +300,34 @@ proc tmc::row {name args} {
             lappend shared $net
         }
     }
+    foreach net $shields {
+        set count [llength [lsearch -all -index 0 [concat $sd_rows $gate_rows] $net]]
+        if {$count > 1 && $net ni $shared} {
+            error "tmc: shield net $net has several tracks but no strap to join them"
+        }
+    }
     set via2 [expr {[tmc::r via2_size] + 2 * [tmc::r m2_over_via2]}]
     set m3_past [expr {[tmc::r m3_over_via2] - [tmc::r m2_over_via2]}]
     set strap [expr {$via2 + 2 * $m3_past}]
     set strap_pitch [expr {$strap + [tmc::r m3_space]}]
-    set middle [expr {($tx0 + $tx1) / 2}]
+    set middle [expr {([tmc::min {*}$centres] + [tmc::max {*}$centres]) / 2}]
     set first [expr {$middle - ([llength $shared] - 1) * $strap_pitch / 2}]
     foreach net $shared {
         set xs [expr {$first + [lsearch $shared $net] * $strap_pitch - $via2 / 2}]
         set low [lsearch -inline -index 0 $sd_rows $net]
         set high [lsearch -inline -index 0 $gate_rows $net]
-        tmc::Rect v2 $xs [lindex $low 1] [expr {$xs + $via2}] [lindex $low 2]
-        tmc::Rect v2 $xs [lindex $high 1] [expr {$xs + $via2}] [lindex $high 2]
+        set joined [list $low $high]
+
+        # Join every track of a shield net, since its own wires stop at the first
+        if {$net in $shields} {
+            set joined [concat [lsearch -all -inline -index 0 $sd_rows $net] \
+                [lsearch -all -inline -index 0 $gate_rows $net]]
+            set low [lindex [lsearch -all -inline -index 0 $sd_rows $net] end]
+            set high [lindex [lsearch -all -inline -index 0 $gate_rows $net] end]
+        }
+        foreach row $joined {
+            tmc::Rect v2 $xs [lindex $row 1] [expr {$xs + $via2}] [lindex $row 2]
+        }
         set rect [list [expr {$xs - $m3_past}] [expr {[lindex $low 1] - $m3_past}] \
             [expr {$xs + $via2 + $m3_past}] [expr {[lindex $high 2] + $m3_past}]]
         tmc::Rect m3 {*}$rect
@@ -291,7 +357,7 @@ proc tmc::row {name args} {
 proc tmc::pair {name args} {
     set o [tmc::Options $args {
         -type n -w {} -l {} -gates {} -drains {} -source {} -off {} -split 0
-        -gatetracks {} -sdtracks {} -straps {} -at {0 0}
+        -gatetracks {} -sdtracks {} -straps {} -stubs full -alike {} -shields {} -trim {} -at {0 0}
     } {-w -l -gates -drains -source -off}]
     lassign [dict get $o -gates] gate_a gate_b
     lassign [dict get $o -drains] drain_a drain_b
@@ -370,5 +436,8 @@ proc tmc::pair {name args} {
     }
     tmc::row $name -type [dict get $o -type] -w [dict get $o -w] -l [dict get $o -l] \
         -pattern $pattern -gates $gates -sd $sd \
-        -gatetracks $gate_tracks -sdtracks $sd_tracks -straps $straps -at [dict get $o -at]
+        -gatetracks $gate_tracks -sdtracks $sd_tracks -straps $straps \
+        -stubs [dict get $o -stubs] -alike [dict get $o -alike] -shields [dict get $o -shields] \
+        -trim [dict get $o -trim] \
+        -at [dict get $o -at]
 }

@@ -8,7 +8,7 @@ set layout_dir [file join $root build layout]
 set gds_dir [file join $root build gds]
 
 # Routing sizes above the rows. Via 3 and metal 4 are outside the library's
-# rule table, so their values (via3.1, via3.4 and met4.3) are given here.
+# rule table, so their values (via3.1, via3.4, via3.5 and met4.3) are given here.
 namespace eval sa {
     variable pad [expr {[tmc::rule via2_size] / 2 + [tmc::rule m3_over_via2]}]
     variable lip [expr {[tmc::rule m3_over_via2] - [tmc::rule m2_over_via2]}]
@@ -16,6 +16,7 @@ namespace eval sa {
     variable pitch [expr {2 * $pad + [tmc::rule m3_space]}]
     variable via3_half [expr {(0.2 + 2 * 0.06) / 2}]
     variable m4_half [expr {0.2 / 2 + 0.065}]
+    variable via3_end 0.09
 }
 
 # Device sizes
@@ -279,6 +280,16 @@ proc sa::to_side {ring rect sign} {
     sa::ring_via $side $rect $sign
 }
 
+# Tie a track at x up to the top side of a ring with a metal 2 stub
+proc sa::to_top {ring rect x} {
+    lassign [lindex [dict get $ring ring] 1 1] - ry0 - ry1
+    lassign $rect - y0
+    set past [expr {[tmc::rule m2_over_via_one] - [tmc::rule m2_over_via]}]
+    set half [expr {([lindex $rect 3] - $y0) / 2.0}]
+    sa::rect m2 [expr {$x - $half}] $y0 [expr {$x + $half}] $ry1
+    sa::rect v1 [expr {$x - $half}] $ry0 [expr {$x + $half}] [expr {$ry1 - $past}]
+}
+
 # Tie a track to both sides of a ring
 proc sa::to_ring {ring rect} {
     sa::to_side $ring $rect -1
@@ -317,24 +328,37 @@ proc sa::pair {name entry args} {
 
 # Draw the pairs. The input pair's dummies have their gates on the tail, so
 # that every terminal of a dummy but its body is on one net and LVS drops it.
+# The metal 1 wires of the pairs end at their own tracks, which cuts their
+# coupling to the tracks beyond. Each matched net's wires reach as far as its
+# partner's, so that both cross the same tracks.
 puts "layout: drawing the pairs"
 set input [sa::pair sa_input input -gates {BL BLB} -drains {DI DIB} -source TAIL1 -off TAIL1 \
-    -gatetracks {BL TAIL1 BLB}]
-
-# The outer device of an ABBA pair has the dummy gates beside its own gates, so
-# its gate net is given one rail neighbour fewer on the gate tracks than the
-# inner device's gate net.
+    -gatetracks {BL TAIL1 BLB} -stubs own -alike {{DI DIB} {BL BLB}}]
 set nlatch [sa::pair sa_nlatch nlatch -gates {XB X} -drains {X XB} -source VSS -off VSS \
-    -gatetracks {XB VSS X VSS} -sdtracks {VSS XB X VSS}]
-set feed [sa::pair sa_feed feed -gates {DI DIB} -drains {NX NXB} -source VDD -off VDD \
-    -gatetracks {DI VDD DIB VDD}]
+    -gatetracks {VSS XB X VSS} -sdtracks {VSS XB X VSS} -stubs own -alike {{X XB}}]
 
-# Draw every unit of the PMOS latch pair in its own piece, so that NX and NXB
-# carry the same diffusions and dummies, and give each piece dummies on its own
-# source. The sources take the middle tracks and are strapped outside the
-# drains, clear of the feed pair's VDD strap.
-set platch [sa::pair sa_platch platch -gates {XB X} -drains {X XB} -source {NX NXB} -off {NX NXB} \
-    -split 2 -gatetracks {XB NX NXB X} -sdtracks {X NX NXB XB} -straps {NX X XB NXB}]
+# Draw the feed pair and the PMOS latch pair in one strip. Each unit is a
+# feed finger, two latch fingers and a feed finger, VDD g(DI) NX g(XB) X g(XB)
+# NX g(DI) VDD, so that NX stays inside its unit, and the units are in ABBA
+# order with end dummies on VDD.
+#
+# X and XB run on trimmed tracks. The X drains sit in the outer units and the
+# X gates in the inner ones, and XB the other way round, so the two nets keep
+# one total track length. Every matched pair has VDD on its outer sides, so
+# that both nets of a pair see the same neighbours. The VDD wires stop at the
+# first VDD track and the VDD strap joins the others.
+foreach key {type w l} {
+    if {[sa::size feed $key] ne [sa::size platch $key]} {
+        error "the feed and PMOS latch pairs differ in $key, so they cannot share a strip"
+    }
+}
+set unit_a [list VDD NX X NX]
+set unit_b [list VDD NXB XB NXB]
+set pmos [tmc::row sa_pmos -type [sa::size feed type] -w [sa::size feed w] -l [sa::size feed l] \
+    -pattern DPQQPRSSRRSSRPQQPD -gates {D VDD P DI Q XB R DIB S X} \
+    -sd [concat VDD $unit_a $unit_b $unit_b $unit_a VDD VDD] \
+    -gatetracks {VDD DI DIB VDD X XB VDD} -sdtracks {VDD NX NXB VDD XB X VDD} -straps {X VDD XB} \
+    -stubs own -alike {{DI DIB} {NX NXB} {X XB}} -shields VDD -trim {X XB}]
 
 # Draw the single devices
 puts "layout: drawing the single devices"
@@ -362,18 +386,19 @@ set diff_space [tmc::rule diff_space]
 set well_past_tap [tmc::rule nwell_over_ntap]
 set ptap_well_space [tmc::rule ptap_nwell_space]
 
-# Take the cell width from the PMOS latch pair, the widest row. The p-tap ring
+# Take the cell width from the PMOS strip, the widest row. The p-tap ring
 # is drawn narrower by the margin by which the kit's p+ implant grows past the tap,
 # so that the implant stays inside the n-well ring's outline.
 set implant_past_tap 0.125
-set half [sa::um [expr {([sa::diff_x1 $platch] - [sa::diff_x0 $platch]) / 2.0 + $diff_space \
+set half [sa::um [expr {[sa::diff_width $pmos] / 2.0 + $diff_space \
     + $ring_width + $well_past_tap}]]
 set p_half [sa::um [expr {$half - $implant_past_tap}]]
 
-# Run the first-stage drains one pitch outside the PMOS latch's outer straps
-set platch_middle [lindex [sa::centre [dict get $platch bbox]] 0]
-set strap_x [lindex [sa::centre [sa::strap $platch NX]] 0]
-set lane_di [sa::um [expr {abs($strap_x - $platch_middle) + $sa::pitch}]]
+# Run the first-stage drains one and a half pitches outside the PMOS strip's
+# outer straps, clear of the X risers beside them
+set pmos_middle [lindex [sa::centre [dict get $pmos bbox]] 0]
+set strap_x [lindex [sa::centre [sa::strap $pmos X]] 0]
+set lane_di [sa::um [expr {abs($strap_x - $pmos_middle) + 1.5 * $sa::pitch}]]
 
 puts "layout: placing the NMOS rows"
 
@@ -402,30 +427,33 @@ foreach {name sign} {reset_x -1 reset_xb 1} {
     set $name [sa::align $row sd [expr {$sign < 0 ? "X" : "XB"}] $node_y]
 }
 
-# Find the buffer columns beside the feed pair, first buffer inner
-set column_first [sa::um [expr {[sa::diff_width $feed] / 2.0 + $diff_space + [sa::diff_width $buf1_p] / 2.0}]]
+# Find the PMOS buffer columns beside the precharge switches, first buffer
+# inner. The second buffers of both types share a column, far enough out for
+# both bands.
+set column_first [sa::um [expr {$lane_di + [sa::diff_width $prech_x] / 2.0 + $diff_space \
+    + [sa::diff_width $buf1_p] / 2.0}]]
 set column_second [sa::um [expr {$column_first + [sa::diff_width $buf1_p] / 2.0 + $diff_space \
     + [sa::diff_width $buf2_p] / 2.0}]]
-set p_limit [expr {$half - $well_past_tap - $ring_width - $diff_space}]
-if {$column_second + [sa::diff_width $buf2_p] / 2.0 > $p_limit + 1e-6} {
-    error "the PMOS buffers do not fit beside the feed pair"
-}
 
 # Place the NMOS buffers, each gate in line with its driving track
-foreach {first second reset sign} [list buf1_n buf2_n reset_x -1 buf3_n buf4_n reset_xb 1] {
+foreach {first reset sign} [list buf1_n reset_x -1 buf3_n reset_xb 1] {
     set row [sa::at_centre [set $first] 0 $y]
     set row_reset [set $reset]
     set edge [expr {$sign < 0 ? [sa::diff_x0 $row_reset] - $diff_space : [sa::diff_x1 $row_reset] + $diff_space}]
     set row [sa::centre_diff $row [expr {$edge + $sign * [sa::diff_width $row] / 2.0}]]
     set $first [sa::align $row gate [expr {$sign < 0 ? "X" : "XB"}] $node_y]
+    set column_second [tmc::max $column_second [sa::um [expr {abs([sa::diff_centre [set $first]]) \
+        + [sa::diff_width [set $first]] / 2.0 + $diff_space + [sa::diff_width $buf2_n] / 2.0}]]]
+}
+set p_limit [expr {$half - $well_past_tap - $ring_width - $diff_space}]
+if {$column_second + [sa::diff_width $buf2_p] / 2.0 > $p_limit + 1e-6} {
+    error "the PMOS buffers do not fit beside the precharge switches"
+}
+foreach {first second sign} [list buf1_n buf2_n -1 buf3_n buf4_n 1] {
     set row [sa::at_centre [set $second] 0 $y]
     set row [sa::centre_diff $row [expr {$sign * $column_second}]]
     set inverted [expr {$sign < 0 ? "XN" : "XBN"}]
     set $second [sa::align $row gate $inverted [lindex [sa::track [set $first] sd $inverted] 1]]
-    set apart [expr {abs([sa::diff_centre [set $second]] - [sa::diff_centre [set $first]])}]
-    if {$apart < [sa::diff_width [set $first]] + $diff_space - 1e-6} {
-        error "the NMOS buffers overlap"
-    }
 }
 set n3_top [tmc::max [sa::top $nlatch] [sa::top $reset_x] [sa::top $buf1_n]]
 
@@ -435,27 +463,29 @@ set p_top [sa::um [expr {$n3_top + $m1_space + $ring_width}]]
 set pring [tmc::guard_ring sa_pring -type p -box [list [sa::mx $p_half] 0 $p_half $p_top] \
     -width $ring_width -net VSS]
 
-# Stack the PMOS rows in the n-well ring, the enable band upside down
+# Place the PMOS strip in the n-well ring and the switches and buffers above
+# it, the switches upside down. The band keeps the metal 3 spacing from the
+# strip, because the strip's VDD strap ends under the enable switch's stacks.
 puts "layout: placing the PMOS rows"
 set n_bottom [sa::um [expr {$p_top + $ptap_well_space}]]
 set y [expr {$n_bottom + $well_past_tap + $ring_width + $m1_space}]
-set platch [sa::at_centre $platch 0 $y]
-set y [expr {[sa::top $platch] + $m1_space}]
-set feed [sa::at_centre $feed 0 $y]
+set pmos [sa::at_centre $pmos 0 $y]
+set y [expr {[sa::top $pmos] + [tmc::rule m3_space]}]
 foreach {first second sign} [list buf1_p buf2_p -1 buf3_p buf4_p 1] {
     set $first [sa::at_centre [set $first] [expr {$sign * $column_first}] $y]
     set row [sa::at_centre [set $second] [expr {$sign * $column_second}] $y]
     set drain [sa::track [set $first] sd [expr {$sign < 0 ? "XN" : "XBN"}]]
     set $second [sa::align $row sd VDD [expr {[lindex $drain 3] + $m2_space}]]
 }
-set y [expr {[sa::top $feed] + $m1_space}]
 foreach name {enable_p prech_x prech_xb} {
     set $name [sa::flip [set $name]]
 }
 set enable_p [sa::at_centre $enable_p 0 $y]
 set prech_x [sa::at_centre $prech_x [sa::mx $lane_di] $y]
 set prech_xb [sa::at_centre $prech_xb $lane_di $y]
-set n_top [sa::um [expr {[sa::top $enable_p] + $m1_space + $ring_width + $well_past_tap}]]
+set p_rows [list $enable_p $prech_x $buf1_p $buf2_p $buf3_p $buf4_p]
+set p_rows_top [tmc::max {*}[lmap row $p_rows {sa::top $row}]]
+set n_top [sa::um [expr {$p_rows_top + $m1_space + $ring_width + $well_past_tap}]]
 set nring [tmc::guard_ring sa_nring -type n -box [list [sa::mx $half] $n_bottom $half $n_top] \
     -width $ring_width -net VDD]
 puts [format "layout: rings span %.3f x %.3f um" [expr {2 * $half}] $n_top]
@@ -494,27 +524,8 @@ foreach {row sign} [list $buf1_p -1 $buf2_p -1 $buf3_p 1 $buf4_p 1] {
 # Tie the VDD tracks to the ring
 sa::bridge [sa::track $enable_p sd VDD] [sa::track $prech_x sd VDD]
 sa::bridge [sa::track $enable_p sd VDD] [sa::track $prech_xb sd VDD]
-sa::to_ring $nring [sa::track $enable_p sd VDD]
-sa::to_ring $nring [sa::track $feed gate VDD 1]
-
-# Run a VDD shield under the PMOS latch pair, as far from its lowest track as the
-# feed pair's lowest VDD track is from its highest, so that NX and NXB see the
-# same. It lies on the ring's lower side and takes vias down to it.
-set below [lindex [dict get $platch sd_tracks] end 1]
-set above [lindex [dict get $platch gate_tracks] end 1]
-set gap [expr {[lindex [sa::track $feed sd VDD 1] 1] - [lindex $above 3]}]
-set shield_y1 [sa::um [expr {[lindex $below 1] - $gap}]]
-set via1 [expr {[tmc::rule via_size] + 2 * [tmc::rule m1_over_via]}]
-set shield_y0 [sa::um [expr {$shield_y1 - $via1}]]
-lassign [lindex [dict get $nring ring] 0 1] rx0 ry0 rx1 ry1
-if {$shield_y0 < $ry0 - 1e-6 || $shield_y1 > $ry1 + 1e-6} {
-    error "the VDD shield leaves the ring's lower side"
-}
-lassign $below x0 - x1
-sa::rect m2 $x0 $shield_y0 $x1 $shield_y1
-for {set x [expr {$x0 + 0.5}]} {$x + $via1 + 0.5 < $x1} {set x [expr {$x + 2.0}]} {
-    sa::rect v1 $x $shield_y0 [expr {$x + $via1}] $shield_y1
-}
+sa::to_top $nring [sa::track $enable_p sd VDD] 0
+sa::to_ring $nring [sa::track $pmos sd VDD]
 
 puts "layout: routing the enable"
 
@@ -540,28 +551,35 @@ set saeb_n [sa::track $enable_n sd SAEB]
 set saeb_x [sa::diff_centre $enable_n]
 set bar_n [sa::stack $saeb_x $saeb_n down]
 set bar_p [sa::stack 0 [sa::track $enable_p sd SAEB] up]
+# Each lane stacks onto the outer end of its reset gate track, to leave room
+# for the buffer feeds inside it
 set lane_saeb [sa::diff_centre $reset_xb]
+set lane_saeb_m4 [sa::um [expr {[lindex [sa::track $reset_xb gate SAEB] 2] - $sa::reach}]]
 foreach {row sign} [list $reset_x -1 $reset_xb 1] {
-    set x [expr {$sign * $lane_saeb}]
+    set x [expr {$sign * $lane_saeb_m4}]
     sa::stack $x [sa::track $row gate SAEB] up
     sa::m4v $x $bar_n $bar_p
 }
-sa::m4h $bar_n [sa::mx $lane_saeb] $lane_saeb
-sa::m4h $bar_p [sa::mx $lane_saeb] $lane_saeb
+sa::m4h $bar_n [sa::mx $lane_saeb_m4] $lane_saeb_m4
+sa::m4h $bar_p [sa::mx $lane_saeb_m4] $lane_saeb_m4
 
 puts "layout: routing the latch"
 
-# Join the latch straps across the ring gap
+# Join the latch straps across the ring gap. Both risers span from the lower
+# end of the NMOS straps to the upper end of the PMOS straps, so that they are
+# alike.
 set y_jog [sa::um [expr {($p_top + $n_bottom) / 2.0}]]
+set riser_low [tmc::min {*}[lmap net {X XB} {lindex [sa::strap $nlatch $net] 1}]]
+set riser_high [tmc::max {*}[lmap net {X XB} {lindex [sa::strap $pmos $net] 3}]]
 foreach net {X XB} {
     set low_strap [sa::strap $nlatch $net]
-    set high_strap [sa::strap $platch $net]
+    set high_strap [sa::strap $pmos $net]
     set x_low [sa::um [lindex [sa::centre $low_strap] 0]]
     set x_high [sa::um [lindex [sa::centre $high_strap] 0]]
-    sa::m3v $x_low [lindex $low_strap 3] [expr {$y_jog + $sa::pad}]
+    sa::m3v $x_low $riser_low [expr {$y_jog + $sa::pad}]
     sa::rect m3 [expr {[tmc::min $x_low $x_high] - $sa::pad}] [expr {$y_jog - $sa::pad}] \
         [expr {[tmc::max $x_low $x_high] + $sa::pad}] [expr {$y_jog + $sa::pad}]
-    sa::m3v $x_high [expr {$y_jog - $sa::pad}] [expr {[lindex $high_strap 1] + 2 * $sa::pad}]
+    sa::m3v $x_high [expr {$y_jog - $sa::pad}] $riser_high
 }
 
 # Join each reset drain to its latch node on the NMOS latch pair. Both links
@@ -584,21 +602,10 @@ set di_bottom [tmc::min [lindex [sa::track $input sd DI] 1] [lindex [sa::track $
 foreach {net sign row} [list DI -1 $prech_x DIB 1 $prech_xb] {
     set x [expr {$sign * $lane_di}]
     sa::via2 $x [sa::track $input sd $net]
-    sa::via2 $x [sa::track $feed gate $net]
+    sa::via2 $x [sa::track $pmos gate $net]
     set drain [sa::track $row sd $net]
     sa::via2 $x $drain
     sa::m3v $x [expr {$di_bottom - $sa::lip}] [expr {[lindex $drain 3] + $sa::lip}]
-}
-
-# Join the feed drains to the PMOS latch sources over their straps. Both
-# lanes run from the lower source track of the latch pair to the higher
-# drain track of the feed pair, so that they are alike.
-set nx_low [tmc::min [lindex [sa::track $platch sd NX] 1] [lindex [sa::track $platch sd NXB] 1]]
-set nx_high [tmc::max [lindex [sa::track $feed sd NX] 3] [lindex [sa::track $feed sd NXB] 3]]
-foreach net {NX NXB} {
-    set x [sa::um [lindex [sa::centre [sa::strap $platch $net]] 0]]
-    sa::via2 $x [sa::track $feed sd $net]
-    sa::m3v $x [expr {$nx_low - $sa::lip}] [expr {$nx_high + $sa::lip}]
 }
 
 puts "layout: routing the buffers"
@@ -613,13 +620,21 @@ foreach {sign net inverted out first_n second_n first_p second_p} [list \
     sa::bridge [sa::track $reset sd $net] [sa::track $first_n gate $net]
     sa::bridge [sa::track $first_n sd $inverted] [sa::track $second_n gate $inverted]
 
-    # Feed the first PMOS buffer from the PMOS latch's gate tracks, both risers
-    # starting at the lower of X and XB
-    set gate_low [tmc::min [lindex [sa::track $platch gate X] 1] [lindex [sa::track $platch gate XB] 1]]
+    # Feed the first PMOS buffer on metal 4 from the top of its latch riser,
+    # so that the feed does not cross the PMOS strip a second time. The feed
+    # lands a little inside the buffer's centre to keep clear of the SAEB lane.
+    set x_riser [sa::um [lindex [sa::centre [sa::strap $pmos $net]] 0]]
+    set x_feed [sa::um [expr {$x_first - $sign * 0.1}]]
+    set y_feed [sa::um [expr {$riser_high - $sa::via3_half - $sa::via3_end}]]
+    if {abs($x_feed) + $sa::m4_half + 0.3 > $lane_saeb_m4 - $sa::m4_half + 1e-6} {
+        error "the buffer feed on metal 4 reaches the SAEB lane"
+    }
     set gate_p [sa::track $first_p gate $net]
-    sa::via2 $x_first [sa::track $platch gate $net]
-    sa::via2 $x_first $gate_p
-    sa::m3v $x_first [expr {$gate_low - $sa::lip}] [expr {[lindex $gate_p 3] + $sa::lip}]
+    sa::via3 $x_riser $y_feed
+    sa::m3v $x_feed [expr {$y_feed - $sa::via3_half - $sa::via3_end}] [expr {[lindex $gate_p 3] + $sa::lip}]
+    sa::via3 $x_feed $y_feed
+    sa::via2 $x_feed $gate_p
+    sa::m4h $y_feed $x_riser $x_feed
 
     # Take the inverted node up to the PMOS buffers
     set drain_p [sa::extend [sa::track $first_p sd $inverted] [expr {$x_second + $sign * $sa::reach}]]

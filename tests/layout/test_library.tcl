@@ -138,6 +138,32 @@ check "translate moves every rectangle" [expr {
         [format %.3f [expr {[lindex [dict get $row bbox] 3] - 2}]]] &&
     [lindex [dict get $moved terms X] 0 1 1] == [lindex [dict get $row terms X] 0 1 1] - 2}]
 
+puts "test: building a p strip with short wires in an n-tap ring"
+set strip_sd [concat VDD {VDD NX X NX} {VDD NXB XB NXB} {VDD NXB XB NXB} {VDD NX X NX} VDD VDD]
+set strip [tmc::row demo_pstrip -type p -w 0.42 -l 0.35 -pattern DPQQPRSSRRSSRPQQPD \
+    -gates {D VDD P DI Q XB R DIB S X} -sd $strip_sd -gatetracks {VDD DI DIB VDD X XB VDD} \
+    -sdtracks {VDD NX NXB VDD XB X VDD} -straps {X VDD XB} -stubs own \
+    -alike {{DI DIB} {NX NXB} {X XB}} -shields VDD -trim {X XB} -at {0 20}]
+set strip_ring [tmc::guard_ring demo_pstrip_ring -type n -around [dict get $strip bbox] -net VDD]
+set full [length [lindex [dict get $strip terms DI] 0 1]]
+foreach net {X XB} {
+    set $net [lmap side {gate_tracks sd_tracks} {
+        length [lindex [lsearch -inline -index 0 [dict get $strip $side] $net] 1]
+    }]
+}
+check "trimmed tracks end at their own contacts, X and XB with one total length" [expr {
+    [lindex $X 0] < $full - 1 && [lindex $XB 1] < $full - 1 &&
+    abs([tcl::mathop::+ {*}$X] - [tcl::mathop::+ {*}$XB]) < 1e-6}] "(X $X, XB $XB)"
+set strap [lindex [lsearch -inline -index 0 [dict get $strip terms VDD] met3] 1]
+set outer [lindex [lsearch -all -inline -index 0 [dict get $strip sd_tracks] VDD] end 1]
+check "the VDD strap reaches the outer shield track" [expr {[lindex $strap 1] < [lindex $outer 1]}]
+refuses "an unknown -stubs value is refused" "*-stubs must be*" {
+    tmc::row bad_stubs -type p -w 0.42 -l 0.35 -pattern A -gates {A G} -sd {S D} -stubs some
+}
+refuses "a -trim net on no terminal is refused" "*-trim names*" {
+    tmc::row bad_trim -type p -w 0.42 -l 0.35 -pattern A -gates {A G} -sd {S D} -trim {Q}
+}
+
 puts "test: building via stacks"
 set stack [tmc::via_stack . -from li1 -to met3 -box {24 0 24.6 0.8}]
 check "stack li1 to met3 holds 4 mcon, 4 via1, 2 via2" \
@@ -156,7 +182,7 @@ refuses "a stack too small for a cut is refused" "*holds no*" {
 }
 
 foreach result [list $npair $nring $ppair $pring $split $split_ring $unit $unit_ring \
-        $latch $latch_ring $row $row_ring] {
+        $latch $latch_ring $row $row_ring $strip $strip_ring] {
     report_size $result
 }
 
@@ -174,6 +200,8 @@ set expected {
     demo_nlatch_ring tmc_ring {ptap VSS}
     demo_prow tmc_pattern DPPD|DQQD
     demo_prow_ring tmc_ring {ntap VDD}
+    demo_pstrip tmc_pattern DPQQPRSSRRSSRPQQPD
+    demo_pstrip_ring tmc_ring {ntap VDD}
 }
 set cells [list tmc_demo demo_via]
 foreach {cell key value} $expected {
@@ -268,6 +296,14 @@ set found [extract_devices demo_prow]
 set want [list [list $pfet PB VDD X 0.600 0.350] 2 [list $pfet QB VDD Y 0.600 0.350] 2 \
     [list $pfet VDD VDD VDD 0.600 0.350] 4]
 check "p row extracts both pieces and its strapped dummies" [same_counts $found $want] "(got: $found)"
+
+puts "test: extracting the p strip"
+set found [extract_devices demo_pstrip]
+set want [list [list $pfet DI NX VDD 0.420 0.350] 4 [list $pfet DIB NXB VDD 0.420 0.350] 4 \
+    [list $pfet XB NX X 0.420 0.350] 4 [list $pfet X NXB XB 0.420 0.350] 4 \
+    [list $pfet VDD VDD VDD 0.420 0.350] 2]
+check "p strip extracts the feed and latch fingers in series and its dummies on VDD" \
+    [same_counts $found $want] "(got: $found)"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -6,7 +6,7 @@ tyrmatchcells is a set of Magic Tcl procedures that draw matched layout on SKY13
 
 | Cell | Function | Status |
 | --- | --- | --- |
-| `sense_amp` | Latch-type sense amplifier for a bitline pair precharged to VDD | |
+| `sense_amp` | Double-tail latch sense amplifier for a bitline pair precharged to VDD | laid out, DRC and LVS clean; open rows in `signoff/pending` |
 
 ## Tools
 
@@ -22,6 +22,8 @@ You need the following tools on your path, with the sky130A PDK under `$PDK_ROOT
 
 The `signoff` command is part of the build machine. The project needs it but does not ship it, and no package provides it.
 
+Debian serves no package of Magic, so `.ci/run` can't install it and stops when it is missing; use the build machine's copy. Debian's `ngspice`, `netgen-lvs` and `xschem` are older than the build machine's copies, which the figures in `doc/` were made with.
+
 ## Building and testing
 
 Run both commands from the repository root:
@@ -34,3 +36,9 @@ make test
 `make` writes the schematic netlists, testbench decks and layouts under `build/`, and `make extract` adds the extracted netlists. `make test` runs the own tests listed in `tests/list.tcl` and then `signoff run signoff/sense_amp.toml`, and ends with a line `N passed, N failed`. Set `JOBS` to change how many own tests run at once (default 4). CI runs `bash .ci/run`, which installs the Debian packages of any missing tool and then runs both commands.
 
 The last line of `signoff run` begins with its verdict. Only `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so `make test` passes but the design is not signed off.
+
+## Documents
+
+- `doc/library.md`: the layout procedures, with an example call of each from your own Magic session
+- `doc/topology.md`: why the amplifier is a double-tail latch, with the runs that decided it
+- `doc/design_review.rst`: the findings of the plan's review and the test or run that covers each

@@ -39,6 +39,8 @@ A row is one strip of gates in the order of `-pattern`. Each letter is one gate,
 
 Every diffusion carries a column of licon and mcon with a metal 1 strap, and every gate has its own poly contact above the strip. The gate pitch is the larger of 0.48 um and L + 0.28 um, so that neighbouring poly contact pads keep their spacing. Gates are joined on metal 2 tracks above the strip and diffusions on metal 2 tracks below it. The diffusion tracks lie over the strip when all of them fit on it, and below it otherwise. Each track runs the full width of the row and is 0.28 um high, so a via2 can land anywhere on it. `-gatetracks` and `-sdtracks` set the order of the tracks, nearest the strip first. A net may have more than one track. By default each net gets one track, in the order in which it first appears. Every metal 1 column and gate strap runs across all the tracks of its side, so that each track crosses the same wires.
 
+With `-stubs own`, each metal 1 column and gate strap ends at the farthest track of its own net instead of crossing every track of its side. This cuts the coupling of a net to the tracks beyond its own, but a net far from the strip then has longer wires than a net near it. `-alike` lists groups of nets whose wires all reach the farthest track of any net in the group, as in `-alike {{DA DB}}`, so that both nets of a matched pair cross the same tracks. `-shields` lists nets, usually a rail, whose wires stop at the net's nearest track on each side. The further tracks of such a net then act as shields between other tracks, and the net's metal 3 strap joins all of them. `-trim` lists nets whose tracks run only from the first to the last contact of the net on that side. Trimmed tracks of a matched pair have one total length only where the pattern gives it, for example the gates and drains of a cross-coupled pair whose A units are outside its B units.
+
 A net that has tracks on both sides (a cross-coupled gate and drain, or an off rail that is also the source) is joined by a metal 3 strap over the row. The straps are spread evenly about the middle of the row, in the order of `-straps` and then of `-sdtracks`.
 
 | Extra key | Contents |
@@ -63,7 +65,7 @@ With `-split 1` and two sources (`-source {SA SB}`), the strip is broken at each
 
 A cross-coupled pair is drawn by naming each drain as the other device's gate, as in `-gates {OUTB OUT} -drains {OUT OUTB}`. The row then straps each gate track to its drain track on metal 3, at mirrored places about the middle of the row.
 
-`-gatetracks`, `-sdtracks` and `-straps` are passed to the row and replace the orders above. Note that the A gates sit beside the end dummies, so the A gate net couples more to the off net than the B gate net does. Where that matters, give the B gate track one more off-net neighbour than the A gate track, as in `-gatetracks {DI VDD DIB VDD}`.
+`-gatetracks`, `-sdtracks` and `-straps` are passed to the row and replace the orders above, and so are `-stubs`, `-alike`, `-shields` and `-trim`. Note that the A gates sit beside the end dummies, so the A gate net couples more to the off net than the B gate net does. Where that matters, give the B gate track one more off-net neighbour than the A gate track, as in `-gatetracks {DI VDD DIB VDD}`.
 
 ## Guard rings
 
@@ -102,7 +104,7 @@ Keep ndiff 0.34 um from any n-well (difftap.9) and n-wells 1.27 um apart unless 
 
 ## Checking
 
-The test builds an n pair and a cross-coupled n pair, a split n pair and a broken p row, each in its own ring, and a p pair and a p pair split unit by unit in n-tap rings, with via stacks beside them. It checks the results, the properties, Magic's `drc(full)` rules on the top cell and on a flattened copy, and the extracted netlists of the n pair, both split pairs and the p row. It writes its cells and `tmc_demo.gds` to `build/layout/test_library/` and ends with a line `N passed, N failed`:
+The test builds an n pair and a cross-coupled n pair, a split n pair and a broken p row, each in its own ring, a p pair and a p pair split unit by unit in n-tap rings, and a p strip that holds a feed pair and a cross-coupled pair in series, drawn with `-stubs own`, `-alike`, `-shields` and `-trim`, with via stacks beside them. It checks the results, the properties, Magic's `drc(full)` rules on the top cell and on a flattened copy, and the extracted netlists of the n pair, both split pairs, the p row and the p strip. It writes its cells and `tmc_demo.gds` to `build/layout/test_library/` and ends with a line `N passed, N failed`:
 
 ```sh
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/layout/test_library.tcl
