@@ -8,7 +8,8 @@ set layout_dir [file join $root build layout]
 set gds_dir [file join $root build gds]
 
 # Routing sizes above the rows. Via 3 and metal 4 are outside the library's
-# rule table, so their values (via3.1, via3.4, via3.5 and met4.3) are given here.
+# rule table, so their values (via3.1, via3.4, via3.5, met4.2 and met4.3) are
+# given here.
 namespace eval sa {
     variable pad [expr {[tmc::rule via2_size] / 2 + [tmc::rule m3_over_via2]}]
     variable lip [expr {[tmc::rule m3_over_via2] - [tmc::rule m2_over_via2]}]
@@ -17,6 +18,7 @@ namespace eval sa {
     variable via3_half [expr {(0.2 + 2 * 0.06) / 2}]
     variable m4_half [expr {0.2 / 2 + 0.065}]
     variable via3_end 0.09
+    variable m4_space 0.3
 }
 
 # Device sizes
@@ -222,26 +224,43 @@ proc sa::via3 {x y} {
     sa::rect m4 [expr {$x - $m4_half}] [expr {$y - $m4_half}] [expr {$x + $m4_half}] [expr {$y + $m4_half}]
 }
 
-# Stack from a track up to metal 4 at x. The metal 3 pad grows up or down from
-# the track until it has the kit's minimum area, and the via 3 sits in its
-# middle, whose height is returned.
-proc sa::stack {x rect direction} {
+# Metal 3 pad of a stack, grown up or down from the track until it has the
+# kit's minimum area
+proc sa::stack_pad {rect direction} {
     variable pad
     variable lip
-    sa::via2 $x $rect
     lassign $rect x0 y0 x1 y1
     set length [sa::um [expr {[tmc::rule m3_area] / (2 * $pad) + 0.01}]]
     if {$direction eq "up"} {
         set bottom [expr {$y0 - $lip}]
-        set top [expr {$bottom + $length}]
-    } else {
-        set top [expr {$y1 + $lip}]
-        set bottom [expr {$top - $length}]
+        return [list $bottom [expr {$bottom + $length}]]
     }
+    set top [expr {$y1 + $lip}]
+    list [expr {$top - $length}] $top
+}
+
+proc sa::stack_middle {rect direction} {
+    lassign [sa::stack_pad $rect $direction] bottom top
+    sa::um [expr {($bottom + $top) / 2}]
+}
+
+# Stack from a track up to metal 4 at x. The via 3 sits in the middle of the
+# pad unless a height on the pad is given, and its height is returned.
+proc sa::stack {x rect direction {via_y {}}} {
+    variable via3_half
+    variable via3_end
+    sa::via2 $x $rect
+    lassign [sa::stack_pad $rect $direction] bottom top
     sa::m3v $x $bottom $top
-    set middle [sa::um [expr {($bottom + $top) / 2}]]
-    sa::via3 $x $middle
-    return $middle
+    if {$via_y eq {}} {
+        set via_y [sa::stack_middle $rect $direction]
+    }
+    set end [expr {$via3_half + $via3_end}]
+    if {$via_y < $bottom + $end - 1e-6 || $via_y > $top - $end + 1e-6} {
+        error "via 3 at $via_y does not fit on the stack pad from $bottom to $top"
+    }
+    sa::via3 $x $via_y
+    return $via_y
 }
 
 # Join two tracks with a metal 3 riser at x
@@ -288,6 +307,36 @@ proc sa::to_top {ring rect x} {
     set half [expr {([lindex $rect 3] - $y0) / 2.0}]
     sa::rect m2 [expr {$x - $half}] $y0 [expr {$x + $half}] $ry1
     sa::rect v1 [expr {$x - $half}] $ry0 [expr {$x + $half}] [expr {$ry1 - $past}]
+}
+
+# Join a rail track of an outer row to the same rail of the next row inwards.
+# The outer track is extended under the inner row's outer end, where a metal 2
+# jog of one track width meets the inner track. The inner row's other tracks
+# must stay clear of the jog.
+proc sa::join_rails {outer inner net sign} {
+    set from [sa::track $outer sd $net]
+    set to [sa::track $inner sd $net]
+    set space [tmc::rule m2_space]
+    lassign $to tx0 ty0 tx1 ty1
+    set width [expr {$ty1 - $ty0}]
+    if {$sign < 0} {
+        set jog_x0 $tx0
+        set jog_x1 [expr {$tx0 + $width}]
+    } else {
+        set jog_x0 [expr {$tx1 - $width}]
+        set jog_x1 $tx1
+    }
+    set jog_y0 [tmc::min [lindex $from 1] [lindex $to 1]]
+    set jog_y1 [tmc::max [lindex $from 3] [lindex $to 3]]
+    foreach item [concat [dict get $inner sd_tracks] [dict get $inner gate_tracks]] {
+        lassign $item other rect
+        lassign $rect - y0 - y1
+        if {$other ne $net && $y1 > $jog_y0 - $space && $y0 < $jog_y1 + $space} {
+            error "the $net jog into [dict get $inner cell] meets its $other track"
+        }
+    }
+    sa::extend $from [expr {$sign < 0 ? $jog_x1 : $jog_x0}]
+    sa::rect m2 $jog_x0 $jog_y0 $jog_x1 $jog_y1
 }
 
 # Tie a track to both sides of a ring
@@ -513,9 +562,12 @@ foreach {row sign} [list $reset_x -1 $reset_xb 1] {
     }
 }
 
-# Tie the buffer rails to the nearer ring side
-foreach {row sign} [list $buf1_n -1 $buf2_n -1 $buf3_n 1 $buf4_n 1] {
-    sa::to_side $pring [sa::track $row sd VSS] $sign
+# Tie the buffer rails to the nearer ring side. The first NMOS buffer's VSS
+# track joins the second buffer's on metal 2 instead, because on its way to the
+# ring it can run at the height of the second buffer's output track.
+foreach {first second sign} [list $buf1_n $buf2_n -1 $buf3_n $buf4_n 1] {
+    sa::to_side $pring [sa::track $second sd VSS] $sign
+    sa::join_rails $second $first VSS $sign
 }
 foreach {row sign} [list $buf1_p -1 $buf2_p -1 $buf3_p 1 $buf4_p 1] {
     sa::to_side $nring [sa::track $row sd VDD] $sign
@@ -533,12 +585,22 @@ puts "layout: routing the enable"
 set tail_x [sa::um [expr {$sa::reach - [sa::width $footer] / 2.0}]]
 sa::riser $tail_x [sa::track $footer sd TAIL1] [sa::track $input sd TAIL1 1]
 
-# Take SAE along the axis on metal 4
+# Take SAE along the axis on metal 4, with its stack growing down from the
+# gate track
 sa::bridge [sa::track $footer gate SAE] [sa::track $enable_n gate SAE]
 lassign [sa::track $footer gate SAE] x0 y0
 lassign [sa::track $enable_n gate SAE] - - x1 y1
 set sae_x [sa::um [expr {$tail_x + $sa::pitch}]]
 set low [sa::stack $sae_x [list $x0 $y0 $x1 $y1] down]
+
+# Place the SAEB stack a pitch beside the SAE stack on the enable switch's
+# drain track. Its via 3 sits low on the pad, so that the SAEB bar keeps the
+# metal 4 spacing from the SAE wire once the drain tracks fit over the strip
+# and sit close under the gate track.
+set saeb_x [sa::um [tmc::max [sa::diff_centre $enable_n] [expr {$sae_x + $sa::pitch}]]]
+set saeb_n [sa::extend [sa::track $enable_n sd SAEB] [expr {$saeb_x + $sa::reach}]]
+set bar_n [tmc::min [sa::stack_middle $saeb_n down] \
+    [sa::um [expr {$low - 2 * $sa::m4_half - $sa::m4_space}]]]
 set sae_p [sa::track $enable_p gate SAE]
 sa::bridge $sae_p [sa::track $prech_x gate SAE]
 sa::bridge $sae_p [sa::track $prech_xb gate SAE]
@@ -547,9 +609,7 @@ sa::m4h $low $sae_x 0
 sa::m4v 0 $low $high
 
 # Take SAEB on metal 4 to both reset gates
-set saeb_n [sa::track $enable_n sd SAEB]
-set saeb_x [sa::diff_centre $enable_n]
-set bar_n [sa::stack $saeb_x $saeb_n down]
+sa::stack $saeb_x $saeb_n down $bar_n
 set bar_p [sa::stack 0 [sa::track $enable_p sd SAEB] up]
 # Each lane stacks onto the outer end of its reset gate track, to leave room
 # for the buffer feeds inside it

@@ -195,8 +195,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 370 -20 0 0 {name=MFT1
-L=0.35
-W=0.42
+L=0.15
+W=0.84
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -214,7 +214,7 @@ C {lab_pin.sym} 460 -150 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 490 -20 0 1 {name=l10 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -270 0 0 {name=MPD1
 L=0.35
-W=1.68
+W=3.36
 nf=4
 mult=1
 model=pfet_01v8_lvt
@@ -222,7 +222,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -270 0 1 {name=MPD2
 L=0.35
-W=1.68
+W=3.36
 nf=4
 mult=1
 model=pfet_01v8_lvt
@@ -230,7 +230,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -150 0 1 {name=MPL1
 L=0.35
-W=1.68
+W=3.36
 nf=4
 mult=1
 model=pfet_01v8_lvt
@@ -238,7 +238,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -150 0 0 {name=MPL2
 L=0.35
-W=1.68
+W=3.36
 nf=4
 mult=1
 model=pfet_01v8_lvt
@@ -302,7 +302,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 -90 0 0 {name=MSN
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -322,7 +322,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -90 0 0 {name=MB1N
 L=0.15
-W=0.84
+W=1.26
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -334,7 +334,7 @@ C {lab_pin.sym} 2420 -230 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 2420 -90 0 1 {name=l34 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 -230 0 0 {name=MB2P
 L=0.35
-W=0.84
+W=1.68
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -342,7 +342,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2580 -90 0 0 {name=MB2N
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -360,7 +360,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 -90 0 0 {name=MB3N
 L=0.15
-W=0.84
+W=1.26
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -372,7 +372,7 @@ C {lab_pin.sym} 3040 -230 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 3040 -90 0 1 {name=l40 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -230 0 0 {name=MB4P
 L=0.35
-W=0.84
+W=1.68
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -380,7 +380,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 -90 0 0 {name=MB4N
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 model=nfet_01v8_lvt
