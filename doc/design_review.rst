@@ -24,7 +24,10 @@ part; the part stands in ``signoff/pending`` until it is built.
        Every end and A/B diffusion is the common source, and a dummy has its gate on the off rail and both
        diffusions on the common source. Pairs that share no net are split by diffusion breaks.
      - Row ``offset_layout`` of ``signoff run signoff/sense_amp.toml`` (extracted netlist, no mismatch, every
-       corner). The ``lvs`` check of ``sense_amp``. Layout-check cases with a dummy diffusion on a drain net and a
+       corner; -1.9 to -0.4 mV at the five corners that decide). The ``lvs`` check of ``sense_amp``. The dummies
+       of the input pair and of the PMOS latch have their gate on the common source rather than on the rail,
+       because the sign-off LVS drops a dummy only when its gate and both diffusions are on one net; with the
+       source at or above VSS the dummy is off either way. Layout-check cases with a dummy diffusion on a drain net and a
        dummy gate on a signal net come with the layout check (``tyrmatchcells:check:layout``).
    * - R2
      - high
@@ -34,8 +37,9 @@ part; the part stands in ``signoff/pending`` until it is built.
        0.9 VDD and the other below 0.1 VDD, and any other outcome or a result at a range end prints no figure.
        ``resolved_100mv`` is judged 1 ns after SAE.
      - ``tests/test_offset_unresolved.tcl`` (a latch that can't resolve leaves the row without a figure). Row
-       ``offset_layout`` at ss_cold. The ``narrow_input`` fault comes with the ramped-input bench
-       (``tyrmatchcells:fault:narrow_input``).
+       ``offset_layout`` at ss_cold, which gives no figure yet because the extracted amplifier does not decide near
+       its offset inside the window at the ss corners (``sense_amp:spec:offset`` in ``signoff/pending``). The
+       ``narrow_input`` fault comes with the ramped-input bench (``tyrmatchcells:fault:narrow_input``).
    * - R3
      - high
      - A plain StrongARM at a bitline common mode of VDD - 50 mV refers its NMOS latch to the input with a gain

@@ -66,3 +66,31 @@ output buffers and their loads most of the rest. The precharge part is the two n
 pair's source node, which the pair charges through its gate capacitance each cycle, so it grows with the input
 pair's area. The latch part is large because both latch nodes rise together until the latch regenerates. Both
 parts are the sizing procedure's to trade against the offset row.
+
+## After layout
+
+The first layout, with the sizes of the study, ran 1.1 to 3.0 ns from SAE to the output on its extracted netlist,
+because the matched rows and their routing add about 100 fF of wiring, 18 fF of it on each latch node. The
+amplifier was then resized for speed: a footer of 0.84/0.15 um, feed and PMOS-latch fingers of 0.84 um, and larger
+output buffers (`cells/sense_amp/sizes.tcl` holds the sizes). The netlist in `benches/topology/` keeps the sizes
+of the study.
+
+`signoff run signoff/sense_amp.toml` on the resized layout gave these figures on the extracted netlist. Rows that
+are not met stand in `signoff/pending`.
+
+| Corner | Offset, sigma (mV) | Samples with a figure | offset_layout (mV) | Delay (ns) | Energy (fJ) |
+| --- | --- | --- | --- | --- | --- |
+| tt | | | -0.70 | 0.95 | 248 |
+| tt_cold | 31.6, 10.2 | 39 of 40 | -0.40 | 0.95 | 227 |
+| tt_hot | 32.8, 10.5 | 40 of 40 | -1.25 | 0.92 | 292 |
+| ss_cold | no figure | 0 of 40 | no figure | 1.47 | |
+| ss_hot | no figure | 1 of 40 | no figure | 1.31 | |
+| ff_cold | 30.0, 9.7 | 40 of 40 | -0.82 | 0.65 | |
+| ff_hot | 41.3, 13.1 | 40 of 40 | -1.92 | 0.66 | |
+
+At the ss corners the latch regenerates too slowly to decide the last bisection steps within the 4 ns window, so
+those samples print no offset. The first stage leaves both latch nodes rising together through two PMOS in
+series, and at 1.14 V on slow devices the cross-coupled pair near its trip point has little gain. The energy is
+about three times the specification's limit, because every internal node swings fully each cycle and the wiring
+doubles their capacitance. Both call for another look at the second stage and the layout's tracks, with the
+sizing procedure.
