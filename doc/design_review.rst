@@ -24,7 +24,7 @@ part; the part stands in ``signoff/pending`` until it is built.
        Every end and A/B diffusion is the common source, and a dummy has its gate on the off rail and both
        diffusions on the common source. Pairs that share no net are split by diffusion breaks.
      - Row ``offset_layout`` of ``signoff run signoff/sense_amp.toml`` (extracted netlist, no mismatch, every
-       corner; -1.9 to -0.4 mV at the five corners that decide). The ``lvs`` check of ``sense_amp``. The dummies
+       corner; -1.5 to -0.3 mV at the five corners that decide). The ``lvs`` check of ``sense_amp``. The dummies
        of the input pair and of the PMOS latch have their gate on the common source rather than on the rail,
        because the sign-off LVS drops a dummy only when its gate and both diffusions are on one net; with the
        source at or above VSS the dummy is off either way. Layout-check cases with a dummy diffusion on a drain net and a

@@ -195,7 +195,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 370 -20 0 0 {name=MFT1
-L=0.15
+L=0.2
 W=0.84
 nf=1
 mult=1

@@ -8,7 +8,7 @@
 
 set sizes {
     input     {type n w 1.0  l 0.35 fingers 4}
-    footer    {type n w 0.84 l 0.15 fingers 1}
+    footer    {type n w 0.84 l 0.2 fingers 1}
     precharge {type p w 0.42 l 0.35 fingers 1}
     feed      {type p w 0.84 l 0.35 fingers 4}
     platch    {type p w 0.84 l 0.35 fingers 4}

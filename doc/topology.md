@@ -71,7 +71,7 @@ parts are the sizing procedure's to trade against the offset row.
 
 The first layout, with the sizes of the study, ran 1.1 to 3.0 ns from SAE to the output on its extracted netlist,
 because the matched rows and their routing add about 100 fF of wiring, 18 fF of it on each latch node. The
-amplifier was then resized for speed: a footer of 0.84/0.15 um, feed and PMOS-latch fingers of 0.84 um, and larger
+amplifier was then resized for speed: a footer of 0.84/0.2 um, feed and PMOS-latch fingers of 0.84 um, and larger
 output buffers (`cells/sense_amp/sizes.tcl` holds the sizes). The netlist in `benches/topology/` keeps the sizes
 of the study.
 
@@ -80,13 +80,17 @@ are not met stand in `signoff/pending`.
 
 | Corner | Offset, sigma (mV) | Samples with a figure | offset_layout (mV) | Delay (ns) | Energy (fJ) |
 | --- | --- | --- | --- | --- | --- |
-| tt | | | -0.70 | 0.95 | 248 |
-| tt_cold | 31.6, 10.2 | 39 of 40 | -0.40 | 0.95 | 227 |
-| tt_hot | 32.8, 10.5 | 40 of 40 | -1.25 | 0.92 | 292 |
-| ss_cold | no figure | 0 of 40 | no figure | 1.47 | |
-| ss_hot | no figure | 1 of 40 | no figure | 1.31 | |
-| ff_cold | 30.0, 9.7 | 40 of 40 | -0.82 | 0.65 | |
-| ff_hot | 41.3, 13.1 | 40 of 40 | -1.92 | 0.66 | |
+| tt | | | -0.52 | 0.97 | 247 |
+| tt_cold | 32.5, 10.4 | 37 of 40 | -0.27 | 0.97 | 227 |
+| tt_hot | 31.7, 10.0 | 40 of 40 | -0.95 | 0.96 | 291 |
+| ss_cold | no figure | 0 of 40 | no figure | 1.49 | |
+| ss_hot | no figure | 1 of 40 | no figure | 1.36 | |
+| ff_cold | 29.5, 9.4 | 40 of 40 | -0.64 | 0.67 | |
+| ff_hot | 38.0, 12.0 | 40 of 40 | -1.50 | 0.69 | |
+
+A footer of 0.84/0.15 um made the amplifier 15 to 42 ps faster at the tt corners but raised the offset at ff_hot
+to 41.3 mV, and one of 0.84/0.25 um put the delay at tt 5 ps over the limit, so the footer is 0.84/0.2 um. Both
+were whole `signoff run` passes on the extracted netlist; neither is kept.
 
 At the ss corners the latch regenerates too slowly to decide the last bisection steps within the 4 ns window, so
 those samples print no offset. The first stage leaves both latch nodes rising together through two PMOS in
