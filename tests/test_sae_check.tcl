@@ -5,7 +5,7 @@ source [file join $here lib.tcl]
 source [file join $here .. checks sae_charge.tcl]
 set cases [file join $here cases]
 
-# gate capacitance by hand: n 2 x 0.5 and p 1 x 0.35 on SAE
+# expected gate capacitance of n 2 x 0.5 and p 1 x 0.35 on SAE
 set devices [tmc_netlist::devices $cases/sae_devices.spice]
 passes "reads three transistors and a continued card" {
     if {[llength $devices] != 3} {error "found [llength $devices]"}

@@ -1,7 +1,8 @@
 # Sense amplifier device sizes
 #
-# Sized by hand: the input pair from the kit's Pelgrom coefficient, the rest
-# for speed after the first layout; see doc/topology.md.
+# Sized before the sizing procedure exists: the input pair from the kit's
+# Pelgrom coefficient, the rest for speed after the first layout; see
+# doc/topology.md.
 # Each entry gives the device type, the width of one finger and the gate length
 # in um, and the number of fingers of each device. Pairs are drawn as ABBA
 # pairs of two-finger units, so their finger count is 4.

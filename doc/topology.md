@@ -27,7 +27,7 @@ in about 150 ps and the samples spread by tens of millivolts, because the latch 
 
 ## Results
 
-Runs from the repository root after `make netlists`. The hand netlists give no diffusion areas, so junction
+Runs from the repository root after `make netlists`. The SPICE netlists of the study give no diffusion areas, so junction
 capacitance is left out for both candidates alike. Offset is |mean| + 3 sigma of 40 samples and sigma is the
 sample's; energy is the mean of both polarities with the SAE charge counted on its rising edge.
 
@@ -90,7 +90,7 @@ are not met stand in `signoff/pending`.
 
 A footer of 0.84/0.15 um made the amplifier 15 to 42 ps faster at the tt corners but raised the offset at ff_hot
 to 41.3 mV, and one of 0.84/0.25 um put the delay at tt 5 ps over the limit, so the footer is 0.84/0.2 um. Both
-were whole `signoff run` passes on the extracted netlist; neither is kept.
+were measured by a whole `signoff run` on the extracted netlist, and neither is kept.
 
 At the ss corners the latch regenerates too slowly to decide the last bisection steps within the 4 ns window, so
 those samples print no offset. The first stage leaves both latch nodes rising together through two PMOS in
