@@ -2,6 +2,15 @@
 
 namespace eval tmc_netlist {}
 
+# Read a netlist with its continuation lines joined to their cards
+proc tmc_netlist::cards {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+    return $text
+}
+
 # Return the path of a cell's extracted netlist, or fail when it is missing,
 # holds no subcircuit of the cell, or is older than the layout or schematic
 # it was extracted from.
@@ -19,9 +28,7 @@ proc tmc_netlist::fresh {cell {root .}} {
             error "extracted netlist $path is older than $source; run make extract"
         }
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [tmc_netlist::cards $path]
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]} {
         error "extracted netlist $path has no .subckt $cell"
     }
@@ -31,12 +38,7 @@ proc tmc_netlist::fresh {cell {root .}} {
 # Read the transistors of a netlist as a list of dicts with the keys name,
 # d, g, s, b, model, w and l (um). A card that can't be read fails.
 proc tmc_netlist::devices {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
-    # join continuation lines
-    regsub -all {\n\+} $text { } text
+    set text [tmc_netlist::cards $path]
 
     set devices {}
     foreach line [split $text \n] {
@@ -99,9 +101,7 @@ proc tmc_netlist::number {word line} {
 
 # Sum the capacitors (fF) that have one terminal on the net
 proc tmc_netlist::wiring_cap {path net} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [tmc_netlist::cards $path]
     set total 0.0
     foreach line [split $text \n] {
         if {![regexp -nocase {^c} $line]} {

@@ -15,6 +15,7 @@ passes "gate capacitance on SAE" {
 }
 passes "wiring capacitance on SAE" {near [tmc_netlist::wiring_cap $cases/sae_devices.spice SAE] 1.25}
 passes "no wiring on a net without capacitors" {near [expr {[tmc_netlist::wiring_cap $cases/sae_devices.spice OUT] + 1}] 1}
+passes "continued capacitor card" {near [tmc_netlist::wiring_cap $cases/continued_cap.spice SAE] 0.5}
 fails "garbled capacitor value" "can't read the capacitance*" {tmc_netlist::wiring_cap $cases/garbled_cap.spice SAE}
 fails "no gate on the net" "no transistor*" {tmc_sae::gate_cap $devices NOSUCH}
 fails "garbled transistor card" "can't read the transistor card*" {tmc_netlist::devices $cases/garbled_card.spice}
