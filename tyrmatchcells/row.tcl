@@ -204,6 +204,12 @@ proc tmc::row {name args} {
     }
 
     # Wire each diffusion column down to its S/D tracks
+    # A net outside every -alike group reaches only its own tracks
+    foreach net [concat $gate_list $sd_nets] {
+        if {![dict exists $reach $net]} {
+            dict set reach $net [list $net]
+        }
+    }
     foreach item $columns {
         lassign $item net xc
         set cx0 [expr {$xc - $half_licon}]
@@ -214,7 +220,7 @@ proc tmc::row {name args} {
         set bottom $column_bottom
         if {$own} {
             set bottom [expr {$contact_inset - [tmc::r m1_over_mcon_one]}]
-            set group [expr {[dict exists $reach $net] ? [dict get $reach $net] : [list $net]}]
+            set group [dict get $reach $net]
             foreach row $sd_rows {
                 if {[lindex $row 0] in $group} {
                     set bottom [tmc::min $bottom [expr {[lindex $row 1] - $via_extra}]]
@@ -243,7 +249,7 @@ proc tmc::row {name args} {
         tmc::Rect mcon $cx0 $contact_y $cx1 [expr {$contact_y + $licon}]
         set top $stub_top
         if {$own} {
-            set group [expr {[dict exists $reach $net] ? [dict get $reach $net] : [list $net]}]
+            set group [dict get $reach $net]
             set top 0
             foreach row $gate_rows {
                 if {[lindex $row 0] in $group} {
