@@ -11,8 +11,20 @@ namespace eval tmc {
     }
 }
 
-# Convert micrometres to internal units, refusing values off the grid
-proc tmc::du {um} {
+# Tell whether a value is a number. String is double accepts NaN, which abs refuses.
+proc tmc::IsNumber {value} {
+    expr {[string is double -strict $value] && ![catch {expr {abs($value)}}]}
+}
+
+# Convert micrometres to internal units, refusing garbled, far or off-grid values
+proc tmc::du {um {what "a size"}} {
+    if {![tmc::IsNumber $um]} {
+        error "tmc: $what must be a number of micrometres, got {$um}"
+    }
+    set reach [tmc::limit max_coordinate]
+    if {abs($um) > $reach} {
+        error "tmc: $what of $um um is beyond the library limit of $reach um from the origin"
+    }
     set units [expr {$um / [tmc::rule grid]}]
     set rounded [expr {round($units)}]
     if {abs($units - $rounded) > 1e-6} {
@@ -31,11 +43,11 @@ proc tmc::um {units} {
     return [format %.3f [expr {$units * [tmc::rule grid]}]]
 }
 
-proc tmc::du_rect {rect} {
+proc tmc::du_rect {rect {what "a rectangle"}} {
     if {[llength $rect] != 4} {
-        error "tmc: a rectangle needs four coordinates, got {$rect}"
+        error "tmc: $what needs four coordinates, got {$rect}"
     }
-    lassign [lmap value $rect {tmc::du $value}] x0 y0 x1 y1
+    lassign [lmap value $rect {tmc::du $value $what}] x0 y0 x1 y1
     if {$x1 <= $x0 || $y1 <= $y0} {
         error "tmc: empty rectangle {$rect}"
     }
@@ -50,8 +62,18 @@ proc tmc::min {args} {
     tcl::mathfunc::min {*}$args
 }
 
-# Parse -key value options against defaults; keys in required must be given
-proc tmc::Options {arguments defaults required} {
+# Refuse a box in internal units with a side beyond the library limit
+proc tmc::CheckSides {what x0 y0 x1 y1} {
+    set most [tmc::limit max_side]
+    set side [tmc::max [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+    if {$side > [tmc::du $most]} {
+        error "tmc: $what has a side of [tmc::um $side] um, above the library limit of $most um"
+    }
+}
+
+# Parse -key value options against defaults. Keys in required must be given,
+# and every item of the keys in names must be a name that is not blank.
+proc tmc::Options {arguments defaults required {names {}}} {
     if {[llength $arguments] % 2} {
         error "tmc: options must come in pairs: $arguments"
     }
@@ -63,8 +85,15 @@ proc tmc::Options {arguments defaults required} {
         dict set options $key $value
     }
     foreach key $required {
-        if {[dict get $options $key] eq ""} {
+        if {[string trim [dict get $options $key]] eq ""} {
             error "tmc: option $key is required"
+        }
+    }
+    foreach key $names {
+        foreach item [dict get $options $key] {
+            if {[string trim $item] eq ""} {
+                error "tmc: $key holds an empty name: {[dict get $options $key]}"
+            }
         }
     }
     return $options
@@ -225,6 +254,9 @@ proc tmc::CheckGrid {} {
 # units). The result dict, in local units, comes back in the edit cell's micrometres.
 proc tmc::Emit {name properties at result} {
     variable shapes
+    if {[string trim $name] eq ""} {
+        error "tmc: the cell name is empty"
+    }
     tmc::CheckGrid
     if {[llength $shapes] == 0} {
         error "tmc: nothing to draw for $name"
@@ -270,5 +302,5 @@ proc tmc::At {at} {
     if {[llength $at] != 2} {
         error "tmc: -at needs {x y}, got {$at}"
     }
-    lmap value $at {tmc::du $value}
+    lmap value $at {tmc::du $value -at}
 }

@@ -23,13 +23,13 @@ proc tmc::RingMargin {type width} {
 }
 
 proc tmc::guard_ring {name args} {
-    set o [tmc::Options $args {-type p -box {} -around {} -net {} -width {}} {-net}]
+    set o [tmc::Options $args {-type p -box {} -around {} -net {} -width {}} {-net} {-net}]
     set type [dict get $o -type]
     if {$type ni {n p}} {
         error "tmc: -type must be p (p-tap) or n (n-tap in n-well), got $type"
     }
     set width [dict get $o -width]
-    set width [expr {$width eq "" ? [tmc::RingWidth] : [tmc::du $width]}]
+    set width [expr {$width eq "" ? [tmc::RingWidth] : [tmc::du $width -width]}]
     if {$width < [tmc::RingWidth] || ($width - [tmc::r licon_size]) % 2} {
         error "tmc: ring width must be at least [tmc::um [tmc::RingWidth]] um and leave\
             an even number of grid steps beside the contacts"
@@ -37,18 +37,19 @@ proc tmc::guard_ring {name args} {
 
     # Take the outer box as given, or grow it around the contents
     if {[dict get $o -box] ne "" && [dict get $o -around] eq ""} {
-        lassign [tmc::du_rect [dict get $o -box]] bx0 by0 bx1 by1
+        lassign [tmc::du_rect [dict get $o -box] -box] bx0 by0 bx1 by1
     } elseif {[dict get $o -around] ne "" && [dict get $o -box] eq ""} {
         set margin [tmc::RingMargin $type $width]
-        lassign [tmc::du_rect [dict get $o -around]] ax0 ay0 ax1 ay1
+        lassign [tmc::du_rect [dict get $o -around] -around] ax0 ay0 ax1 ay1
         lassign [list [expr {$ax0 - $margin}] [expr {$ay0 - $margin}] \
             [expr {$ax1 + $margin}] [expr {$ay1 + $margin}]] bx0 by0 bx1 by1
     } else {
         error "tmc: give exactly one of -box and -around"
     }
+    set outer [tmc::um $bx0],[tmc::um $by0]-[tmc::um $bx1],[tmc::um $by1]
+    tmc::CheckSides "ring $outer" $bx0 $by0 $bx1 $by1
     set wide [expr {$bx1 - $bx0}]
     set high [expr {$by1 - $by0}]
-    set outer [tmc::um $bx0],[tmc::um $by0]-[tmc::um $bx1],[tmc::um $by1]
 
     # Place the ring's edges in the cell's own coordinates
     set well [expr {$type eq "n" ? [tmc::r nwell_over_ntap] : 0}]

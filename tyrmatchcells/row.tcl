@@ -13,10 +13,15 @@ proc tmc::Unique {items} {
     return $seen
 }
 
-# Check a device size against the kit's limits
+# Check a device type and size against the kit's rules and the library's limits
 proc tmc::CheckDevice {type w l} {
     if {$type ni {n p}} {
         error "tmc: -type must be n or p, got $type"
+    }
+    foreach {option value} [list -w $w -l $l] {
+        if {![tmc::IsNumber $value]} {
+            error "tmc: $option must be a number of micrometres, got {$value}"
+        }
     }
     if {$w < [tmc::rule fet_width] - 1e-9} {
         error "tmc: W = $w um is below [tmc::rule fet_width] um ([tmc::rule_name fet_width])"
@@ -28,13 +33,19 @@ proc tmc::CheckDevice {type w l} {
         error "tmc: pfet_01v8_lvt needs L >= [tmc::rule pfet_lvt_length] um\
             ([tmc::rule_name pfet_lvt_length]), got $l"
     }
+    if {$w > [tmc::limit max_width] + 1e-9} {
+        error "tmc: W = $w um is above the library limit of [tmc::limit max_width] um per finger"
+    }
+    if {$l > [tmc::limit max_length] + 1e-9} {
+        error "tmc: L = $l um is above the library limit of [tmc::limit max_length] um"
+    }
 }
 
 proc tmc::row {name args} {
     set o [tmc::Options $args {
         -type n -w {} -l {} -pattern {} -gates {} -sd {}
         -gatetracks {} -sdtracks {} -straps {} -stubs full -alike {} -shields {} -trim {} -at {0 0}
-    } {-w -l -pattern -gates -sd}]
+    } {-w -l -pattern -gates -sd} {-gates -sd -gatetracks -sdtracks -straps -alike -shields -trim}]
     set own [expr {[dict get $o -stubs] eq "own"}]
     if {[dict get $o -stubs] ni {full own}} {
         error "tmc: -stubs must be full or own, got [dict get $o -stubs]"
@@ -65,6 +76,10 @@ proc tmc::row {name args} {
             error "tmc: pattern $pattern has an empty piece"
         }
     }
+    if {[llength $letters] > [tmc::limit max_gates]} {
+        error "tmc: pattern has [llength $letters] gates, above the library limit of\
+            [tmc::limit max_gates]"
+    }
     foreach letter [tmc::Unique $letters] {
         if {![dict exists $gate_nets $letter]} {
             error "tmc: -gates has no net for letter $letter of pattern $pattern"
@@ -75,8 +90,17 @@ proc tmc::row {name args} {
         error "tmc: pattern $pattern has $diffusions diffusions, -sd lists [llength $sd_nets]"
     }
 
-    # Order the tracks, nearest the strip first, and check every net has one
+    # Refuse a net in the wiring options that the row does not have
     set gate_list [lmap letter $letters {dict get $gate_nets $letter}]
+    foreach option {-alike -shields -straps -trim} {
+        foreach net [concat {*}[dict get $o $option]] {
+            if {$net ni $gate_list && $net ni $sd_nets} {
+                error "tmc: $option names $net, which is on no gate or diffusion"
+            }
+        }
+    }
+
+    # Order the tracks, nearest the strip first, and check every net has one
     set gate_tracks [dict get $o -gatetracks]
     if {$gate_tracks eq ""} {
         set gate_tracks [tmc::Unique $gate_list]
@@ -272,11 +296,6 @@ proc tmc::row {name args} {
 
     # Run every track over the full row, or a trimmed net's track from its
     # first to its last contact on that side, and label each net once
-    foreach net [dict get $o -trim] {
-        if {$net ni $gate_list && $net ni $sd_nets} {
-            error "tmc: -trim names $net, which is on no gate or diffusion"
-        }
-    }
     set centres [concat [lmap item $columns {lindex $item 1}] [lmap item $stubs {lindex $item 1}]]
     set terms {}
     set track_lists {}
@@ -364,7 +383,8 @@ proc tmc::pair {name args} {
     set o [tmc::Options $args {
         -type n -w {} -l {} -gates {} -drains {} -source {} -off {} -split 0
         -gatetracks {} -sdtracks {} -straps {} -stubs full -alike {} -shields {} -trim {} -at {0 0}
-    } {-w -l -gates -drains -source -off}]
+    } {-w -l -gates -drains -source -off} {-gates -drains -source -off -gatetracks -sdtracks
+        -straps -alike -shields -trim}]
     lassign [dict get $o -gates] gate_a gate_b
     lassign [dict get $o -drains] drain_a drain_b
     set source [dict get $o -source]

@@ -2,6 +2,7 @@
 
 namespace eval tmc {
     variable rules [dict create]
+    variable limits [dict create]
 }
 
 # Record one rule value in micrometres with the kit rule that sets it
@@ -85,6 +86,20 @@ tmc::Rule m3_area                  0.240  m3.6
 tmc::Rule ndiff_nwell_space        0.340  difftap.9
 tmc::Rule nwell_space              1.270  nwell.2a
 
+# Record one library limit with a note on what it bounds
+proc tmc::Limit {key value note} {
+    variable limits
+    dict set limits $key [list $value $note]
+}
+
+# Library limits, not kit rules. They keep a mistyped size from reaching Magic,
+# which crashes or misplaces cells on coordinates near its integer range.
+tmc::Limit max_width       100    "finger width in um"
+tmc::Limit max_length      20     "gate length in um"
+tmc::Limit max_gates       500    "gates in one row"
+tmc::Limit max_side        1000   "side of a ring or via stack box in um"
+tmc::Limit max_coordinate  100000 "distance of any coordinate from the origin in um"
+
 # Return a rule value in micrometres
 proc tmc::rule {key} {
     variable rules
@@ -98,4 +113,13 @@ proc tmc::rule {key} {
 proc tmc::rule_name {key} {
     variable rules
     return [lindex [dict get $rules $key] 1]
+}
+
+# Return a library limit
+proc tmc::limit {key} {
+    variable limits
+    if {![dict exists $limits $key]} {
+        error "tmc: no limit named $key"
+    }
+    return [lindex [dict get $limits $key] 0]
 }

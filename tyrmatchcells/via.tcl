@@ -47,7 +47,8 @@ proc tmc::via_stack {name args} {
     if {$from < 0 || $from > 2 || $to <= $from} {
         error "tmc: -from must be li1, met1 or met2 and -to a higher metal up to met3"
     }
-    lassign [tmc::du_rect [dict get $o -box]] x0 y0 x1 y1
+    lassign [tmc::du_rect [dict get $o -box] -box] x0 y0 x1 y1
+    tmc::CheckSides "box {[dict get $o -box]}" $x0 $y0 $x1 $y1
     set wide [expr {$x1 - $x0}]
     set high [expr {$y1 - $y0}]
     set bottom [lindex $stack_layers $from]

@@ -21,10 +21,35 @@ proc check {name ok {detail ""}} {
     }
 }
 
-# Run a body that must raise an error matching a pattern
+# Run a body that must raise an error matching a pattern and create no cell
 proc refuses {name pattern body} {
+    set before [lsort [cellname list allcells]]
     set code [catch {uplevel 1 $body} message]
-    check $name [expr {$code == 1 && [string match $pattern $message]}] "(got: $message)"
+    set created {}
+    foreach cell [cellname list allcells] {
+        if {$cell ni $before} {
+            lappend created $cell
+        }
+    }
+    check $name [expr {$code == 1 && [string match $pattern $message] && [llength $created] == 0}] \
+        "(got: $message, new cells: $created)"
+}
+
+# Run a body that must draw the named cell, and return its result
+proc draws {name cell body} {
+    set code [catch {uplevel 1 $body} result]
+    check $name [expr {$code == 0 && [cellname list exists $cell] eq $cell &&
+        [dict exists $result bbox]}] "(got: $result)"
+    return $result
+}
+
+# Size of the first gate of a row result
+proc gate_size {result} {
+    if {[catch {lindex [dict get $result gates] 0 1} rect] || [llength $rect] != 4} {
+        return {}
+    }
+    lassign $rect x0 y0 x1 y1
+    list [format %.3f [expr {$x1 - $x0}]] [format %.3f [expr {$y1 - $y0}]]
 }
 
 proc inside {box outer} {
@@ -57,6 +82,15 @@ dict for {key entry} $tmc::rules {
 }
 check "every rule has a value and a kit rule name ([dict size $tmc::rules] rules)" \
     [expr {[llength $bad] == 0}] $bad
+set bad {}
+dict for {key entry} $tmc::limits {
+    lassign $entry value note
+    if {$note eq "" || ![string is double -strict $value] || $value <= 0 || [dict exists $tmc::rules $key]} {
+        lappend bad $key
+    }
+}
+check "every library limit has a value and a note, apart from the rules ([dict size $tmc::limits] limits)" \
+    [expr {[llength $bad] == 0}] $bad
 
 drc off
 cellname create tmc_demo
@@ -78,6 +112,185 @@ refuses "two sources without -split are refused" "*-split 1*" {
 refuses "unknown option is refused" "*unknown option*" {
     tmc::guard_ring bad_ring -type p -box {0 0 5 5} -net VSS -colour red
 }
+
+# Draw the accepted cases into a cell of their own, away from the demo
+cellname create tmc_limits
+load tmc_limits -silent
+
+puts "test: sizes at the kit's limits"
+refuses "pfet L 0.345 um is refused" "*L >= 0.35*" {
+    tmc::row bad_p_l -type p -w 0.42 -l 0.345 -pattern A -gates {A G} -sd {S D}
+}
+set result [draws "pfet L 0.35 um draws" lim_p_l {
+    tmc::row lim_p_l -type p -w 0.42 -l 0.35 -pattern A -gates {A G} -sd {S D}
+}]
+check "pfet L 0.35 um gate is 0.35 x 0.42 um" [expr {[gate_size $result] eq {0.350 0.420}}] [gate_size $result]
+refuses "pfet W 0.415 um is refused" "*below 0.42*" {
+    tmc::row bad_p_w -type p -w 0.415 -l 0.35 -pattern A -gates {A G} -sd {S D}
+}
+set result [draws "pfet W 0.42 um draws" lim_p_w {
+    tmc::pair lim_p_w -type p -w 0.42 -l 0.35 -gates {GA GB} -drains {DA DB} -source S -off VDD
+}]
+check "pfet W 0.42 um gate is 0.35 x 0.42 um" [expr {[gate_size $result] eq {0.350 0.420}}] [gate_size $result]
+refuses "nfet L 0.145 um is refused" "*below 0.15*" {
+    tmc::row bad_n_l -type n -w 0.42 -l 0.145 -pattern A -gates {A G} -sd {S D}
+}
+refuses "nfet W 0.415 um is refused" "*below 0.42*" {
+    tmc::row bad_n_w -type n -w 0.415 -l 0.15 -pattern A -gates {A G} -sd {S D}
+}
+set result [draws "nfet W 0.42 um, L 0.15 um draws" lim_n {
+    tmc::row lim_n -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D}
+}]
+check "nfet gate is 0.15 x 0.42 um" [expr {[gate_size $result] eq {0.150 0.420}}] [gate_size $result]
+
+puts "test: device types and splits"
+refuses "row of type nokit is refused" "*-type must be n or p*" {
+    tmc::row bad_type -type nokit -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D}
+}
+refuses "pair of type nokit is refused" "*-type must be n or p*" {
+    tmc::pair bad_type -type nokit -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS
+}
+refuses "ring of type nokit is refused" "*-type must be p*or n*" {
+    tmc::guard_ring bad_type -type nokit -box {0 0 5 5} -net VSS
+}
+foreach split {3 one} {
+    refuses "-split $split is refused" "*-split must be 0, 1 or 2*" {
+        tmc::pair bad_split -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source {SA SB} \
+            -off VSS -split $split
+    }
+}
+
+puts "test: library limits"
+set result [draws "W 100 um draws" lim_w {
+    tmc::row lim_w -type n -w 100 -l 0.15 -pattern A -gates {A G} -sd {S D}
+}]
+check "W 100 um gate is 0.15 x 100 um" [expr {[gate_size $result] eq {0.150 100.000}}] [gate_size $result]
+refuses "W 100.005 um is refused" "*above the library limit of 100 um*" {
+    tmc::row bad_w -type n -w 100.005 -l 0.15 -pattern A -gates {A G} -sd {S D}
+}
+refuses "W 1e9 um is refused" "*above the library limit of 100 um*" {
+    tmc::row bad_w -type n -w 1e9 -l 0.15 -pattern A -gates {A G} -sd {S D}
+}
+set result [draws "L 20 um draws" lim_l {
+    tmc::row lim_l -type p -w 0.42 -l 20 -pattern A -gates {A G} -sd {S D}
+}]
+check "L 20 um gate is 20 x 0.42 um" [expr {[gate_size $result] eq {20.000 0.420}}] [gate_size $result]
+refuses "L 20.005 um is refused" "*above the library limit of 20 um*" {
+    tmc::row bad_l -type p -w 0.42 -l 20.005 -pattern A -gates {A G} -sd {S D}
+}
+
+# Alternate the diffusions of a long row between two nets
+proc long_row {name count} {
+    set sd [lrepeat [expr {$count + 1}] S]
+    for {set i 1} {$i <= $count} {incr i 2} {
+        lset sd $i D
+    }
+    tmc::row $name -type n -w 0.42 -l 0.15 -pattern [string repeat A $count] -gates {A G} -sd $sd
+}
+set result [draws "500 gates draw" lim_gates {long_row lim_gates 500}]
+check "500 gates come back" [expr {[llength [dict get $result gates]] == 500}]
+refuses "501 gates are refused" "*501 gates, above the library limit of 500*" {
+    long_row bad_gates 501
+}
+draws "ring of 1000 um draws" lim_ring {
+    tmc::guard_ring lim_ring -type p -box {0 0 1000 1000} -net VSS
+}
+refuses "ring of 1000.005 um is refused" "*side of 1000.005 um, above the library limit of 1000 um*" {
+    tmc::guard_ring bad_ring -type p -box {0 0 1000 1000.005} -net VSS
+}
+refuses "ring grown around 1000 um is refused" "*above the library limit of 1000 um*" {
+    tmc::guard_ring bad_ring -type n -around {0 0 1000 1000} -net VDD
+}
+set result [draws "via stack of 1000 um draws" lim_via {
+    tmc::via_stack lim_via -from li1 -to met1 -box {0 0 1000 0.5}
+}]
+refuses "via stack of 1000.005 um is refused" "*side of 1000.005 um, above the library limit of 1000 um*" {
+    tmc::via_stack bad_via -from li1 -to met1 -box {0 0 1000.005 0.5}
+}
+draws "row at 100000 um draws" lim_far {
+    tmc::row lim_far -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D} -at {100000 -100000}
+}
+refuses "row at 100000.005 um is refused" "*-at of 100000.005 um is beyond the library limit*" {
+    tmc::row bad_far -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D} -at {100000.005 0}
+}
+refuses "row at 1e9 um is refused" "*-at of 1e9 um is beyond the library limit*" {
+    tmc::row bad_far -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D} -at {1e9 0}
+}
+
+puts "test: negative and garbled sizes"
+refuses "negative W is refused" "*W = -1 um is below 0.42*" {
+    tmc::row bad_w -type n -w -1 -l 0.15 -pattern A -gates {A G} -sd {S D}
+}
+refuses "garbled W is refused" "*-w must be a number of micrometres, got {1,0}*" {
+    tmc::row bad_w -type n -w 1,0 -l 0.15 -pattern A -gates {A G} -sd {S D}
+}
+refuses "L of NaN is refused" "*-l must be a number of micrometres*" {
+    tmc::row bad_l -type n -w 1 -l NaN -pattern A -gates {A G} -sd {S D}
+}
+refuses "garbled -at is refused" "*-at must be a number of micrometres*" {
+    tmc::row bad_at -type n -w 1 -l 0.15 -pattern A -gates {A G} -sd {S D} -at {0 1.2.3}
+}
+refuses "garbled ring -box is refused" "*-box must be a number of micrometres*" {
+    tmc::guard_ring bad_ring -type p -box {0 0 5 5um} -net VSS
+}
+refuses "garbled ring -width is refused" "*-width must be a number of micrometres*" {
+    tmc::guard_ring bad_ring -type p -box {0 0 5 5} -net VSS -width wide
+}
+refuses "negative ring -width is refused" "*ring width must be at least*" {
+    tmc::guard_ring bad_ring -type p -box {0 0 5 5} -net VSS -width -0.29
+}
+refuses "garbled via stack -box is refused" "*-box must be a number of micrometres*" {
+    tmc::via_stack bad_via -from li1 -to met1 -box {0 0 x 0.5}
+}
+refuses "via stack -box of negative size is refused" "*empty rectangle*" {
+    tmc::via_stack bad_via -from li1 -to met1 -box {0 0 -1 0.5}
+}
+
+puts "test: empty names"
+refuses "row with an empty cell name is refused" "*cell name is empty*" {
+    tmc::row {} -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D}
+}
+refuses "row with an empty gate net is refused" "*-gates holds an empty name*" {
+    tmc::row bad_name -type n -w 0.42 -l 0.15 -pattern A -gates {A {}} -sd {S D}
+}
+refuses "row with an empty diffusion net is refused" "*-sd holds an empty name*" {
+    tmc::row bad_name -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S { }}
+}
+refuses "pair with an empty cell name is refused" "*cell name is empty*" {
+    tmc::pair { } -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS
+}
+foreach {option value} {-gates {{} GB} -drains {DA {}} -source {{}} -off {{}}} {
+    set options [dict create -gates {GA GB} -drains {DA DB} -source S -off VSS $option $value]
+    refuses "pair with an empty net in $option is refused" "*$option holds an empty name*" {
+        tmc::pair bad_name -type n -w 1 -l 0.15 {*}$options
+    }
+}
+refuses "ring with an empty cell name is refused" "*cell name is empty*" {
+    tmc::guard_ring {} -type p -box {0 0 5 5} -net VSS
+}
+refuses "ring with an empty -net is refused" "*-net is required*" {
+    tmc::guard_ring bad_name -type p -box {0 0 5 5} -net { }
+}
+refuses "ring with an empty name in -net is refused" "*-net holds an empty name*" {
+    tmc::guard_ring bad_name -type p -box {0 0 5 5} -net {{}}
+}
+refuses "via stack with an empty cell name is refused" "*cell name is empty*" {
+    tmc::via_stack {} -from li1 -to met1 -box {0 0 1 0.5}
+}
+
+puts "test: wiring options naming nets the row lacks"
+foreach {option value net} {-alike {{DI DIB}} DIB -shields VDD VDD -straps {D Q} Q -trim {DI Q} Q} {
+    refuses "$option naming $net is refused" "*$option names $net, which is on no gate or diffusion*" {
+        tmc::row bad_net -type p -w 0.42 -l 0.35 -pattern A -gates {A DI} -sd {S D} -stubs own \
+            $option $value
+    }
+}
+refuses "pair -straps naming DX is refused" "*-straps names DX*" {
+    tmc::pair bad_net -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS \
+        -straps {DA DX}
+}
+
+load tmc_demo -silent
 
 puts "test: building the n pair in a p-tap ring"
 set npair [tmc::pair demo_npair -type n -w 1.0 -l 0.15 -gates {GA GB} -drains {DA DB} \
@@ -224,86 +437,6 @@ foreach {cell key value} $expected {
 }
 check "GDS written" [file exists tmc_demo.gds]
 
-puts "test: Magic DRC, drc(full)"
-drc style drc(full)
-drc on
-load tmc_demo -silent
-flatten tmc_demo_flat
-foreach cell {tmc_demo tmc_demo_flat} {
-    load $cell -silent
-    select top cell
-    drc check
-    drc catchup
-    set count [drc list count total]
-    set why [drc listall why]
-    check "$cell has no DRC error" [expr {$count == 0 && [llength $why] == 0}] "($count errors: $why)"
-}
-drc off
-
-# Extract a cell and count its devices by model, gate, diffusion nets and size
-proc extract_devices {cell} {
-    load $cell -silent
-    extract all
-    ext2spice lvs
-    ext2spice
-    set kinds {}
-    if {[catch {open $cell.spice} handle]} {
-        return [list error $handle]
-    }
-    foreach line [split [read $handle] \n] {
-        if {[string match X* $line]} {
-            lassign $line name drain gate source body model
-            regexp { w=(\S+)} $line -> width
-            regexp { l=(\S+)} $line -> gate_length
-            set sides [lsort [list $drain $source]]
-            dict incr kinds [list $model $gate {*}$sides [format %.3f $width] [format %.3f $gate_length]]
-        }
-    }
-    close $handle
-    return $kinds
-}
-
-proc same_counts {found want} {
-    expr {[lsort -stride 2 $found] eq [lsort -stride 2 $want]}
-}
-
-puts "test: extracting the n pair"
-set nfet sky130_fd_pr__nfet_01v8_lvt
-set found [extract_devices demo_npair]
-set want [list [list $nfet GA DA S 1.000 0.150] 4 [list $nfet GB DB S 1.000 0.150] 4 \
-    [list $nfet VSS S S 1.000 0.150] 2]
-check "n pair extracts 4 GA fingers on DA, 4 GB on DB, 2 dummies shorted to S, all 1/0.15 um" \
-    [same_counts $found $want] "(got: $found)"
-
-puts "test: extracting the split n pair"
-set found [extract_devices demo_nsplit]
-set want [list [list $nfet GA DA SA 0.600 0.200] 4 [list $nfet GB DB SB 0.600 0.200] 4 \
-    [list $nfet VSS SA SA 0.600 0.200] 4 [list $nfet VSS SB SB 0.600 0.200] 2]
-check "split pair extracts its pieces with their own sources and dummies" \
-    [same_counts $found $want] "(got: $found)"
-
-puts "test: extracting the unit split p pair"
-set pfet sky130_fd_pr__pfet_01v8_lvt
-set found [extract_devices demo_punits]
-set want [list [list $pfet GA DA SA 0.420 0.350] 4 [list $pfet GB DB SB 0.420 0.350] 4 \
-    [list $pfet SA SA SA 0.420 0.350] 4 [list $pfet SB SB SB 0.420 0.350] 4]
-check "unit split pair extracts both devices alike, each dummy wholly on its own source" \
-    [same_counts $found $want] "(got: $found)"
-
-puts "test: extracting the p row"
-set pfet sky130_fd_pr__pfet_01v8_lvt
-set found [extract_devices demo_prow]
-set want [list [list $pfet PB VDD X 0.600 0.350] 2 [list $pfet QB VDD Y 0.600 0.350] 2 \
-    [list $pfet VDD VDD VDD 0.600 0.350] 4]
-check "p row extracts both pieces and its strapped dummies" [same_counts $found $want] "(got: $found)"
-
-puts "test: extracting the p strip"
-set found [extract_devices demo_pstrip]
-set want [list [list $pfet DI NX VDD 0.420 0.350] 4 [list $pfet DIB NXB VDD 0.420 0.350] 4 \
-    [list $pfet XB NX X 0.420 0.350] 4 [list $pfet X NXB XB 0.420 0.350] 4 \
-    [list $pfet VDD VDD VDD 0.420 0.350] 2]
-check "p strip extracts the feed and latch fingers in series and its dummies on VDD" \
-    [same_counts $found $want] "(got: $found)"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -28,6 +28,20 @@ Each procedure returns a Tcl dict whose coordinates are those of the cell you ar
 
 Layers in results are named `li1`, `met1`, `met2` and `met3`, which Magic also accepts for painting. Every net is labelled once in the new cell as a port on its first track, so an extraction of the cell alone names its nets.
 
+## Limits
+
+Besides the kit's rules, the library refuses sizes far beyond what a circuit needs, so that a mistyped value stops with a `tmc:` error before Magic draws anything. Without these limits, a value such as `-w 1e9` crashes Magic and loses your session. The limits have their own small table at the end of `tyrmatchcells/rules.tcl`.
+
+| Limit | Largest value |
+| --- | --- |
+| Finger width W | 100 um |
+| Gate length L | 20 um |
+| Gates in one row | 500 |
+| Side of a ring or via stack | 1000 um |
+| Any coordinate, from the origin | 100000 um |
+
+A size that is not a number, such as `1,0` or `NaN`, is refused, and so is an empty cell name or an empty net name.
+
 ## Rows
 
 ```tcl
@@ -39,7 +53,7 @@ A row is one strip of gates in the order of `-pattern`. Each letter is one gate,
 
 Every diffusion carries a column of licon and mcon with a metal 1 strap, and every gate has its own poly contact above the strip. The gate pitch is the larger of 0.48 um and L + 0.28 um, so that neighbouring poly contact pads keep their spacing. Gates are joined on metal 2 tracks above the strip and diffusions on metal 2 tracks below it. The diffusion tracks lie over the strip when all of them fit on it, and below it otherwise. Each track runs the full width of the row and is 0.28 um high, so a via2 can land anywhere on it. `-gatetracks` and `-sdtracks` set the order of the tracks, nearest the strip first. A net may have more than one track. By default each net gets one track, in the order in which it first appears. Every metal 1 column and gate strap runs across all the tracks of its side, so that each track crosses the same wires.
 
-With `-stubs own`, each metal 1 column and gate strap ends at the farthest track of its own net instead of crossing every track of its side. This cuts the coupling of a net to the tracks beyond its own, but a net far from the strip then has longer wires than a net near it. `-alike` lists groups of nets whose wires all reach the farthest track of any net in the group, as in `-alike {{DA DB}}`, so that both nets of a matched pair cross the same tracks. `-shields` lists nets, usually a rail, whose wires stop at the net's nearest track on each side. The further tracks of such a net then act as shields between other tracks, and the net's metal 3 strap joins all of them. `-trim` lists nets whose tracks run only from the first to the last contact of the net on that side. Trimmed tracks of a matched pair have one total length only where the pattern gives it, for example the gates and drains of a cross-coupled pair whose A units are outside its B units.
+With `-stubs own`, each metal 1 column and gate strap ends at the farthest track of its own net instead of crossing every track of its side. This cuts the coupling of a net to the tracks beyond its own, but a net far from the strip then has longer wires than a net near it. `-alike` lists groups of nets whose wires all reach the farthest track of any net in the group, as in `-alike {{DA DB}}`, so that both nets of a matched pair cross the same tracks. `-shields` lists nets, usually a rail, whose wires stop at the net's nearest track on each side. The further tracks of such a net then act as shields between other tracks, and the net's metal 3 strap joins all of them. `-trim` lists nets whose tracks run only from the first to the last contact of the net on that side. A net in `-alike`, `-shields`, `-straps` or `-trim` that the row does not have is refused. Trimmed tracks of a matched pair have one total length only where the pattern gives it, for example the gates and drains of a cross-coupled pair whose A units are outside its B units.
 
 A net that has tracks on both sides (a cross-coupled gate and drain, or an off rail that is also the source) is joined by a metal 3 strap over the row. The straps are spread evenly about the middle of the row, in the order of `-straps` and then of `-sdtracks`.
 
@@ -102,22 +116,25 @@ A stack fills a rectangle of its lowest layer with as many cuts of each via as f
 
 Keep ndiff 0.34 um from any n-well (difftap.9) and n-wells 1.27 um apart unless they merge (nwell.2a). Both values are in the rule table. A row placed inside a ring's `clear` box meets the ring's spacings. A row alone has no tap, so Magic's full rules flag its latch-up distance (LU.2, LU.3) until it is placed in a ring.
 
+## Example cells
+
+Each procedure has an example cell in `examples/`, with a layout script and a SPICE schematic. `make` builds them, and `signoff run signoff/library.toml` judges their DRC and LVS and holds the area of each to a row of that configuration. An example script is also the quickest way to see how a call is routed to its ring and labelled.
+
+| Cell | Draws |
+| --- | --- |
+| `example_npair` | ABBA n pair of 4 + 4 fingers of 1.0/0.15 um with end dummies, in a p-tap ring |
+| `example_nlatch` | Cross-coupled n pair of 0.5/0.15 um, in a p-tap ring |
+| `example_nsplit` | N pair of 0.6/0.2 um split at each A/B boundary, in a p-tap ring |
+| `example_psplit` | P pair of 0.42/0.35 um split unit by unit, in an n-tap ring |
+| `example_prow` | P row `DPPD\|DQQD` of 0.6/0.35 um, in an n-tap ring |
+| `example_via` | One n transistor whose drain and gate tracks rise to metal 3 on via stacks, in a p-tap ring |
+
+The same configuration runs `examples/benches/npair_balance.spice` on the extracted `example_npair`, with both gates and both drains at equal bias. It prints the difference of the two drain currents and of the two drain capacitances at 1 MHz, and each must stay within its row, so that you can see how much imbalance the drawing adds.
+
 ## Checking
 
-The test builds an n pair and a cross-coupled n pair, a split n pair and a broken p row, each in its own ring, a p pair and a p pair split unit by unit in n-tap rings, and a p strip that holds a feed pair and a cross-coupled pair in series, drawn with `-stubs own`, `-alike`, `-shields` and `-trim`, with via stacks beside them. It checks the results, the properties, Magic's `drc(full)` rules on the top cell and on a flattened copy, and the extracted netlists of the n pair, both split pairs, the p row and the p strip. It writes its cells and `tmc_demo.gds` to `build/layout/test_library/` and ends with a line `N passed, N failed`:
+The test `tests/layout/test_library.tcl` checks what signoff does not: the result dicts, the cell properties, and the refusal of bad arguments. It builds an n pair and a cross-coupled n pair, a split n pair and a broken p row, each in its own ring, a p pair and a p pair split unit by unit in n-tap rings, and a p strip that holds a feed pair and a cross-coupled pair in series, drawn with `-stubs own`, `-alike`, `-shields` and `-trim`, with via stacks beside them. It tries the kit's smallest W and L and every library limit with a value just inside, which must draw, and one just past, which must be refused without creating a cell. It writes its cells and `tmc_demo.gds` to `build/layout/test_library/` and ends with a line `N passed, N failed`. Run it through `scripts/magic_batch.sh`, which sources the script under catch, so that an error exits with status 1:
 
 ```sh
-magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/layout/test_library.tcl
+scripts/magic_batch.sh tests/layout/test_library.tcl
 ```
-
-The kit's KLayout decks can be run on the same GDS:
-
-```sh
-klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc \
-    -rd input=build/layout/test_library/tmc_demo.gds -rd report=build/layout/lydrc.xml
-klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
-    -rd input=build/layout/test_library/tmc_demo.gds -rd top_cell=tmc_demo \
-    -rd report=build/layout/mr.xml -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2
-```
-
-The first deck runs its back-end and grid rules only, because its front-end switch is fixed off in the deck. The second runs the front-end, back-end and grid rules.
