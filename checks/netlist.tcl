@@ -100,9 +100,12 @@ proc tmc_netlist::number {word line} {
 }
 
 # Sum the capacitors (fF) that have one terminal on the net
+# An extracted net always carries some wiring, so a net with no capacitor
+# fails rather than reading as 0 fF.
 proc tmc_netlist::wiring_cap {path net} {
     set text [tmc_netlist::cards $path]
     set total 0.0
+    set found 0
     foreach line [split $text \n] {
         if {![regexp -nocase {^c} $line]} {
             continue
@@ -120,6 +123,10 @@ proc tmc_netlist::wiring_cap {path net} {
             error "can't read the capacitance in: $line"
         }
         set total [expr {$total + ($unit eq "" ? $number * 1e15 : $number)}]
+        incr found
+    }
+    if {$found == 0} {
+        error "no capacitor on net $net in $path"
     }
     return $total
 }

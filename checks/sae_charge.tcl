@@ -52,8 +52,11 @@ proc tmc_sae::judge {charges cap vdd} {
         if {![string is double -strict $charge] || [catch {expr {abs($charge) < Inf}} finite] || !$finite} {
             error "SAE charge $charge is not a number"
         }
+        if {$charge <= 0} {
+            error "SAE charge $charge fC is not positive, so the SAE source delivered nothing while it rose"
+        }
         set ratio [expr {$charge / $expected}]
-        if {$worst eq "" || abs(log($ratio)) > abs(log($worst))} {
+        if {$worst eq "" || abs($ratio - 1.0) > abs($worst - 1.0)} {
             set worst $ratio
         }
     }

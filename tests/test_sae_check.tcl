@@ -14,7 +14,8 @@ passes "gate capacitance on SAE" {
     near [tmc_sae::gate_cap $devices SAE] [expr {8.325 * 1.0 + 0.479 * 2 + 8.164 * 0.35 + 0.040 * 1}]
 }
 passes "wiring capacitance on SAE" {near [tmc_netlist::wiring_cap $cases/sae_devices.spice SAE] 1.25}
-passes "no wiring on a net without capacitors" {near [expr {[tmc_netlist::wiring_cap $cases/sae_devices.spice OUT] + 1}] 1}
+fails "a net without capacitors" "no capacitor on net OUT*" {tmc_netlist::wiring_cap $cases/sae_devices.spice OUT}
+fails "a net that is not in the netlist" "no capacitor on net NOSUCH*" {tmc_netlist::wiring_cap $cases/sae_devices.spice NOSUCH}
 passes "continued capacitor card" {near [tmc_netlist::wiring_cap $cases/continued_cap.spice SAE] 0.5}
 fails "garbled capacitor value" "can't read the capacitance*" {tmc_netlist::wiring_cap $cases/garbled_cap.spice SAE}
 fails "no gate on the net" "no transistor*" {tmc_sae::gate_cap $devices NOSUCH}
@@ -22,10 +23,13 @@ fails "garbled transistor card" "can't read the transistor card*" {tmc_netlist::
 fails "missing netlist file" "*no such file*" {tmc_netlist::devices $cases/absent.spice}
 
 # judging: 10 fF at 1 V expects 10 fC, within 35 %
-passes "ratio just inside above" {tmc_sae::judge {13.4} 10.0 1.0}
-fails "ratio just past above" "*outside*" {tmc_sae::judge {13.6} 10.0 1.0}
-passes "ratio just inside below" {tmc_sae::judge {6.6} 10.0 1.0}
-fails "ratio just past below" "*outside*" {tmc_sae::judge {6.4} 10.0 1.0}
+passes "ratio just inside above" {tmc_sae::judge {13.49} 10.0 1.0}
+fails "ratio just past above" "*outside*" {tmc_sae::judge {13.51} 10.0 1.0}
+passes "ratio just inside below" {tmc_sae::judge {6.51} 10.0 1.0}
+fails "ratio just past below" "*outside*" {tmc_sae::judge {6.49} 10.0 1.0}
+passes "ratio just inside above after one just inside below" {tmc_sae::judge {6.51 13.49} 10.0 1.0}
+fails "ratio just past above after one just inside below" "*outside*" {tmc_sae::judge {6.51 13.51} 10.0 1.0}
+fails "ratio just past below after one just inside above" "*outside*" {tmc_sae::judge {13.49 6.49} 10.0 1.0}
 fails "factor of 2 high" "*outside*" {tmc_sae::judge {20.0 20.0} 10.0 1.0}
 fails "factor of 2 low" "*outside*" {tmc_sae::judge {5.0 5.0} 10.0 1.0}
 passes "worst of two, high value first" {near [tmc_sae::judge {13.0 9.0} 10.0 1.0] 1.3}
@@ -34,6 +38,9 @@ fails "bad polarity after a good one" "*outside*" {tmc_sae::judge {10.0 14.0} 10
 fails "bad polarity before a good one" "*outside*" {tmc_sae::judge {14.0 10.0} 10.0 1.0}
 fails "no charge" "no SAE charge*" {tmc_sae::judge {} 10.0 1.0}
 fails "charge not a number" "*not a number" {tmc_sae::judge {nan} 10.0 1.0}
+fails "negative charge after a good one" "*not positive*" {tmc_sae::judge {10 -10} 10.0 1.0}
+fails "negative charge before a good one" "*not positive*" {tmc_sae::judge {-10 10} 10.0 1.0}
+fails "zero charge" "*not positive*" {tmc_sae::judge {0} 10.0 1.0}
 
 # run logs
 passes "two charges read in fC" {
