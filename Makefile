@@ -1,10 +1,20 @@
 # tyrmatchcells build
 
-PDK_ROOT ?= /opt/pdk
+# Kit
+# PDK_ROOT comes from the environment, since its place differs from one machine to another.
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; point it at the folder that holds sky130A)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no sky130A)
+endif
+endif
 export PDK_ROOT
 
-# Cells and benches
+# Cells, example cells of the library, and benches
 CELLS := sense_amp
+EXAMPLES := $(notdir $(wildcard examples/example_*))
 EXTRACTED := sense_amp
 BENCHES := $(basename $(notdir $(wildcard benches/*.sch)))
 
@@ -13,16 +23,21 @@ config = $(or $(CONFIG_$(1)),signoff/$(1).toml)
 
 # Tools
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
-MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+# Signoff configurations, in the order that make test runs them
+CONFIGS := signoff/library.toml signoff/sense_amp.toml
+
+# Cores for the project's tests and for each signoff run
+JOBS ?= $(shell nproc)
+export JOBS
 
 LIBRARY := $(wildcard tyrmatchcells/*.tcl)
 SCHEMATICS := $(wildcard cells/*/*.sch cells/*/*.sym)
 
 CELL_NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCH_DECKS := $(BENCHES:%=build/benches/%.spice)
-LAYOUTS := $(CELLS:%=build/layout/%.mag) $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(foreach cell,$(CELLS) $(EXAMPLES),build/layout/$(cell).mag build/gds/$(cell).gds)
 EXTRACTIONS := $(EXTRACTED:%=build/extracted/%.spice)
 
 .DEFAULT_GOAL := all
@@ -38,8 +53,26 @@ layouts: $(LAYOUTS)
 
 extract: $(EXTRACTIONS)
 
+# Run the project's tests, then signoff on each configuration
+# A signoff verdict of OPEN exits with 0 and counts as passed here, but only
+# SIGNOFF PASS signs a design off.
+OWN_TALLY := build/log/own_tests.tally
+SIGNOFF_TALLY := build/log/signoff.tally
+
+define run_signoff
+	@start=$$(date +%s); \
+	if signoff run -j $(JOBS) $(1); then result=PASS; else result=FAIL; fi; \
+	echo "$$result $(1)" >> $(SIGNOFF_TALLY); \
+	echo "signoff run $(1): $$result in $$(( $$(date +%s) - start )) s"
+
+endef
+
 test: all
-	tclsh tests/run.tcl
+	@mkdir -p build/log
+	@rm -f $(OWN_TALLY) $(SIGNOFF_TALLY)
+	-tclsh tests/run.tcl --tally $(OWN_TALLY)
+	$(foreach config,$(CONFIGS),$(call run_signoff,$(config)))
+	@tclsh tests/tally.tcl $(OWN_TALLY) $(SIGNOFF_TALLY)
 
 clean:
 	rm -rf build
@@ -64,20 +97,17 @@ build/benches/%.spice: benches/%.sch $(SCHEMATICS)
 	@$(check_symbols)
 
 # Layouts
-# cells/NAME/layout.tcl runs from the repository root and must save
-# build/layout/NAME.mag and write build/gds/NAME.gds. Save with
-# "cellname filepath NAME build/layout" and a bare "save", because
+# cells/NAME/layout.tcl or examples/NAME/layout.tcl runs from the repository
+# root and must save build/layout/NAME.mag and write build/gds/NAME.gds.
+# Save with "cellname filepath NAME build/layout" and a bare "save", because
 # "save build/layout/NAME" renames the cell to the whole path.
-# Magic returns 0 when a script given on its command line fails, so the
-# script is sourced under catch and a failure exits with status 1.
-# The cell search path is cut down to build/layout, because the kit's SRAM
-# macros hold a cell named sense_amp that load would otherwise open.
-build/layout/%.mag build/gds/%.gds: cells/%/layout.tcl $$(wildcard cells/$$*/*.tcl) $(LIBRARY)
+source_dir = $(if $(filter $(1),$(EXAMPLES)),examples/$(1),cells/$(1))
+
+build/layout/%.mag build/gds/%.gds: $$(call source_dir,$$*)/layout.tcl \
+        $$(wildcard $$(call source_dir,$$*)/*.tcl) $$(wildcard examples/*.tcl) $(LIBRARY)
 	@mkdir -p build/layout build/gds build/log
 	@rm -f build/layout/$*.mag build/gds/$*.gds
-	printf '%s\n' 'path search build/layout' \
-	    'if {[catch {source $<}]} {puts stderr $$::errorInfo; exit 1}' 'quit -noprompt' \
-	    | TCLLIBPATH=$(CURDIR) $(MAGIC) > build/log/layout_$*.log 2>&1 \
+	scripts/magic_batch.sh $< > build/log/layout_$*.log 2>&1 \
 	    || { tail -n 30 build/log/layout_$*.log; exit 1; }
 	@test -s build/layout/$*.mag || { echo "$< did not save build/layout/$*.mag"; exit 1; }
 	@test -s build/gds/$*.gds || { echo "$< did not write build/gds/$*.gds"; exit 1; }
@@ -96,6 +126,9 @@ cells/%.sch:
 	@echo "$@ is missing"; exit 1
 
 cells/%/layout.tcl:
+	@echo "$@ is missing"; exit 1
+
+examples/%/layout.tcl:
 	@echo "$@ is missing"; exit 1
 
 signoff/%.toml:

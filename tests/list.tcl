@@ -1,13 +1,10 @@
-# Own tests and signoff configurations
+# Project tests
 
 set tests {
     {runner {tclsh tests/runner_test.tcl}}
-    {library {magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/layout/test_library.tcl}}
+    {magic_batch {tclsh tests/test_magic_batch.tcl}}
+    {library {scripts/magic_batch.sh tests/layout/test_library.tcl}}
     {sae_check_logic {tclsh tests/test_sae_check.tcl}}
     {offset_unresolved {tclsh tests/test_offset_unresolved.tcl}}
     {sae_charge {make extract && tclsh checks/sae_charge.tcl}}
-}
-
-set signoff {
-    signoff/sense_amp.toml
 }

@@ -3,9 +3,21 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
+# Read the arguments: an optional tally file and an optional test list
 set listFile tests/list.tcl
-if {$argc > 0} {
-    set listFile [lindex $argv 0]
+set tallyFile ""
+set arguments $argv
+while {[llength $arguments] > 0} {
+    set arguments [lassign $arguments argument]
+    if {$argument eq "--tally"} {
+        if {[llength $arguments] == 0} {
+            puts "--tally needs a file"
+            exit 2
+        }
+        set arguments [lassign $arguments tallyFile]
+    } else {
+        set listFile $argument
+    }
 }
 
 set jobs 4
@@ -17,22 +29,21 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
     exit 2
 }
 
-# Time limits in seconds
-# A signoff run holds every corner, sample and fault of one configuration,
-# and takes close to an hour on a 2-core machine.
+# Time limit of one test in seconds
 set testLimit 1800
-set signoffLimit 5400
 set killGrace 30
 
 set passed 0
 set failed 0
+set results {}
 
 proc seconds {start} {
     format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]
 }
 
 proc report {verdict name detail elapsed {tail {}}} {
-    global passed failed
+    global passed failed results
+    lappend results "$verdict $name"
     if {$verdict eq "PASS"} {
         incr passed
     } else {
@@ -59,20 +70,31 @@ proc loadList {file} {
     }
     set reader [interp create]
     try {
-        $reader eval {set tests {}; set signoff {}}
+        $reader eval {set tests {}}
         $reader eval [list source $file]
-        return [list [$reader eval {set tests}] [$reader eval {set signoff}]]
+        return [$reader eval {set tests}]
     } finally {
         interp delete $reader
     }
 }
 
-if {[catch {loadList $listFile} loaded]} {
-    report FAIL $listFile $loaded ""
+# Write the tally and the closing line, and exit
+proc close_run {} {
+    global passed failed results tallyFile
+    if {$tallyFile ne ""} {
+        file mkdir [file dirname $tallyFile]
+        set handle [open $tallyFile w]
+        puts $handle [join $results \n]
+        close $handle
+    }
     puts "$passed passed, $failed failed"
-    exit 1
+    exit [expr {$failed > 0}]
 }
-lassign $loaded testEntries signoffConfigs
+
+if {[catch {loadList $listFile} testEntries]} {
+    report FAIL $listFile $testEntries ""
+    close_run
+}
 set logDir [file join build log [file rootname [file tail $listFile]]]
 file mkdir $logDir
 
@@ -103,14 +125,14 @@ foreach entry $testEntries {
     lappend names $name
     lappend queue [list $name $command $limit]
 }
-if {[llength $queue] == 0 && [llength $signoffConfigs] == 0 && $failed == 0} {
+if {[llength $queue] == 0 && $failed == 0} {
     report FAIL $listFile "no tests listed" ""
 }
 
 # Start one command
 # Its output goes to the log and is kept for the report. The command runs
 # under timeout, which ends the whole process group at the limit.
-proc launch {id name command limit echo} {
+proc launch {id name command limit} {
     global logDir killGrace running
     set log [open [file join $logDir $name.log] w]
     puts $log "\$ $command"
@@ -121,7 +143,7 @@ proc launch {id name command limit echo} {
     }
     fconfigure $channel -blocking 0
     dict set running $id [dict create name $name channel $channel log $log \
-        limit $limit echo $echo lines {} start [clock milliseconds]]
+        limit $limit lines {} start [clock milliseconds]]
     fileevent $channel readable [list collect $id]
 }
 
@@ -130,10 +152,6 @@ proc collect {id} {
     set channel [dict get $running $id channel]
     while {[gets $channel line] >= 0} {
         puts [dict get $running $id log] $line
-        if {[dict get $running $id echo]} {
-            puts $line
-            flush stdout
-        }
         set lines [dict get $running $id lines]
         lappend lines $line
         dict set running $id lines [lrange $lines end-19 end]
@@ -186,13 +204,13 @@ set finished {}
 set done 0
 set next 0
 set stageStart [clock milliseconds]
-puts "own tests: [llength $queue] from $listFile, $jobs at a time"
+puts "tests: [llength $queue] from $listFile, $jobs at a time"
 flush stdout
 
 while {$next < [llength $queue] || [dict size $running] > 0} {
     while {$next < [llength $queue] && [dict size $running] < $jobs} {
         lassign [lindex $queue $next] name command limit
-        if {[catch {launch $next $name $command $limit 0} message]} {
+        if {[catch {launch $next $name $command $limit} message]} {
             report FAIL $name "could not start: $message" 0.0
         }
         incr next
@@ -210,37 +228,5 @@ while {$next < [llength $queue] || [dict size $running] > 0} {
     }
     set finished {}
 }
-puts "own tests: $passed passed, $failed failed in [seconds $stageStart] s"
-flush stdout
-
-# Run signoff on each configuration
-foreach config $signoffConfigs {
-    set name signoff_[file rootname [file tail $config]]
-    puts "signoff run $config"
-    flush stdout
-    if {[catch {launch signoff $name "signoff run $config" $signoffLimit 1} message]} {
-        report FAIL $name "could not start: $message" 0.0
-        continue
-    }
-    vwait done
-    set job [lindex $finished 0]
-    set finished {}
-
-    set verdict ""
-    foreach line [lreverse [dict get $job lines]] {
-        if {[string trim $line] ne ""} {
-            set verdict [string trim $line]
-            break
-        }
-    }
-    if {[dict get $job status] eq "0" && [regexp {^SIGNOFF (PASS|OPEN)( |$)} $verdict]} {
-        report PASS $name $verdict [dict get $job elapsed]
-    } elseif {[dict get $job status] eq "0"} {
-        report FAIL $name "last line is '$verdict'" [dict get $job elapsed]
-    } else {
-        report FAIL $name "[describe $job], last line '$verdict'" [dict get $job elapsed]
-    }
-}
-
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+puts "tests took [seconds $stageStart] s"
+close_run

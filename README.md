@@ -8,16 +8,19 @@ tyrmatchcells is a set of Magic Tcl procedures that draw matched layout on SKY13
 | --- | --- | --- |
 | `sense_amp` | Double-tail latch sense amplifier for a bitline pair precharged to VDD | laid out, DRC and LVS clean; open rows in `signoff/pending` |
 
+Each layout procedure also has example cells in `examples/`, which `make` builds with their SPICE schematics and `signoff/library.toml` signs off. The area of each example cell is a row of that configuration, so its figures give you the footprint of each primitive.
+
 ## Tools
 
-You need the following tools on your path, with the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`):
+You need the following tools on your path, and `PDK_ROOT` set to the folder that holds `sky130A`. Both `make` and `.ci/run` stop with a message when `PDK_ROOT` is unset or holds no `sky130A`.
 
 - Magic, for the layouts
 - Netgen, for LVS
 - ngspice, for the testbenches
 - xschem, for the schematics and testbench netlists
 - KLayout, for DRC
-- Tcl with tcllib
+- Tcl
+- git, which signoff uses to list the project's files
 - the `signoff` command, which judges the built design
 
 The `signoff` command is part of the build machine. The project needs it but does not ship it, and no package provides it.
@@ -33,9 +36,13 @@ make
 make test
 ```
 
-`make` writes the schematic netlists, testbench decks and layouts under `build/`, and `make extract` adds the extracted netlists. `make test` runs the own tests listed in `tests/list.tcl` and then `signoff run signoff/sense_amp.toml`, and ends with a line `N passed, N failed`. Set `JOBS` to change how many own tests run at once (default 4). CI runs `bash .ci/run`, which installs the Debian packages of any missing tool and then runs both commands.
+`make` writes the schematic netlists, testbench decks and layouts under `build/`, and `make extract` adds the extracted netlists. `make test` runs the project's tests listed in `tests/list.tcl`, then `signoff run` on `signoff/library.toml` and on `signoff/sense_amp.toml`, and ends with a line `N passed, N failed` that counts each test and each signoff run. `JOBS` sets how many tests run at once and the `-j` of each signoff run, and defaults to the number of cores. Each test runs one simulation at a time, so `make test` never runs more than `JOBS` simulations at once. CI runs `bash .ci/run`, which installs the Debian packages of any missing tool, then runs both commands and prints `signoff/pending`.
+
+MAKE_TEST_TIME
 
 The last line of `signoff run` begins with its verdict. Only `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so `make test` passes but the design is not signed off.
+
+Each signoff run leaves its figures in `build/signoff/NAME/report.json` (the verdict, every figure and every check with its items) and a table of the specification rows with their values in `build/signoff/NAME/spec/table.md`, beside `spec/values.csv` in the same folder.
 
 ## Documents
 
