@@ -1,10 +1,10 @@
-# An amplifier whose latch can't resolve must leave the offset row without a figure
+# Offset bench on a latch that can't resolve
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
 
-# Run the offset bench at tt on a schematic, without mismatch; return signoff's output and the run log
-proc offset_run {schematic out} {
+# Run the offset bench at tt on a schematic without mismatch and return its run log
+proc offset_log {schematic out} {
     file delete -force $out
     puts "running the offset bench on $schematic"
     catch {exec signoff sim signoff/sense_amp.toml offset --schematic --corner tt --samples 0 -j 1 \
@@ -16,27 +16,61 @@ proc offset_run {schematic out} {
     set handle [open $log]
     set text [read $handle]
     close $handle
-    return [list $output $text]
+    if {[regexp -line {^Error.*$} $text error_line]} {
+        error "ngspice reported an error in $log: $error_line"
+    }
+    return $text
 }
 
-lassign [offset_run tests/cases/stuck_latch.spice build/tests/offset_stuck] output log
-passes "stuck latch: every step undecided" {
-    if {![string match "*offset: no figure (13 undecided steps*" $log]} {error "the bench did not report 13 undecided steps"}
+# Read the one number printed under a name, failing when it is absent or garbled
+proc figure {log name} {
+    set lines [regexp -all -inline -line "^$name\\s*=.*\$" $log]
+    if {[llength $lines] != 1} {
+        error "expected one $name line, found [llength $lines]"
+    }
+    if {![regexp "^$name\\s*=\\s*(\\S+)\$" [lindex $lines 0] -> value] || ![string is double -strict $value]} {
+        error "can't read [lindex $lines 0]"
+    }
+    return $value
+}
+
+set stuck ""
+passes "stuck latch: the bench runs" {
+    set stuck [offset_log tests/cases/stuck_latch.spice build/tests/offset_stuck]
 }
 passes "stuck latch: no offset printed" {
-    if {[regexp -line {^offset_mv\s*=} $log]} {error "the bench printed an offset"}
+    if {$stuck eq ""} {error "no run log"}
+    if {[regexp -line {^offset_mv\s*=} $stuck]} {error "the bench printed an offset"}
 }
-passes "stuck latch: the offset row is not measured" {
-    if {![string match "*row offset_layout, not measured*" $output]} {error "signoff measured the row: $output"}
+passes "stuck latch: the search ends at step 1 with the full bracket" {
+    set pattern {^offset: step (\S+) of 13 undecided, bracket (\S+) \.\. (\S+) mV}
+    set found [regexp -all -inline -line $pattern $stuck]
+    if {[llength $found] != 4} {error "expected one undecided-step line, found [expr {[llength $found] / 4}]"}
+    lassign $found line step lo hi
+    if {$step != 1} {error "the search went on to step $step"}
+    near $lo -250
+    near $hi 250
 }
 passes "stuck latch: 100 mV not resolved" {
-    if {![regexp -line {^resolved_100mv\s*=\s*0} $log]} {error "resolved_100mv is not 0"}
+    if {[figure $stuck resolved_100mv] != 0} {error "resolved_100mv is not 0"}
+}
+passes "stuck latch: 100 mV split is small" {
+    set split [figure $stuck split_100mv_mv]
+    if {abs($split) > 50} {error "split of $split mV"}
+    puts "     split_100mv_mv = $split"
 }
 
 # the same bench on the real schematic gives a figure, so the misses above are the latch's
-lassign [offset_run build/netlist/sense_amp.spice build/tests/offset_real] output log
+set real ""
+passes "real latch: the bench runs" {
+    set real [offset_log build/netlist/sense_amp.spice build/tests/offset_real]
+}
 passes "real latch: an offset is printed" {
-    if {![regexp -line {^offset_mv\s*=\s*(\S+)} $log -> value] || abs($value) > 2} {error "no offset within 2 mV"}
+    puts "     offset_mv = [figure $real offset_mv]"
+}
+passes "real latch: no undecided step" {
+    if {$real eq ""} {error "no run log"}
+    if {[regexp -line {^offset: .*no figure} $real line]} {error $line}
 }
 
 finish

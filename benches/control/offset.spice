@@ -3,11 +3,13 @@
 setplot const
 let lo = -0.25
 let hi = 0.25
-let undecided = 0
 let step = 0
+let undecided_step = 0
 
 * bisect, deciding at the end of the 4 ns enable window
-while step lt 13
+* An undecided step leaves the bracket as it was and every later step would
+* repeat it, so the search ends at the first one.
+while (step lt 13) & (undecided_step eq 0)
   let mid = (lo + hi) / 2
   alterparam vd = $&mid
   reset
@@ -18,6 +20,7 @@ while step lt 13
   set verdict_s = "$&verdict"
   setplot const
   destroy all
+  let step = step + 1
   if $verdict_s gt 0
     let hi = mid
   end
@@ -25,22 +28,29 @@ while step lt 13
     let lo = mid
   end
   if $verdict_s eq 0
-    let undecided = undecided + 1
+    let undecided_step = step
   end
-  let step = step + 1
 end
 
 * print the offset only when every step decided and the result is inside the range
+let lo_mv = 1000 * lo
+let hi_mv = 1000 * hi
 let at_end = (lo eq -0.25) | (hi eq 0.25)
-if (undecided eq 0) & (at_end eq 0)
-  let offset_mv = 1000 * (lo + hi) / 2
-  print offset_mv
+if undecided_step gt 0
+  echo "offset: step $&undecided_step of 13 undecided, bracket $&lo_mv .. $&hi_mv mV, no figure"
 else
-  echo "offset: no figure ($&undecided undecided steps, range end $&at_end)"
+  if at_end
+    echo "offset: the search ended at the range end, bracket $&lo_mv .. $&hi_mv mV, no figure"
+  else
+    let offset_mv = (lo_mv + hi_mv) / 2
+    print offset_mv
+  end
 end
 
 * both signs of 100 mV, judged 1 ns after SAE crosses half the supply
+* The split is taken with the right output first, so a wrong decision is negative.
 let good = 0
+let split_100mv_mv = 1e6
 foreach sign 1 -1
   let vd_now = $sign * 0.1
   alterparam vd = $&vd_now
@@ -51,11 +61,17 @@ foreach sign 1 -1
   let v_win = (1 + $sign) / 2 * v(out)[last] + (1 - $sign) / 2 * v(outb)[last]
   let v_lose = (1 - $sign) / 2 * v(out)[last] + (1 + $sign) / 2 * v(outb)[last]
   let ok = (v_win gt 0.9 * vs) & (v_lose lt 0.1 * vs)
+  let split_mv = 1000 * (v_win - v_lose)
   set ok_s = "$&ok"
+  set split_s = "$&split_mv"
   setplot const
   destroy all
   let good = good + $ok_s
+  if $split_s lt split_100mv_mv
+    let split_100mv_mv = $split_s
+  end
 end
 let resolved_100mv = good eq 2
 print resolved_100mv
+print split_100mv_mv
 .endc

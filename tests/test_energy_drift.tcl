@@ -1,0 +1,76 @@
+# Energy bench on a cell that does not repeat its cycle
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib.tcl]
+
+# Run the energy bench at tt on a schematic and return its run log
+proc energy_log {schematic out} {
+    file delete -force $out
+    puts "running the energy bench on $schematic"
+    catch {exec signoff sim signoff/sense_amp.toml energy --schematic --corner tt --samples 0 -j 1 \
+        -D schematic=$schematic --out $out 2>@1} output
+    set log $out/spec/energy/tt/run.log
+    if {![file exists $log]} {
+        error "no run log $log; signoff said: $output"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^Error.*$} $text error_line]} {
+        error "ngspice reported an error in $log: $error_line"
+    }
+    return $text
+}
+
+# Read every number printed under a name, failing on a garbled one
+proc figures {log name} {
+    set values {}
+    foreach line [regexp -all -inline -line "^$name\\s*=.*\$" $log] {
+        if {![regexp "^$name\\s*=\\s*(\\S+)" $line -> value] || ![string is double -strict $value]} {
+            error "can't read $line"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+set drifting ""
+passes "drifting tail: the bench runs" {
+    set drifting [energy_log tests/cases/drifting_node.spice build/tests/energy_drift]
+}
+passes "drifting tail: no energy printed" {
+    if {$drifting eq ""} {error "no run log"}
+    if {[llength [figures $drifting energy_fj]] > 0} {error "the bench printed an energy"}
+}
+passes "drifting tail: the drift of the tail is reported for both inputs" {
+    set found [regexp -all -inline -line {^energy: (\S+) drifted (\S+) mV over the last cycle.*$} $drifting]
+    if {[llength $found] != 6} {error "expected two drift lines, found [expr {[llength $found] / 3}]"}
+    foreach {line net drift} $found {
+        if {$net ne "xdut.tail1"} {error "reported $net"}
+        if {![string is double -strict $drift] || abs($drift) <= 10} {error "reported a drift of $drift mV"}
+        puts "     $line"
+    }
+}
+passes "drifting tail: the bench says it gives no figure" {
+    if {![regexp -line {^energy: no figure} $drifting]} {error "no line saying so"}
+}
+
+# the real schematic repeats its cycle and gets a figure
+set real ""
+passes "real schematic: the bench runs" {
+    set real [energy_log build/netlist/sense_amp.spice build/tests/energy_real]
+}
+passes "real schematic: energy printed" {
+    set energy [figures $real energy_fj]
+    if {[llength $energy] != 1} {error "expected one energy_fj, found [llength $energy]"}
+    puts "     energy_fj = [lindex $energy 0]"
+}
+passes "real schematic: no drift reported" {
+    if {$real eq ""} {error "no run log"}
+    if {[regexp -line {^energy: .* drifted .*$} $real line]} {error $line}
+}
+passes "real schematic: SAE charge printed for both inputs" {
+    if {[llength [figures $real q_sae]] != 2} {error "expected two q_sae values"}
+}
+
+finish
