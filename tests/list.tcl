@@ -6,5 +6,6 @@ set tests {
     {library {scripts/magic_batch.sh tests/layout/test_library.tcl}}
     {sae_check_logic {tclsh tests/test_sae_check.tcl}}
     {offset_unresolved {tclsh tests/test_offset_unresolved.tcl}}
+    {energy_drift {tclsh tests/test_energy_drift.tcl}}
     {sae_charge {make extract && tclsh checks/sae_charge.tcl}}
 }
