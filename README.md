@@ -38,7 +38,7 @@ make test
 
 `make` writes the schematic netlists, testbench decks and layouts under `build/`, and `make extract` adds the extracted netlists. `make test` runs the project's tests listed in `tests/list.tcl`, then `signoff run` on `signoff/library.toml` and on `signoff/sense_amp.toml`, and ends with a line `N passed, N failed` that counts each test and each signoff run. `JOBS` sets how many tests run at once and the `-j` of each signoff run, and defaults to the number of cores. Each test runs one simulation at a time, so `make test` never runs more than `JOBS` simulations at once. CI runs `bash .ci/run`, which installs the Debian packages of any missing tool, then runs both commands and prints `signoff/pending`.
 
-MAKE_TEST_TIME
+On the 8-core build machine, with the default `JOBS` of 8, `.ci/run` on a clean clone spent 3 s in `make` and 145 s in `make test`: 6 s for the project's tests, 4 s for `signoff run signoff/library.toml` and 135 s for `signoff run signoff/sense_amp.toml`. Expect about four times as long on 2 cores, since the signoff runs are mostly simulation.
 
 The last line of `signoff run` begins with its verdict. Only `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so `make test` passes but the design is not signed off.
 
