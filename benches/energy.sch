@@ -50,5 +50,6 @@ C {capa.sym} 1200 -200 0 0 {name=COUTB m=1 value=5f}
 C {lab_pin.sym} 1200 -260 0 1 {name=l18 lab=outb}
 C {gnd.sym} 1200 -140 0 0 {name=l19 lab=0}
 C {code_shown.sym} 860 -640 0 0 {name=CONTROL only_toplevel=false value=".param vd=0.1
-.param t_delay=1n t_edge=50p t_high=1.5n t_low=3n cycles=3
+.param cycles=3
+.include ../../benches/control/timing.spice
 .include ../../benches/control/energy.spice"}

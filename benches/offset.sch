@@ -40,7 +40,7 @@ C {gnd.sym} 320 -140 0 0 {name=l11 lab=0}
 C {vsource.sym} 540 -200 0 0 {name=VBLB value=\{vdd-0.05-vd/2\} savecurrent=false}
 C {lab_pin.sym} 540 -260 0 1 {name=l12 lab=blb}
 C {gnd.sym} 540 -140 0 0 {name=l13 lab=0}
-C {vsource.sym} 760 -200 0 0 {name=VSAE value="PULSE(0 \{vdd\} 1n 50p 50p 4n 20n)" savecurrent=false}
+C {vsource.sym} 760 -200 0 0 {name=VSAE value="PULSE(0 \{vdd\} \{t_delay\} \{t_edge\} \{t_edge\} \{t_window\} \{2 * t_window\})" savecurrent=false}
 C {lab_pin.sym} 760 -260 0 1 {name=l14 lab=sae}
 C {gnd.sym} 760 -140 0 0 {name=l15 lab=0}
 C {capa.sym} 1020 -200 0 0 {name=COUT m=1 value=5f}
@@ -50,4 +50,5 @@ C {capa.sym} 1200 -200 0 0 {name=COUTB m=1 value=5f}
 C {lab_pin.sym} 1200 -260 0 1 {name=l18 lab=outb}
 C {gnd.sym} 1200 -140 0 0 {name=l19 lab=0}
 C {code_shown.sym} 860 -640 0 0 {name=CONTROL only_toplevel=false value=".param vd=0
+.include ../../benches/control/timing.spice
 .include ../../benches/control/offset.spice"}

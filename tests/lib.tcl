@@ -36,6 +36,47 @@ proc near {value expected {tolerance 1e-9}} {
     return $value
 }
 
+# Run a bench at tt on a schematic without mismatch and return its run log
+proc bench_log {bench schematic out} {
+    file delete -force $out
+    puts "running the $bench bench on $schematic"
+    catch {exec signoff sim signoff/sense_amp.toml $bench --schematic --corner tt --samples 0 -j 1 \
+        -D schematic=$schematic --out $out 2>@1} output
+    set log $out/spec/$bench/tt/run.log
+    if {![file exists $log]} {
+        error "no run log $log; signoff said: $output"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^Error.*$} $text error_line]} {
+        error "ngspice reported an error in $log: $error_line"
+    }
+    return $text
+}
+
+# Read every number printed under a name, failing on a garbled one
+# A measure line may go on after its value with the interval it covers.
+proc figures {log name} {
+    set values {}
+    foreach line [regexp -all -inline -line "^$name\\s*=.*\$" $log] {
+        if {![regexp "^$name\\s*=\\s*(\\S+)" $line -> value] || ![string is double -strict $value]} {
+            error "can't read $line"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# Read the one number printed under a name, failing when it is absent or repeated
+proc figure {log name} {
+    set values [figures $log $name]
+    if {[llength $values] != 1} {
+        error "expected one $name line, found [llength $values]"
+    }
+    return [lindex $values 0]
+}
+
 proc finish {} {
     set passed [expr {$::tmc_test_count - $::tmc_test_failed}]
     puts "$passed passed, $::tmc_test_failed failed"

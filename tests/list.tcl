@@ -7,5 +7,6 @@ set tests {
     {sae_check_logic {tclsh tests/test_sae_check.tcl}}
     {offset_unresolved {tclsh tests/test_offset_unresolved.tcl}}
     {energy_drift {tclsh tests/test_energy_drift.tcl}}
+    {back_to_back {tclsh tests/test_back_to_back.tcl}}
     {sae_charge {make extract && tclsh checks/sae_charge.tcl}}
 }

@@ -3,40 +3,9 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
 
-# Run the energy bench at tt on a schematic and return its run log
-proc energy_log {schematic out} {
-    file delete -force $out
-    puts "running the energy bench on $schematic"
-    catch {exec signoff sim signoff/sense_amp.toml energy --schematic --corner tt --samples 0 -j 1 \
-        -D schematic=$schematic --out $out 2>@1} output
-    set log $out/spec/energy/tt/run.log
-    if {![file exists $log]} {
-        error "no run log $log; signoff said: $output"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^Error.*$} $text error_line]} {
-        error "ngspice reported an error in $log: $error_line"
-    }
-    return $text
-}
-
-# Read every number printed under a name, failing on a garbled one
-proc figures {log name} {
-    set values {}
-    foreach line [regexp -all -inline -line "^$name\\s*=.*\$" $log] {
-        if {![regexp "^$name\\s*=\\s*(\\S+)" $line -> value] || ![string is double -strict $value]} {
-            error "can't read $line"
-        }
-        lappend values $value
-    }
-    return $values
-}
-
 set drifting ""
 passes "drifting tail: the bench runs" {
-    set drifting [energy_log tests/cases/drifting_node.spice build/tests/energy_drift]
+    set drifting [bench_log energy tests/cases/drifting_node.spice build/tests/energy_drift]
 }
 passes "drifting tail: no energy printed" {
     if {$drifting eq ""} {error "no run log"}
@@ -58,7 +27,7 @@ passes "drifting tail: the bench says it gives no figure" {
 # the real schematic repeats its cycle and gets a figure
 set real ""
 passes "real schematic: the bench runs" {
-    set real [energy_log build/netlist/sense_amp.spice build/tests/energy_real]
+    set real [bench_log energy build/netlist/sense_amp.spice build/tests/energy_real]
 }
 passes "real schematic: energy printed" {
     set energy [figures $real energy_fj]

@@ -3,40 +3,9 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
 
-# Run the offset bench at tt on a schematic without mismatch and return its run log
-proc offset_log {schematic out} {
-    file delete -force $out
-    puts "running the offset bench on $schematic"
-    catch {exec signoff sim signoff/sense_amp.toml offset --schematic --corner tt --samples 0 -j 1 \
-        -D schematic=$schematic --out $out 2>@1} output
-    set log $out/spec/offset/tt/run.log
-    if {![file exists $log]} {
-        error "no run log $log; signoff said: $output"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^Error.*$} $text error_line]} {
-        error "ngspice reported an error in $log: $error_line"
-    }
-    return $text
-}
-
-# Read the one number printed under a name, failing when it is absent or garbled
-proc figure {log name} {
-    set lines [regexp -all -inline -line "^$name\\s*=.*\$" $log]
-    if {[llength $lines] != 1} {
-        error "expected one $name line, found [llength $lines]"
-    }
-    if {![regexp "^$name\\s*=\\s*(\\S+)\$" [lindex $lines 0] -> value] || ![string is double -strict $value]} {
-        error "can't read [lindex $lines 0]"
-    }
-    return $value
-}
-
 set stuck ""
 passes "stuck latch: the bench runs" {
-    set stuck [offset_log tests/cases/stuck_latch.spice build/tests/offset_stuck]
+    set stuck [bench_log offset tests/cases/stuck_latch.spice build/tests/offset_stuck]
 }
 passes "stuck latch: no offset printed" {
     if {$stuck eq ""} {error "no run log"}
@@ -63,7 +32,7 @@ passes "stuck latch: 100 mV split is small" {
 # the same bench on the real schematic gives a figure, so the misses above are the latch's
 set real ""
 passes "real latch: the bench runs" {
-    set real [offset_log build/netlist/sense_amp.spice build/tests/offset_real]
+    set real [bench_log offset build/netlist/sense_amp.spice build/tests/offset_real]
 }
 passes "real latch: an offset is printed" {
     puts "     offset_mv = [figure $real offset_mv]"

@@ -1,3 +1,9 @@
+* Offset bench control
+
+* end of the decision window, and the decision time of the 100 mV reads
+.csparam t_decide={t_delay + t_edge + t_window}
+.csparam t_read={t_delay + t_edge / 2 + t_resolve}
+
 .control
 * Bookkeeping lives in the const plot, because every tran opens a new plot.
 setplot const
@@ -6,14 +12,14 @@ let hi = 0.25
 let step = 0
 let undecided_step = 0
 
-* bisect, deciding at the end of the 4 ns enable window
+* bisect, deciding at the end of the enable window
 * An undecided step leaves the bracket as it was and every later step would
 * repeat it, so the search ends at the first one.
 while (step lt 13) & (undecided_step eq 0)
   let mid = (lo + hi) / 2
   alterparam vd = $&mid
   reset
-  tran 5p 5.05n
+  tran 5p $&t_decide
   let last = length(time) - 1
   let vs = v(vdd)[last]
   let verdict = ((v(out)[last] gt 0.9 * vs) & (v(outb)[last] lt 0.1 * vs)) - ((v(outb)[last] gt 0.9 * vs) & (v(out)[last] lt 0.1 * vs))
@@ -55,7 +61,7 @@ foreach sign 1 -1
   let vd_now = $sign * 0.1
   alterparam vd = $&vd_now
   reset
-  tran 5p 2.025n
+  tran 5p $&t_read
   let last = length(time) - 1
   let vs = v(vdd)[last]
   let v_win = (1 + $sign) / 2 * v(out)[last] + (1 - $sign) / 2 * v(outb)[last]
