@@ -36,6 +36,7 @@ set killGrace 30
 set passed 0
 set failed 0
 set results {}
+set names {}
 
 proc seconds {start} {
     format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -78,13 +79,23 @@ proc loadList {file} {
     }
 }
 
-# Write the tally and the closing line, and exit
+# Write the tally in the order of the test list, and the closing line, and exit
+# Tests finish in any order when several run at once; the tally does not
+# follow that order, so that two runs of the same list write the same tally.
 proc close_run {} {
-    global passed failed results tallyFile
+    global passed failed results tallyFile names
     if {$tallyFile ne ""} {
+        set ordered {}
+        foreach result $results {
+            set position [lsearch -exact $names [lindex $result 1]]
+            lappend ordered [list $position $result]
+        }
+        set ordered [lsort -integer -index 0 $ordered]
         file mkdir [file dirname $tallyFile]
         set handle [open $tallyFile w]
-        puts $handle [join $results \n]
+        foreach entry $ordered {
+            puts $handle [lindex $entry 1]
+        }
         close $handle
     }
     puts "$passed passed, $failed failed"
@@ -100,7 +111,6 @@ file mkdir $logDir
 
 # Check the entries
 set queue {}
-set names {}
 foreach entry $testEntries {
     if {[catch {llength $entry} size] || $size < 2 || $size > 3} {
         report FAIL $listFile "entry is not a name, a command and an optional limit: $entry" ""
