@@ -8,5 +8,6 @@ set tests {
     {offset_unresolved {tclsh tests/test_offset_unresolved.tcl}}
     {energy_drift {tclsh tests/test_energy_drift.tcl}}
     {back_to_back {tclsh tests/test_back_to_back.tcl}}
+    {topology_summary {tclsh tests/test_topology_summary.tcl}}
     {sae_charge {make extract && tclsh checks/sae_charge.tcl}}
 }

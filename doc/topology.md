@@ -1,100 +1,211 @@
 # Topology of the sense amplifier
 
-The sense amplifier is a double-tail latch. It was chosen over a StrongARM latch by a schematic-level comparison
-at tt and ff_hot, 40 fixed-seed mismatch samples each, with the offset bench's bisection and decision rule and the
-energy bench's SAE charge accounting. The double-tail latch meets the offset row with room at both corners, and
-the StrongARM does not. Neither meets the energy row at every corner, and the double-tail latch draws more.
-Offset is what the library exists for, so the double-tail latch is laid out, and its energy stands on
-`signoff/pending` for the sizing procedure.
+The amplifier to be laid out next is a StrongARM latch with output-fed keepers and an X-XB equaliser on SAE. At
+schematic level, with diffusion areas and the full wiring budget of the plan, it meets the design targets for
+offset, delay, back-to-back reads and history at every corner. It does not meet the 72 fJ energy target at tt or
+tt_hot, nor the specification's 80 fJ at tt_hot. No candidate of this study met both the energy and the offset
+targets, and the attempts below record the trade-off between them. The cell in `cells/sense_amp/` is still the
+double-tail latch of the first study (last section) until the layout of this circuit replaces it.
 
-## Candidates
+## Chosen circuit
 
-Both candidates have the same input pair (nfet_01v8_lvt, 4 fingers of 1.0/0.35 um per device, so a pair sigma of
-about 6.5 mV from the kit's 5.456 mV um coefficient) and the same 5 fF output loads. Their netlists are
-`benches/topology/double_tail.spice` and `benches/topology/strongarm.spice`.
+Candidate `eq_in5x025_ft105_pl1`, netlist `doc/topology/eq_in5x025_ft105_pl1.spice`.
 
-| Candidate | Circuit |
-| --- | --- |
-| Double-tail | The input pair on a footer (SAE) discharges two nodes DI and DIB that PMOS switches precharge to VDD while SAE is low. DI and DIB drive two PMOS (the feed pair) that supply the cross-coupled latch, so the side whose node falls first pulls its latch node X or XB up first. NMOS reset switches on SAEB, made by an inverter in the cell, hold X and XB low while SAE is low. Two inverters buffer each latch node, so both outputs are low while SAE is low. |
-| StrongARM | Input pair on a footer (SAE), NMOS latch pair with its sources on the input pair's drains, PMOS latch pair, four PMOS reset switches on SAE, one inverter on each latch node. |
+| Device | Type | Fingers x W/L (um) |
+| --- | --- | --- |
+| Input pair, gates on BL and BLB, sources on TAIL | nfet_01v8_lvt | 5 x 1.0/0.25 each |
+| Footer, gate on SAE | nfet_01v8_lvt | 1 x 1.05/0.15 |
+| NMOS latch, sources on P and Q | nfet_01v8_lvt | 8 x 0.42/0.15 each |
+| PMOS latch | pfet_01v8_lvt | 1 x 0.42/0.35 each |
+| Reset of each latch node, gate on SAE | pfet_01v8_lvt | 1 x 0.42/0.35 each |
+| X-XB equaliser, gate on SAE | pfet_01v8_lvt | 1 x 0.42/0.35 |
+| Keeper of each latch node, gate on that node's own output | pfet_01v8_lvt | 1 x 0.42/1.0 each |
+| Output inverters | nfet / pfet_01v8_lvt | 0.42/0.15 and 0.84/0.35 |
 
-The double-tail latch of the plan feeds its latch through a PMOS header on SAEB, with NMOS switches on DI and DIB
-holding the latch nodes low. In that form the header and the switches conduct together until DI and DIB have
-fallen, and exploratory runs of it (not kept) drew over 100 fJ at tt. Feeding the latch through PMOS on DI and DIB removes that path, and
-the reset switches on SAEB take the place of the header's enable. A footer of 0.42/0.35 um keeps the first stage
-slow enough to integrate. In an exploratory run (not kept) with a footer of 2/0.15 um the first stage discharged
-in about 150 ps and the samples spread by tens of millivolts, because the latch then decided on its own mismatch.
+The netlist carries the wiring of the budget: 4 fF on X and XB, 3 fF on P, Q and TAIL, 2 fF on OUT, OUTB and
+SAE, and 0.5 fF between X and XB (24.5 fF in all). P, Q and TAIL have no reset switch.
 
-## Results
+Figures of `tclsh doc/topology/run.tcl eq_in5x025_ft105_pl1 6`, read with `tclsh doc/topology/summary.tcl
+eq_in5x025_ft105_pl1`. Offset is |mean| + 3 sigma of 40 samples, sigma with n - 1, and every sample gave a
+figure. Energy is the steady-state figure at the rated cycle (SAE high 1.5 ns, low 3.0 ns).
 
-Runs from the repository root after `make netlists`. The SPICE netlists of the study give no diffusion areas, so junction
-capacitance is left out for both candidates alike. Offset is |mean| + 3 sigma of 40 samples and sigma is the
-sample's; energy is the mean of both polarities with the SAE charge counted on its rising edge.
+| Corner | Offset (mV) | Sigma (mV) | resolved_100mv, least of 40 | Delay (ns) | back_to_back_ok | history_mv | Energy (fJ) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 30.0 | 9.97 | 1 | 0.464 | 1 | 0.06 | 77.5 |
+| tt_cold | 29.8 | 9.90 | 1 | 0.427 | 1 | 0.06 | 72.6 |
+| tt_hot | 31.0 | 10.27 | 1 | 0.493 | 1 | 0.06 | 88.0 |
+| ss_cold | 30.4 | 10.07 | 1 | 0.631 | 1 | 0.12 | |
+| ss_hot | 31.9 | 10.52 | 1 | 0.689 | 1 | 0.24 | |
+| ff_cold | 29.7 | 9.86 | 1 | 0.313 | 1 | 0.06 | |
+| ff_hot | 30.9 | 10.25 | 1 | 0.369 | 1 | 0.06 | |
+| Design target | 33 | | | 0.9 | 1 | 1 | 72 |
 
-| Figure | Corner | Double-tail | StrongARM | Limit |
-| --- | --- | --- | --- | --- |
-| Offset, sigma (mV) | tt | 25.5, 7.8 | 45.9, 14.6 | 40 |
-| Offset, sigma (mV) | ff_hot | 28.9, 8.8 | 56.2, 17.8 | 40 |
-| Resolved at +-100 mV | tt, ff_hot | 40 of 40 | 40 of 40 | every sample |
-| Energy (fJ) | tt | 91.5 | 68.7 | 80 |
-| Energy (fJ) | tt_hot | 108.8 | 83.2 | 80 |
-| Energy (fJ) | ff_hot | 150.1 | 110.3 | 80 (held at tt only) |
-| SAE charge (fC) | tt | 5.1 | 12.8 | |
-| Delay, worst corner (ns) | ss_hot | 0.98 | 0.31 | 1.0 |
+The history figures are multiples of the bisection's 61 uV step. A footer of 1.05/0.15 um rather than a smaller
+one is what keeps the first read from the DC state resolved by SAE + 1 ns at ss_hot (attempt 6).
 
-Commands, each with `-D schematic=benches/topology/NAME.spice` for NAME `double_tail` or `strongarm`:
+## Running the study
 
-    signoff sim signoff/sense_amp.toml offset --schematic --corner tt -j 2 -D schematic=... --out build/topology/NAME_offset_tt
-    signoff sim signoff/sense_amp.toml offset --schematic --corner ff_hot -j 2 -D schematic=... --out build/topology/NAME_offset_ff_hot
-    signoff sim signoff/sense_amp.toml energy --schematic -j 4 -D schematic=... --out build/topology/NAME_energy
-    signoff sim signoff/sense_amp.toml energy --schematic --corner ff_hot -j 1 -D schematic=... --out build/topology/NAME_energy_ff_hot
-    signoff sim signoff/sense_amp.toml delay --schematic -j 4 -D schematic=... --out build/topology/NAME_delay
+Run these from the repository root after `make netlists`:
 
-## Why the double-tail latch wins on offset
+    tclsh doc/topology/make_candidates.tcl            # writes doc/topology/NAME.spice for every candidate
+    tclsh doc/topology/make_energy_deck.tcl           # writes build/topology/energy.spice
+    tclsh doc/topology/run.tcl NAME [JOBS] [screen]   # runs the benches on doc/topology/NAME.spice
+    tclsh doc/topology/summary.tcl NAME               # prints the figures per corner
+    tclsh doc/topology/referral.tcl NAME CORNER       # referral gain of each pair and the sigma they predict
+    bash doc/topology/scan.sh SCAN [JOBS]             # one of the sweeps s, t, u, y
+    tclsh doc/topology/energy_split.tcl RUN CORNER    # energy by node of a finished energy_study run
 
-In the StrongARM the NMOS latch pair sits in series with the input pair and is referred to the input with a gain
-near 1, so its mismatch adds almost in full (sigma 14.6 mV against about 6.5 mV from the input pair alone). In the
-double-tail latch the first stage integrates the input difference on DI and DIB before the feed pair turns on,
-so the latch and feed pairs are divided by that integration gain, and the sample sigma (7.8 mV at tt) is close to
-the input pair's own.
+`run.tcl` calls `signoff sim doc/topology/study.toml BENCH --schematic -D schematic=doc/topology/NAME.spice --corner
+CORNER`, with `--samples 40` for the offset bench, at all seven corners for offset, delay and back_to_back and at
+the three tt corners for energy. The `screen` form runs energy_study at tt_hot, back_to_back at tt_hot, ss_cold
+and ss_hot, and delay at ss_cold and ss_hot. `doc/topology/study.toml` includes `signoff/sense_amp.toml` and
+adds the bench `energy_study`: the energy bench of `build/benches/energy.spice` with the StrongARM's nets (P, Q,
+TAIL, X, XB and both outputs) in its 10 mV drift check, since the bench's own list names the double-tail nets.
+The netlists are typed out by `make_candidates.tcl` from its table of changes to the starting point. A scan point
+is written to `build/topology/scan/` with `make_candidates.tcl --scan NAME CHANGES` and not kept.
 
-## Where the energy goes
+The referral gain of a device is the offset shift, with no mismatch, when 10 mV is put in series with its gate,
+divided by 10 mV. The predicted sigma is the root sum of squares of gain times the kit's pair sigma,
+sqrt(2) x 5.456 mV um / sqrt(W L) for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt, over the input pair, both
+latch pairs, the keepers, the resets and the output inverters.
 
-An exploratory run (not kept) of an earlier double-tail sizing at tt integrated the current of each PMOS over one
-enable cycle. The precharge switches and the feed pair each carried close to 40 % of the charge from VDD, the
-output buffers and their loads most of the rest. The precharge part is the two nodes DI and DIB and the input
-pair's source node, which the pair charges through its gate capacitance each cycle, so it grows with the input
-pair's area. The latch part is large because both latch nodes rise together until the latch regenerates. Both
-parts are the sizing procedure's to trade against the offset row.
+## Starting point
 
-## After layout
+Candidate `sa_keeper` is the StrongARM with keepers of the plan. `run.tcl sa_keeper 4` gave:
 
-The first layout, with the sizes of the study, ran 1.1 to 3.0 ns from SAE to the output on its extracted netlist,
-because the matched rows and their routing add about 100 fF of wiring, 18 fF of it on each latch node. The
-amplifier was then resized for speed: a footer of 0.84/0.2 um, feed and PMOS-latch fingers of 0.84 um, and larger
-output buffers (`cells/sense_amp/sizes.tcl` holds the sizes). The netlist in `benches/topology/` keeps the sizes
-of the study.
+| Corner | Offset (mV) | Sigma (mV) | Delay (ns) | back_to_back_ok | history_mv | Energy (fJ) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 34.0 | 11.06 | 0.441 | 1 | 1.65 | 80.5 |
+| tt_cold | 33.6 | 10.91 | 0.393 | 1 | 2.56 | 75.3 |
+| tt_hot | 35.8 | 11.62 | 0.488 | 1 | 4.76 | 92.0 |
+| ss_cold | 34.8 | 11.24 | 0.564 | 0 | 189.88 | |
+| ss_hot | 36.8 | 11.89 | 0.659 | 0 | no figure | |
+| ff_cold | 33.4 | 10.88 | 0.296 | 1 | 0.98 | |
+| ff_hot | 36.1 | 11.73 | 0.379 | 1 | 3.85 | |
 
-`signoff run signoff/sense_amp.toml` on the resized layout gave these figures on the extracted netlist. Rows that
-are not met stand in `signoff/pending`.
+This reproduces the plan's 36.8 mV at ss_hot (36.845 against the study's 36.8) and its delays, and gives 80.5 fJ
+at tt and 92.0 fJ at tt_hot in steady state at the rated cycle against the study's single-cycle 80.4 and 91.6 fJ.
+At SAE high 2 ns and low 4 ns (`make_energy_deck.tcl 2 4`, then `-D timing=_2x4`) it draws 94.3 fJ at tt_hot
+against the stand-in's 86.9 fJ. The stand-in's netlist is not in the repository, so that difference was not traced.
+At ss_hot one step of the history search stayed undecided, so that bench printed no `history_mv`.
 
-| Corner | Offset, sigma (mV) | Samples with a figure | offset_layout (mV) | Delay (ns) | Energy (fJ) |
+## Single changes
+
+Each row changes one thing of `sa_keeper`. Figures are from `run.tcl NAME 1 screen`.
+
+| Candidate | Change | Energy tt_hot (fJ) | back_to_back_ok tt_hot, ss_cold, ss_hot | history_mv tt_hot, ss_cold, ss_hot | Delay ss_cold, ss_hot (ns) |
 | --- | --- | --- | --- | --- | --- |
-| tt | | | -0.52 | 0.97 | 247 |
-| tt_cold | 32.5, 10.4 | 37 of 40 | -0.27 | 0.97 | 227 |
-| tt_hot | 31.7, 10.0 | 40 of 40 | -0.95 | 0.96 | 291 |
-| ss_cold | no figure | 0 of 40 | no figure | 1.49 | |
-| ss_hot | no figure | 1 of 40 | no figure | 1.36 | |
-| ff_cold | 29.5, 9.4 | 40 of 40 | -0.64 | 0.67 | |
-| ff_hot | 38.0, 12.0 | 40 of 40 | -1.50 | 0.69 | |
+| sa_keeper | none | 92.0 | 1, 0, 0 | 4.76, 189.9, none | 0.564, 0.659 |
+| equaliser | X-XB equaliser 0.42/0.35 on SAE | 94.9 | 1, 1, 1 | 0.06, 0.12, 0.24 | 0.557, 0.652 |
+| both_equalisers | X-XB and P-Q equalisers | 96.5 | 1, 1, 1 | 0.06, 0.12, 0.12 | 0.562, 0.664 |
+| pq_equaliser | P-Q equaliser only | 93.0 | 1, 0, 0 | 20.2, 194.8, none | 0.568, 0.671 |
+| reset_084 | reset 0.84/0.35 | 95.7 | 1, 1, 1 | 0.43, 0.67, none | 0.558, 0.653 |
+| equaliser_reset_084 | equaliser and reset 0.84/0.35 | 98.2 | 1, 1, 1 | 0.06, 0.06, 0.06 | 0.554, 0.648 |
+| footer_084 | footer 0.84/0.2 | 90.1 | 1, 0, 0 | 2.87, 175.4, none | 0.709, 0.830 |
+| footer_042 | footer 0.42/0.2 | 84.6 | 0, 0, 0 | 2.75, none, none | 1.206, 1.432 |
+| footer_042_035 | footer 0.42/0.35 | 77.8 | 0, 0, 0 | none, none, none | 1.413, 1.809 |
+| inverter_042 | output PMOS 0.42/0.35 | 87.2 | 0, 0, 0 | 1.34, none, none | 0.882, 0.969 |
+| keeper_050 | keeper 0.42/0.5 | 91.6 | 1, 0, 0 | 3.91, 155.6, none | 0.558, 0.649 |
+| nlatch_030 | NMOS latch 8 x 0.42/0.30 | 98.1 | 1, 0, 0 | 19.5, none, none | 0.606, 0.706 |
+| nlatch_4x030 | NMOS latch 4 x 0.42/0.30 | 91.4 | 1, 0, 0 | 2.69, none, none | 0.595, 0.721 |
 
-A footer of 0.84/0.15 um made the amplifier 15 to 42 ps faster at the tt corners but raised the offset at ff_hot
-to 41.3 mV, and one of 0.84/0.25 um put the delay at tt 5 ps over the limit, so the footer is 0.84/0.2 um. Both
-were measured by a whole `signoff run` on the extracted netlist, and neither is kept.
+Only an equaliser across X and XB, or a larger reset, clears the back-to-back reads at ss. The equaliser brings
+the previous winner's latch node up by sharing the loser's charge, so both nodes start the reset together, and it
+costs 2.9 fJ at tt_hot (its SAE gate and its junctions). A P-Q equaliser alone made the history worse at tt_hot
+(20.2 mV), which this study did not trace. A smaller footer saves energy but slows every read, and with 0.42 um
+no back-to-back read was correct at any of the three corners.
 
-At the ss corners the latch regenerates too slowly to decide the last bisection steps within the 4 ns window, so
-those samples print no offset. The first stage leaves both latch nodes rising together through two PMOS in
-series, and at 1.14 V on slow devices the cross-coupled pair near its trip point has little gain. The energy is
-about three times the specification's limit, because every internal node swings fully each cycle and the wiring
-doubles their capacitance. Both call for another look at the second stage and the layout's tracks, with the
-sizing procedure.
+## Attempts on energy against offset
+
+The targets pull against each other through the input pair and the NMOS latch. About 31 % of the energy at tt_hot
+goes into P and Q (mostly the input pair's channel, which the pair recharges to about 0.67 V each cycle through
+the NMOS latch), and a third into the latch nodes, where the NMOS latch gates are the largest device load. The
+NMOS latch is referred to the input with a gain of 0.42 to 0.74 and, at 8 x 0.42/0.15 um, is the second source
+of offset after the input pair. Each attempt is one or more sweeps from `scan.sh` or single candidates, ranked by
+the energy at tt_hot and the sigma predicted at ss_hot. The Monte Carlo sigma of the chosen circuit was 15 to 20 %
+above the predicted one at every corner (next section), so a predicted sigma near 9 mV was needed for 33 mV.
+
+1. Starting point, `sa_keeper`: 92.0 fJ, 36.8 mV at ss_hot, back-to-back reads fail at ss.
+2. X-XB equaliser, `equaliser`: 94.9 fJ, predicted sigma 9.56 mV at ss_hot, every back-to-back read correct at
+   tt_hot, ss_cold and ss_hot. The NMOS latch gain at ss_hot fell from 0.735 to 0.644 with it.
+3. Sweep `s` (input fingers 3, 4, 6 by 1.0 um at L 0.15, 0.18, 0.25; NMOS latch 6, 8, 12 fingers; with the
+   equaliser). A shorter input L lowers energy and also the NMOS latch gain (0.55 at L 0.25 against 0.64 at
+   0.35), so `s_i4_0.25_n8` gave 89.9 fJ at 9.79 mV predicted. Below 88 fJ the predicted sigma was 10.6 mV or more.
+4. Sweep `t` (footer 0.84/0.2, output PMOS 0.84/0.35). The slower footer lowered the NMOS latch gain to 0.46 to
+   0.55, and `t_i4_0.25_n8` gave 85.4 fJ at 9.43 mV, with delay at ss_hot 0.84 ns.
+5. Sweep `u` (one PMOS latch finger, footer 0.84 or 0.63 um). One PMOS latch finger saved 1.7 fJ with no effect
+   on offset (its gain is below 0.02). The 0.63 um footer put delay at ss_hot near 1 ns. Three points were run in
+   full: `eq_in4x025_ft084_pl1` (83.7 fJ, 33.5 mV at ss_hot), `eq_in5x018_ft084_pl1` (83.6 fJ, 33.5 mV) and
+   `eq_in5x025_ft084_pl1` (87.7 fJ, 31.0 mV). All three failed resolved_100mv and back_to_back at ss_hot, and the
+   third also at ss_cold: the first read from the DC state, where P, Q and TAIL start higher than in steady state,
+   was not above 0.9 VDD by SAE + 1 ns (split 872 mV at ss_hot).
+6. Footer sizes on the third of these (`run.tcl NAME 1 screen` on scan points `w_*` and `x_*`, not kept). A
+   1.05/0.15 um footer was the smallest that kept every read correct at ss_hot (87.97 fJ, delay 0.689 ns); 0.84/0.15
+   failed there at 87.2 fJ. This is the chosen circuit, run in full above.
+7. Sweep `y` (wide, short input devices with that footer). `y_i6_n8` (6 x 1.0/0.15) gave 84.9 fJ at 9.77 mV
+   predicted. Run in full as `eq_in6x015_ft105_pl1`, it drew 74.7, 69.9 and 84.9 fJ at tt, tt_cold and tt_hot but
+   its offset was 35.6 mV at tt_hot, 34.5 at ss_hot and 38.3 at ff_hot, over the 33 mV target.
+
+The best figures reached are therefore 88.0 fJ at tt_hot with 31.9 mV at ss_hot (attempt 6), and 84.9 fJ with
+34.5 mV (attempt 7). Across the sweeps, each millivolt of predicted sigma at ss_hot is worth about 4 to 6 fJ at
+tt_hot near 9 mV. The wiring is the rest of the gap: the chosen circuit without its wiring capacitors
+(`make_candidates.tcl --scan final_nowire` with its changes and `wiring none`) draws 58.9, 54.5 and 68.2 fJ at tt,
+tt_cold and tt_hot, so the 24.5 fF of the budget costs 19.8 fJ at tt_hot (0.81 fJ per fF). Reaching 72 fJ at
+tt_hot with the chosen devices would need the wiring held to about 5 fF, which a compact layout of this cell cannot
+give. The energy row therefore stays in `signoff/pending` for the next layout.
+
+A scan point with 10 NMOS latch fingers of 0.42 um stopped ngspice ("could not find a valid modelname" for
+W = 4.2, nf = 10), so sweep `t` has only 8 fingers.
+
+## Offset against prediction
+
+`referral.tcl eq_in5x025_ft105_pl1 CORNER` gave these gains and predicted sigmas. The input pair's gain is 0.998
+at every corner, where a hand calculation gives exactly 1, since the 10 mV source in series with its gate is
+the input itself. The bisection step is 61 uV, so the gains are within 0.01.
+
+| Corner | NMOS latch gain | Predicted sigma (mV) | Monte Carlo sigma (mV) | Ratio |
+| --- | --- | --- | --- | --- |
+| tt | 0.443 | 8.42 | 9.97 | 1.18 |
+| tt_cold | 0.424 | 8.31 | 9.90 | 1.19 |
+| tt_hot | 0.504 | 8.81 | 10.27 | 1.17 |
+| ss_cold | 0.430 | 8.35 | 10.07 | 1.21 |
+| ss_hot | 0.516 | 8.91 | 10.52 | 1.18 |
+| ff_cold | 0.430 | 8.35 | 9.86 | 1.18 |
+| ff_hot | 0.522 | 8.94 | 10.25 | 1.15 |
+
+The other pairs' gains are below 0.02. Every corner uses the same 40 seeds, so the ratios move together, and a
+draw whose sample spread runs high would explain a common ratio near 1.18. This study did not separate that from
+what the linear referral leaves out, such as the interaction of the two pairs. The sizing procedure measures the
+coefficients and the gains again for its own prediction.
+
+## Energy by node
+
+`energy_split.tcl build/topology/eq_in5x025_ft105_pl1/energy_study/tt_hot tt_hot` feeds each PMOS group from its
+own supply and puts ammeters on the sources of the NMOS latch and of the input pair, then runs the bench's last
+cycle at +100 mV. Its total, 87.98 fJ, equals the bench's figure for that polarity.
+
+| Part | Energy (fJ) | Share | What charges it |
+| --- | --- | --- | --- |
+| SAE input | 9.4 | 11 % | gates of the footer, both resets and the equaliser, and 2 fF of wiring |
+| P and Q | 27.2 | 31 % | NMOS latch current into P and Q while SAE is low, recharging them from 0 to 0.67 V |
+| TAIL | 3.8 | 4 % | input pair current into TAIL while SAE is low |
+| Latch nodes X and XB | 28.9 | 33 % | the resets, PMOS latch, keepers and equaliser, less what went on into P, Q and TAIL |
+| Outputs | 18.7 | 21 % | the output inverters' PMOS |
+
+The outputs are checked by hand. With +100 mV input OUT rises from 0 to VDD once per cycle and OUTB stays low, so
+the inverters draw about C_OUT VDD^2. C_OUT is the 5 fF bench load, 2 fF of wiring, the keeper's gate
+(0.42 x 1.0 um at 8.16 fF/um^2 from the pfet_01v8_lvt's toxe of 4.23 nm, 3.43 fF), the two inverter drains at
+zero bias (0.19 + 0.21 fF for the PMOS from cjs and cjsws, 0.15 + 0.05 fF for the NMOS) and the inverters'
+gate-drain overlap counted twice (0.24 fF), 11.27 fF in all. C V^2 at 1.2 V is 16.2 fJ against the 18.7 fJ
+measured. The 2.5 fJ left over is current through the inverters while X rises slowly under the reset, less the
+keeper's gate capacitance while it is off, both of which the hand figure leaves out.
+
+## First study
+
+The double-tail latch in `cells/sense_amp/` came from a first comparison at tt and ff_hot that left junction and
+wiring capacitance out (netlists `benches/topology/double_tail.spice` and `benches/topology/strongarm.spice`).
+There the double-tail latch gave 25.5 mV at tt and 28.9 mV at ff_hot against 45.9 and 56.2 mV for a StrongARM with
+four reset switches and no keepers, and drew 91.5 fJ at tt against 68.7 fJ. On its extracted netlist the laid-out
+double-tail latch met none of the five binding rows (291 fJ at tt_hot, 280.5 um^2, 1.49 ns at ss_cold, no offset
+figure at the ss corners), because its second stage swings a large PMOS gate area every cycle and its rows carried
+107 fF of wiring. Its figures stand in `signoff/pending`.
