@@ -71,6 +71,11 @@ test: all
 	@mkdir -p build/log
 	@rm -f $(OWN_TALLY) $(SIGNOFF_TALLY)
 	-tclsh tests/run.tcl --tally $(OWN_TALLY)
+	@start=$$(date +%s); \
+	if tclsh sizing/derive.tcl --check --jobs $(JOBS) > build/log/sizes_derived.log 2>&1; then result=PASS; \
+	else result=FAIL; tail -n 30 build/log/sizes_derived.log; fi; \
+	echo "$$result sizes_derived" >> $(OWN_TALLY); \
+	echo "$$result sizes_derived: sizing/derive.tcl --check in $$(( $$(date +%s) - start )) s"
 	$(foreach config,$(CONFIGS),$(call run_signoff,$(config)))
 	@tclsh tests/tally.tcl $(OWN_TALLY) $(SIGNOFF_TALLY)
 

@@ -9,5 +9,9 @@ set tests {
     {energy_drift {tclsh tests/test_energy_drift.tcl}}
     {back_to_back {tclsh tests/test_back_to_back.tcl}}
     {topology_summary {tclsh tests/test_topology_summary.tcl}}
+    {sizing_logic {tclsh tests/test_sizing.tcl}}
+    {sizing_gain {tclsh tests/test_sizing_gain.tcl}}
+    {sizes_schematic {tclsh tests/test_sizes_schematic.tcl}}
     {sae_charge {make extract && tclsh checks/sae_charge.tcl}}
+    {coefficients {tclsh tests/test_coefficients.tcl}}
 }

@@ -180,7 +180,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -150 0 0 {name=MIN1
 L=0.35
-W=4
+W=3.48
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -188,7 +188,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -150 0 1 {name=MIN2
 L=0.35
-W=4
+W=3.48
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -214,7 +214,7 @@ C {lab_pin.sym} 460 -150 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 490 -20 0 1 {name=l10 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -270 0 0 {name=MPD1
 L=0.35
-W=3.36
+W=3.66
 nf=4
 mult=1
 model=pfet_01v8_lvt
@@ -222,7 +222,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -270 0 1 {name=MPD2
 L=0.35
-W=3.36
+W=3.66
 nf=4
 mult=1
 model=pfet_01v8_lvt
@@ -230,7 +230,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -150 0 1 {name=MPL1
 L=0.35
-W=3.36
+W=3.66
 nf=4
 mult=1
 model=pfet_01v8_lvt
@@ -238,7 +238,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -150 0 0 {name=MPL2
 L=0.35
-W=3.36
+W=3.66
 nf=4
 mult=1
 model=pfet_01v8_lvt
@@ -246,7 +246,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 -20 0 1 {name=MNL1
 L=0.15
-W=1.68
+W=3.5
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -254,7 +254,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -20 0 0 {name=MNL2
 L=0.15
-W=1.68
+W=3.5
 nf=4
 mult=1
 model=nfet_01v8_lvt

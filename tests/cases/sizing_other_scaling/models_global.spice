@@ -1,0 +1,4 @@
+* Two mismatch lines in the kit's form, written for the sizing test
+.param
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-03 ;  Nmos LowVt VT
++ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.089e-02 ;  Pmos LowVt VT
