@@ -96,6 +96,17 @@ proc card {text name} {
     return [list $device $width $length]
 }
 
+# Input-referred sigma in mV of some instances at one corner
+proc referred {text gains coefficients names corner} {
+    set sum 0.0
+    foreach name $names {
+        lassign [card $text $name] device width length
+        set sigma [expr {[dict get $gains $name $corner] * [sizing::pair_sigma [dict get $coefficients $device] $width $length]}]
+        set sum [expr {$sum + $sigma * $sigma}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
 # Check the inputs
 if {[catch {
     if {$models eq ""} {
@@ -150,13 +161,7 @@ for {set pass 1} {$pass <= $passes} {incr pass} {
     set groups {}
     set fixed_mv 0.0
     foreach corner $corners {
-        set sum 0.0
-        foreach name $fixed {
-            lassign [card $text $name] device width length
-            set sigma [expr {[dict get $gains $name $corner] * [sizing::pair_sigma [dict get $coefficients $device] $width $length]}]
-            set sum [expr {$sum + $sigma * $sigma}]
-        }
-        set fixed_mv [expr {max($fixed_mv, sqrt($sum))}]
+        set fixed_mv [expr {max($fixed_mv, [referred $text $gains $coefficients $fixed $corner])}]
     }
     dict for {pair spec} $pairs {
         set worst 0.0
@@ -204,13 +209,7 @@ if {!$converged} {
 # Predict the sigma at each corner with the gains of the last pass
 puts "sizing: predicted sigma at each corner"
 foreach corner $corners {
-    set sum 0.0
-    foreach name $probes {
-        lassign [card $text $name] device width length
-        set sigma [expr {[dict get $gains $name $corner] * [sizing::pair_sigma [dict get $coefficients $device] $width $length]}]
-        set sum [expr {$sum + $sigma * $sigma}]
-    }
-    puts [format "sizing:   %-8s %.3f mV" $corner [expr {sqrt($sum)}]]
+    puts [format "sizing:   %-8s %.3f mV" $corner [referred $text $gains $coefficients $probes $corner]]
 }
 foreach name $probes {
     set line "sizing:   gain of $name:"
