@@ -56,6 +56,9 @@ extract: $(EXTRACTIONS)
 # Run the project's tests, then signoff on each configuration
 # A signoff verdict of OPEN exits with 0 and counts as passed here, but only
 # SIGNOFF PASS signs a design off.
+# The offset agreement check reads the extracted netlist, so make extract runs
+# on a line of its own before it. A failed extraction then fails only that
+# check, through its netlist test, and make -n test does not start it.
 OWN_TALLY := build/log/own_tests.tally
 SIGNOFF_TALLY := build/log/signoff.tally
 
@@ -76,6 +79,12 @@ test: all
 	else result=FAIL; tail -n 30 build/log/sizes_derived.log; fi; \
 	echo "$$result sizes_derived" >> $(OWN_TALLY); \
 	echo "$$result sizes_derived: sizing/derive.tcl --check in $$(( $$(date +%s) - start )) s"
+	-@$(MAKE) --no-print-directory extract > build/log/offset_agreement.log 2>&1
+	@start=$$(date +%s); \
+	if tclsh checks/offset_agreement.tcl --jobs $(JOBS) >> build/log/offset_agreement.log 2>&1; then result=PASS; \
+	else result=FAIL; tail -n 30 build/log/offset_agreement.log; fi; \
+	echo "$$result offset_agreement" >> $(OWN_TALLY); \
+	echo "$$result offset_agreement: checks/offset_agreement.tcl in $$(( $$(date +%s) - start )) s"
 	$(foreach config,$(CONFIGS),$(call run_signoff,$(config)))
 	@tclsh tests/tally.tcl $(OWN_TALLY) $(SIGNOFF_TALLY)
 

@@ -1,0 +1,3 @@
+* run at tt, 1.2 V, -40 C
+.param MC_MM_SWITCH=1
+.temp -40
