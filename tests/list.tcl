@@ -16,4 +16,6 @@ set tests {
     {sizes_schematic {tclsh tests/test_sizes_schematic.tcl}}
     {sae_charge {make extract && tclsh checks/sae_charge.tcl}}
     {coefficients {tclsh tests/test_coefficients.tcl}}
+    {bitline {tclsh tests/test_bitline.tcl}}
+    {leakage {tclsh tests/test_leakage.tcl}}
 }
