@@ -97,6 +97,7 @@ proc tmc::Limit {key value note} {
 tmc::Limit max_width       100    "finger width in um"
 tmc::Limit max_length      20     "gate length in um"
 tmc::Limit max_gates       500    "gates in one row"
+tmc::Limit max_rows        100    "rows of units in one unit array"
 tmc::Limit max_side        1000   "side of a ring or via stack box in um"
 tmc::Limit max_coordinate  100000 "distance of any coordinate from the origin in um"
 

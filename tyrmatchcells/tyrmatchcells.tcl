@@ -4,7 +4,7 @@ namespace eval tmc {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules geometry row ring via} {
+foreach part {rules geometry row ring via mirror array} {
     source [file join $tmc::home $part.tcl]
 }
 

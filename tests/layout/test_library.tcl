@@ -68,6 +68,67 @@ proc length {rect} {
     expr {$x1 - $x0}
 }
 
+# Mean centre of the gates of one letter along x (axis 0) or y (axis 1)
+proc centroid {result letter {axis 0}} {
+    set sum 0.0
+    set count 0
+    foreach item [lsearch -all -inline -index 0 [dict get $result gates] $letter] {
+        set rect [lindex $item 1]
+        set sum [expr {$sum + ([lindex $rect $axis] + [lindex $rect $axis+2]) / 2.0}]
+        incr count
+    }
+    expr {$count ? $sum / $count : "none"}
+}
+
+proc count_gates {result letter} {
+    llength [lsearch -all -index 0 [dict get $result gates] $letter]
+}
+
+# Count the metal 3 columns of each net, those that span every column's height
+proc columns {result} {
+    set heights {}
+    dict for {net terms} [dict get $result terms] {
+        foreach term [lsearch -all -inline -index 0 $terms met3] {
+            lassign [lindex $term 1] x0 y0 x1 y1
+            dict lappend heights $net [format %.3f [expr {$y1 - $y0}]]
+        }
+    }
+    set full [tcl::mathfunc::max {*}[concat {*}[dict values $heights]]]
+    lmap net [dict keys $heights] {llength [lsearch -all [dict get $heights $net] $full]}
+}
+
+proc has_keys {result keys} {
+    set missing {}
+    foreach key $keys {
+        if {![dict exists $result $key]} {
+            lappend missing $key
+        }
+    }
+    return $missing
+}
+
+# Pairs of metal 3 rectangles of different nets that come closer than 0.3 um
+proc m3_clashes {result} {
+    set rects {}
+    dict for {net terms} [dict get $result terms] {
+        foreach term [lsearch -all -inline -index 0 $terms met3] {
+            lappend rects [list $net {*}[lindex $term 1]]
+        }
+    }
+    set clashes {}
+    foreach first $rects {
+        foreach second $rects {
+            lassign $first net_a ax0 ay0 ax1 ay1
+            lassign $second net_b bx0 by0 bx1 by1
+            if {$net_a ne $net_b && $ax1 + 0.3 > $bx0 + 1e-6 && $bx1 + 0.3 > $ax0 + 1e-6 &&
+                    $ay1 + 0.3 > $by0 + 1e-6 && $by1 + 0.3 > $ay0 + 1e-6} {
+                lappend clashes "$net_a/$net_b"
+            }
+        }
+    }
+    return $clashes
+}
+
 puts "test: loading the package"
 lappend auto_path [file join $root tyrmatchcells]
 check "package loads" [expr {![catch {package require tyrmatchcells} version]}] $version
@@ -290,6 +351,179 @@ refuses "pair -straps naming DX is refused" "*-straps names DX*" {
         -straps {DA DX}
 }
 
+puts "test: mirror refusals and limits"
+set mirror_options {-type n -w 0.42 -l 0.15 -ratio 2 -gate G -drains {G D} -source VSS}
+foreach option {-gate -drains -source -ratio} {
+    set options [dict create {*}$mirror_options $option {}]
+    refuses "mirror without $option is refused" "*option $option is required*" {
+        tmc::mirror bad_mirror {*}$options
+    }
+}
+refuses "mirror of ratio 0 is refused" "*-ratio must be at least 1*" {
+    tmc::mirror bad_mirror {*}$mirror_options -ratio 0
+}
+foreach ratio {two 1.5 -2 1e9 0x2} {
+    refuses "mirror of ratio $ratio is refused" "*-ratio must be a whole number*" {
+        tmc::mirror bad_mirror {*}$mirror_options -ratio $ratio
+    }
+}
+refuses "mirror of 0 units is refused" "*-units must be at least 1*" {
+    tmc::mirror bad_mirror {*}$mirror_options -units 0
+}
+foreach {ratio units} {1 1 3 3} {
+    refuses "mirror 1:$ratio with -units $units is refused" "*cannot share one centroid*" {
+        tmc::mirror bad_mirror {*}$mirror_options -ratio $ratio -units $units
+    }
+}
+set result [draws "mirror 1:248 of 500 gates draws" lim_mirror_gates {
+    tmc::mirror lim_mirror_gates {*}$mirror_options -ratio 248 -at {0 -40}
+}]
+check "mirror 1:248 has 2 + 496 fingers" [expr {
+    [count_gates $result A] == 2 && [count_gates $result B] == 496}]
+refuses "mirror 1:124 of 2 units, 502 gates, is refused" "*502 gates, above the library limit of 500*" {
+    tmc::mirror bad_mirror {*}$mirror_options -ratio 124 -units 2
+}
+refuses "mirror of ratio 10^20 is refused" "*above the library limit of 500*" {
+    tmc::mirror bad_mirror {*}$mirror_options -ratio 100000000000000000000
+}
+set result [draws "mirror W 100 um draws" lim_mirror_w {
+    tmc::mirror lim_mirror_w {*}$mirror_options -w 100 -at {0 -200}
+}]
+check "mirror W 100 um gate is 0.15 x 100 um" [expr {[gate_size $result] eq {0.150 100.000}}] \
+    [gate_size $result]
+refuses "mirror W 100.005 um is refused" "*above the library limit of 100 um*" {
+    tmc::mirror bad_mirror {*}$mirror_options -w 100.005
+}
+set result [draws "mirror L 20 um draws" lim_mirror_l {
+    tmc::mirror lim_mirror_l {*}$mirror_options -type p -l 20 -source VDD -at {0 -300}
+}]
+check "mirror L 20 um gate is 20 x 0.42 um" [expr {[gate_size $result] eq {20.000 0.420}}] \
+    [gate_size $result]
+refuses "mirror L 20.005 um is refused" "*above the library limit of 20 um*" {
+    tmc::mirror bad_mirror {*}$mirror_options -type p -l 20.005 -source VDD
+}
+refuses "mirror of garbled W is refused" "*-w must be a number of micrometres*" {
+    tmc::mirror bad_mirror {*}$mirror_options -w 1,0
+}
+refuses "mirror with one drain is refused" "*-drains needs two nets*" {
+    tmc::mirror bad_mirror {*}$mirror_options -drains G
+}
+refuses "mirror with its output on the source is refused" "*drain VSS is also the source*" {
+    tmc::mirror bad_mirror {*}$mirror_options -drains {G VSS}
+}
+refuses "mirror with its gate on the output is refused" "*gate D is on the source, the off rail or the output*" {
+    tmc::mirror bad_mirror {*}$mirror_options -gate D
+}
+
+puts "test: mirror patterns and centroids"
+set y -400
+foreach {ratio units pattern} {
+    1 2 DBBAAAABBD
+    2 1 DBBAABBD
+    2 2 DBBAABBBBAABBD
+    3 2 DBBBBAABBBBAABBBBD
+    4 1 DBBBBAABBBBD
+    1 4 DBBAABBAAAABBAABBD
+    2 3 DBBBBAABBAABBAABBBBD
+} {
+    set cell lim_mirror_${ratio}_$units
+    set result [tmc::mirror $cell {*}$mirror_options -ratio $ratio -units $units -at [list 0 $y]]
+    set y [expr {$y - 5}]
+    set a [centroid $result A]
+    set b [centroid $result B]
+    check "mirror 1:$ratio with -units $units draws $pattern" [expr {[dict get $result pattern] eq $pattern}] \
+        "(got [dict get $result pattern])"
+    check "mirror 1:$ratio with -units $units has A and B centred on one point" \
+        [expr {abs($a - $b) < 1e-6}] "(A $a, B $b)"
+    check "mirror 1:$ratio with -units $units has [expr {2 * $units}] + [expr {2 * $units * $ratio}] fingers" \
+        [expr {[count_gates $result A] == 2 * $units && [count_gates $result B] == 2 * $units * $ratio}]
+    load $cell -silent
+    check "$cell has tmc_pattern $pattern" [expr {[property tmc_pattern] eq $pattern}]
+    load tmc_limits -silent
+}
+set result [tmc::mirror lim_mirror_default {*}$mirror_options -ratio 3 -at [list 0 $y]]
+check "an odd ratio takes 2 units by default" [expr {[dict get $result units] == 2}]
+
+puts "test: unit array refusals and limits"
+set array_options {-type n -w 0.42 -l 0.15 -map {ABBA BAAB} -gates {A GA B GB} -drains {A DA B DB}
+    -source S -off VSS}
+foreach {what map pattern} {
+    "an empty map" {} "*-map has no rows*"
+    "rows of unequal length" {ABBA BAA} "*unequal lengths*"
+    "rows of no units" {{} {}} "*no units*"
+    "a dummy letter" {ADDA DAAD} "*other than D*"
+    "a small letter" {abba baab} "*other than D*"
+    "a letter without nets" {ABCA BAAB} "*-gates has no net for letter C*"
+} {
+    refuses "array with $what is refused" $pattern {
+        tmc::unit_array bad_array {*}$array_options -map $map
+    }
+}
+refuses "array with a letter without a drain is refused" "*-drains has no net for letter B*" {
+    tmc::unit_array bad_array {*}$array_options -drains {A DA}
+}
+refuses "array with an odd -gates list is refused" "*-gates needs letter and net pairs*" {
+    tmc::unit_array bad_array {*}$array_options -gates {A GA B}
+}
+refuses "array naming a letter not in the map is refused" "*-gates names letter E*" {
+    tmc::unit_array bad_array {*}$array_options -gates {A GA B GB E GE}
+}
+refuses "array with a drain on the source is refused" "*drain S of letter A is also the source*" {
+    tmc::unit_array bad_array {*}$array_options -drains {A S B DB}
+}
+refuses "array without -off is refused" "*option -off is required*" {
+    tmc::unit_array bad_array {*}$array_options -off {}
+}
+refuses "array with an empty cell name is refused" "*cell name is empty*" {
+    tmc::unit_array { } {*}$array_options
+}
+cellname create taken_row2
+refuses "array whose row cell exists is refused" "*cell taken_row2 exists already*" {
+    tmc::unit_array taken {*}$array_options
+}
+set result [draws "array of 100 rows draws" lim_array_rows {
+    tmc::unit_array lim_array_rows {*}$array_options -map [lrepeat 100 A] -gates {A G} -drains {A D} \
+        -at {-100 0}
+}]
+check "array of 100 rows has 102 row cells" [expr {[llength [dict get $result rows]] == 102}]
+refuses "array of 101 rows is refused" "*101 rows, above the library limit of 100*" {
+    tmc::unit_array bad_array {*}$array_options -map [lrepeat 101 A] -gates {A G} -drains {A D}
+}
+set result [draws "array of 249 columns draws" lim_array_columns {
+    tmc::unit_array lim_array_columns {*}$array_options -map [list [string repeat A 249]] \
+        -gates {A G} -drains {A D} -at {0 -500}
+}]
+check "array of 249 columns has rows of 500 gates" [expr {
+    [lsort -unique [lmap pattern [dict get $result patterns] {string length $pattern}]] eq {500}}]
+refuses "array of 250 columns is refused" "*502 gates, above the library limit of 500*" {
+    tmc::unit_array bad_array {*}$array_options -map [list [string repeat A 250]] -gates {A G} -drains {A D}
+}
+set result [draws "array W 100 um draws" lim_array_w {
+    tmc::unit_array lim_array_w {*}$array_options -w 100 -at {-200 0}
+}]
+check "array W 100 um gate is 0.15 x 100 um" [expr {[gate_size $result] eq {0.150 100.000}}] \
+    [gate_size $result]
+refuses "array W 100.005 um is refused" "*above the library limit of 100 um*" {
+    tmc::unit_array bad_array {*}$array_options -w 100.005
+}
+set result [draws "array L 20 um draws" lim_array_l {
+    tmc::unit_array lim_array_l {*}$array_options -type p -l 20 -source VDD -off VDD -at {-200 -600}
+}]
+check "array L 20 um gate is 20 x 0.42 um" [expr {[gate_size $result] eq {20.000 0.420}}] \
+    [gate_size $result]
+refuses "array L 20.005 um is refused" "*above the library limit of 20 um*" {
+    tmc::unit_array bad_array {*}$array_options -type p -l 20.005 -source VDD -off VDD
+}
+refuses "array of off-grid W is refused" "*grid*" {
+    tmc::unit_array bad_array {*}$array_options -w 1.0003
+}
+refuses "array of garbled W is refused" "*-w must be a number of micrometres*" {
+    tmc::unit_array bad_array {*}$array_options -w 1,0
+}
+refuses "array at 1e9 um is refused" "*-at of 1e9 um is beyond the library limit*" {
+    tmc::unit_array bad_array {*}$array_options -at {1e9 0}
+}
+
 load tmc_demo -silent
 
 puts "test: building the n pair in a p-tap ring"
@@ -377,6 +611,86 @@ refuses "a -trim net on no terminal is refused" "*-trim names*" {
     tmc::row bad_trim -type p -w 0.42 -l 0.35 -pattern A -gates {A G} -sd {S D} -trim {Q}
 }
 
+puts "test: building the n mirror in a p-tap ring"
+set nmirror [tmc::mirror demo_nmirror -type n -w 1.0 -l 0.5 -ratio 2 -gate IREF -drains {IREF IOUT} \
+    -source VSS -at {0 32}]
+set nmirror_ring [tmc::guard_ring demo_nmirror_ring -type p -around [dict get $nmirror bbox] -net VSS]
+check "mirror result has bbox, terms, use, cell and origin" \
+    [expr {[has_keys $nmirror {bbox terms use cell origin}] eq ""}] [has_keys $nmirror {bbox terms use cell origin}]
+check "mirror names every net" [expr {[lsort [dict keys [dict get $nmirror terms]]] eq {IOUT IREF VSS}}] \
+    [dict keys [dict get $nmirror terms]]
+check "mirror joins its gate to the reference drain on metal 3" \
+    [expr {[llength [lsearch -all -index 0 [dict get $nmirror terms IREF] met3]] == 1}]
+lassign [list [centroid $nmirror A] [centroid $nmirror B]] a b
+check "mirror gates of A and B share one centroid" [expr {abs($a - $b) < 1e-6}] "(A $a, B $b)"
+set open_gate [tmc::mirror demo_open_mirror -type n -w 1.0 -l 0.5 -ratio 2 -gate G \
+    -drains {DREF IOUT} -source VSS -at {0 38}]
+check "mirror with a reference drain of its own leaves the gate unstrapped" \
+    [expr {[lsearch -index 0 [dict get $open_gate terms G] met3] < 0}]
+
+puts "test: building the p mirror in an n-tap ring"
+set pmirror [tmc::mirror demo_pmirror -type p -w 0.84 -l 0.5 -ratio 3 -units 2 -gate G \
+    -drains {G OUT} -source VDD -at {10 32}]
+set pmirror_ring [tmc::guard_ring demo_pmirror_ring -type n -around [dict get $pmirror bbox] -net VDD]
+lassign [list [centroid $pmirror A] [centroid $pmirror B]] a b
+check "p mirror 1:3 gates of A and B share one centroid" [expr {abs($a - $b) < 1e-6}] "(A $a, B $b)"
+
+puts "test: building the n unit array in a p-tap ring"
+set narray [tmc::unit_array demo_narray -type n -w 0.84 -l 0.15 -map {ABBA BAAB} \
+    -gates {A GA B GB} -drains {A DA B DB} -source S -off VSS -at {30 32}]
+set narray_ring [tmc::guard_ring demo_narray_ring -type p -around [dict get $narray bbox] -net VSS]
+set keys {bbox terms use cell origin rows patterns map gates sd_tracks gate_tracks}
+check "array result has [join $keys {, }]" [expr {[has_keys $narray $keys] eq ""}] [has_keys $narray $keys]
+check "array rows are the dummy rows and the map" [expr {[dict get $narray patterns] eq
+    {DDDDDDDDDD DAABBBBAAD DBBAAAABBD DDDDDDDDDD}}] [dict get $narray patterns]
+foreach axis {0 1} name {x y} {
+    lassign [list [centroid $narray A $axis] [centroid $narray B $axis]] a b
+    check "array centroids of A and B coincide in $name" [expr {abs($a - $b) < 1e-6}] "(A $a, B $b)"
+}
+check "array joins each net on one metal 3 column" [expr {[columns $narray] eq {1 1 1 1 1 1}}] \
+    [columns $narray]
+set offsets {}
+foreach index {0 1 2 3} {
+    set xs [lmap item [lrange [dict get $narray gates] [expr {$index * 10}] [expr {$index * 10 + 9}]] {
+        lindex $item 1 0
+    }]
+    lappend offsets [expr {$xs eq [lmap item [lrange [dict get $narray gates] 0 9] {lindex $item 1 0}]}]
+}
+check "array gates of every row line up" [expr {$offsets eq {1 1 1 1}}] $offsets
+check "array fits the ring's clear box" [inside [dict get $narray bbox] [dict get $narray_ring clear]]
+
+puts "test: building a p unit array with a diode letter in an n-tap ring"
+set parray [tmc::unit_array demo_parray -type p -w 0.6 -l 0.35 -map {ABA BCB ABA} \
+    -gates {A GA B GB C GC} -drains {A DA B DB C GC} -source VDD -off VDD -at {40 32}]
+set parray_ring [tmc::guard_ring demo_parray_ring -type n -around [dict get $parray bbox] -net VDD]
+check "p array joins each net on one metal 3 column" [expr {[columns $parray] eq {1 1 1 1 1 1}}] \
+    [columns $parray]
+check "p array keeps metal 3 of different nets 0.3 um apart" [expr {[m3_clashes $parray] eq ""}] \
+    [m3_clashes $parray]
+foreach axis {0 1} name {x y} {
+    lassign [list [centroid $parray A $axis] [centroid $parray B $axis] [centroid $parray C $axis]] a b c
+    check "p array centroids of A, B and C coincide in $name" \
+        [expr {abs($a - $b) < 1e-6 && abs($a - $c) < 1e-6}] "(A $a, B $b, C $c)"
+}
+
+puts "test: building a narrow unit array whose columns pass the row ends"
+set thin [tmc::unit_array demo_thin -type n -w 0.42 -l 0.15 -map {A B} -gates {A GA B GB} \
+    -drains {A DA B DB} -source S -off VSS -at {55 32}]
+set thin_ring [tmc::guard_ring demo_thin_ring -type p -around [dict get $thin bbox] -net VSS]
+set diff [lindex [dict get $thin diff] 0 1]
+set outside 0
+dict for {net terms} [dict get $thin terms] {
+    set rect [lindex [lsearch -inline -index 0 $terms met3] 1]
+    if {[lindex $rect 0] < [lindex $diff 0] || [lindex $rect 2] > [lindex $diff 2]} {
+        incr outside
+    }
+}
+check "narrow array places columns past the strip and keeps them in its bbox" [expr {
+    $outside > 0 && [inside [lindex [lsearch -inline -index 0 [dict get $thin terms GA] met3] 1] \
+        [dict get $thin bbox]]}] "($outside columns outside)"
+check "narrow array keeps metal 3 of different nets 0.3 um apart" [expr {[m3_clashes $thin] eq ""}] \
+    [m3_clashes $thin]
+
 puts "test: building via stacks"
 set stack [tmc::via_stack . -from li1 -to met3 -box {24 0 24.6 0.8}]
 check "stack li1 to met3 holds 4 mcon, 4 via1, 2 via2" \
@@ -395,7 +709,8 @@ refuses "a stack too small for a cut is refused" "*holds no*" {
 }
 
 foreach result [list $npair $nring $ppair $pring $split $split_ring $unit $unit_ring \
-        $latch $latch_ring $row $row_ring $strip $strip_ring] {
+        $latch $latch_ring $row $row_ring $strip $strip_ring $nmirror $nmirror_ring \
+        $pmirror $pmirror_ring $narray $narray_ring $parray $parray_ring $thin $thin_ring] {
     report_size $result
 }
 
@@ -415,6 +730,30 @@ set expected {
     demo_prow_ring tmc_ring {ntap VDD}
     demo_pstrip tmc_pattern DPQQPRSSRRSSRPQQPD
     demo_pstrip_ring tmc_ring {ntap VDD}
+    demo_nmirror tmc_pattern DBBAABBD
+    demo_nmirror_ring tmc_ring {ptap VSS}
+    demo_open_mirror tmc_pattern DBBAABBD
+    demo_pmirror tmc_pattern DBBBBAABBBBAABBBBD
+    demo_pmirror_ring tmc_ring {ntap VDD}
+    demo_narray tmc_map {ABBA BAAB}
+    demo_narray_top tmc_pattern DDDDDDDDDD
+    demo_narray_row1 tmc_pattern DAABBBBAAD
+    demo_narray_row2 tmc_pattern DBBAAAABBD
+    demo_narray_bottom tmc_pattern DDDDDDDDDD
+    demo_narray_ring tmc_ring {ptap VSS}
+    demo_parray tmc_map {ABA BCB ABA}
+    demo_parray_top tmc_pattern DDDDDDDD
+    demo_parray_row1 tmc_pattern DAABBAAD
+    demo_parray_row2 tmc_pattern DBBCCBBD
+    demo_parray_row3 tmc_pattern DAABBAAD
+    demo_parray_bottom tmc_pattern DDDDDDDD
+    demo_parray_ring tmc_ring {ntap VDD}
+    demo_thin_top tmc_pattern DDDD
+    demo_thin_row1 tmc_pattern DAAD
+    demo_thin_row2 tmc_pattern DBBD
+    demo_thin_bottom tmc_pattern DDDD
+    demo_thin tmc_map {A B}
+    demo_thin_ring tmc_ring {ptap VSS}
 }
 set cells [list tmc_demo demo_via]
 foreach {cell key value} $expected {

@@ -15,7 +15,7 @@ package require tyrmatchcells
 
 ## Coordinates and results
 
-Every size and coordinate is in micrometres and must lie on the 5 nm grid. `tmc::row`, `tmc::pair` and `tmc::guard_ring` each draw a new cell of the name you give, then place one instance of it in the cell you are editing. The new cell's bounding box starts at its own origin, and the instance is placed with that corner at `-at {x y}` (at the lower-left corner of `-box` for a ring). A name that already exists is refused.
+Every size and coordinate is in micrometres and must lie on the 5 nm grid. `tmc::row`, `tmc::pair`, `tmc::mirror`, `tmc::unit_array` and `tmc::guard_ring` each draw a new cell of the name you give, then place one instance of it in the cell you are editing. The new cell's bounding box starts at its own origin, and the instance is placed with that corner at `-at {x y}` (at the lower-left corner of `-box` for a ring). A name that already exists is refused.
 
 Each procedure returns a Tcl dict whose coordinates are those of the cell you are editing, so you can route to the terminals at once. If you move the instance afterwards, `tmc::translate $result dx dy` returns the same dict moved by dx and dy.
 
@@ -37,10 +37,11 @@ Besides the kit's rules, the library refuses sizes far beyond what a circuit nee
 | Finger width W | 100 um |
 | Gate length L | 20 um |
 | Gates in one row | 500 |
+| Rows of units in one unit array | 100 |
 | Side of a ring or via stack | 1000 um |
 | Any coordinate, from the origin | 100000 um |
 
-A size that is not a number, such as `1,0` or `NaN`, is refused, and so is an empty cell name or an empty net name.
+A size that is not a number, such as `1,0` or `NaN`, is refused, and so is an empty cell name or an empty net name. A count, such as the ratio of a mirror, must be written as a plain whole number, so `1.5`, `1e9` and `0x2` are refused.
 
 ## Rows
 
@@ -80,6 +81,43 @@ With `-split 1` and two sources (`-source {SA SB}`), the strip is broken at each
 A cross-coupled pair is drawn by naming each drain as the other device's gate, as in `-gates {OUTB OUT} -drains {OUT OUTB}`. The row then straps each gate track to its drain track on metal 3, at mirrored places about the middle of the row.
 
 `-gatetracks`, `-sdtracks` and `-straps` are passed to the row and replace the orders above, and so are `-stubs`, `-alike`, `-shields` and `-trim`. Note that the A gates sit beside the end dummies, so the A gate net couples more to the off net than the B gate net does. Where that matters, give the B gate track one more off-net neighbour than the A gate track, as in `-gatetracks {DI VDD DIB VDD}`.
+
+## Current mirrors
+
+```tcl
+set mirror [tmc::mirror bias_mirror -type n -w 1.0 -l 0.5 -ratio 2 -gate IREF \
+    -drains {IREF IOUT} -source VSS -at {0 0}]
+```
+
+A mirror of ratio 1:N is one strip of two-finger units, each with its drain between its own two gates, like the units of a pair. The reference device A has `-units` units and the output device B has N times as many. The units are laid out as a palindrome, with the A units spread evenly over each half and, when the count is odd, one A unit in the middle, so the centroids of A and B both lie at the middle of the strip. The call above draws `DBBAABBD`, and `-ratio 3` draws `DBBBBAABBBBAABBBBD` with two units. Every diffusion between units and at the ends is the source. The two end dummies have their gate on `-off`, which is the source unless you name another net, and both diffusions on the source, so with the source on a rail they lie wholly on it and LVS drops them.
+
+`-units` defaults to the smallest count that centres the ratio, 1 for an even N and 2 for an odd N. An odd count with an odd N cannot be centred and is refused, as are a ratio or count that is not a whole number of at least 1 and a row past the gate limit.
+
+`-drains` names the reference drain and then the output. Give the reference drain the gate's net, as above, and the row joins the gate track to that drain track with a metal 3 strap, so the mirror is diode-connected in the cell. Give it a net of its own, and the gate is left for you to route, as in a cascode bias. The gate tracks are the off rail and then the gate, and the diffusion tracks the source, the reference drain and the output. `-gatetracks`, `-sdtracks`, `-straps`, `-stubs`, `-alike`, `-shields` and `-trim` are passed to the row.
+
+The result is that of the row, with the extra keys `ratio` and `units`. The `gates` key lists the letter and rectangle of every gate, so you can compute both centroids from it.
+
+## Unit arrays
+
+```tcl
+set array [tmc::unit_array pair_units -type n -w 0.84 -l 0.15 -map {ABBA BAAB} \
+    -gates {A GA B GB} -drains {A DA B DB} -source S -off VSS -at {0 0}]
+```
+
+An array is R rows of C units. `-map` gives one string of C letters for each row, top row first, and each letter is one two-finger unit of that device. `-gates` and `-drains` map each letter to its nets, and every unit has its source on `-source`. Letters are capital letters other than D, which marks a dummy. A map whose rows differ in length, a letter without a gate or drain net, a letter in `-gates` or `-drains` that the map does not use, and an empty map or empty rows are refused.
+
+Each row of the map is drawn with `tmc::row` as its own cell, with a dummy at each end whose gate is on `-off` and whose diffusions are on the source. A row of dummies lies above and below the array, with its gates and diffusions all on `-off`, since it shares no diffusion with the units. The call above draws the rows `DDDDDDDDDD`, `DAABBBBAAD`, `DBBAAAABBD` and `DDDDDDDDDD` as cells `pair_units_top`, `pair_units_row1`, `pair_units_row2` and `pair_units_bottom`, inside a cell `pair_units`. The rows are stacked 0.3 um apart, and a p array gets one n-well over all of them. Every row orders its gate tracks as the off rail, the gates in the order in which their letters first appear in the map, and the off rail again, and its diffusion tracks in the same way from the source and the drains. A row leaves out the tracks of letters that it does not hold.
+
+Each net is joined across all rows by one metal 3 column with a via2 on every track of that net. The columns stand on a 0.63 um grid about the middle of the array, the off rail in the middle and the other nets alternately to the left and right, so the nets of a symmetric map get mirrored columns. A column never lands on a row's own metal 3 strap of another net. When the rows are too narrow for all the columns, the outer columns stand past the row ends, and the tracks of their nets are carried out to them on metal 2 in their own lanes.
+
+| Extra key | Contents |
+| --- | --- |
+| `terms` | For each net, its metal 3 column first, then the tracks and straps of every row |
+| `gates`, `diff`, `sd_tracks`, `gate_tracks` | The lists of every row, top row first |
+| `rows`, `patterns` | Row cell names and their patterns, top dummy row first |
+| `map` | The map |
+
+Put a guard ring around it as around a row, with `-around [dict get $array bbox]`. The array cell carries the Magic property `tmc_map` with the map, and each row cell carries `tmc_pattern`, `tmc_gates` and `tmc_sd` like any other row.
 
 ## Guard rings
 
@@ -128,12 +166,14 @@ Each procedure has an example cell in `examples/`, with a layout script and a SP
 | `example_psplit` | P pair of 0.42/0.35 um split unit by unit, in an n-tap ring |
 | `example_prow` | P row `DPPD\|DQQD` of 0.6/0.35 um, in an n-tap ring |
 | `example_via` | One n transistor whose drain and gate tracks rise to metal 3 on via stacks, in a p-tap ring |
+| `example_mirror` | Diode-connected n mirror of ratio 1:2, `DBBAABBD` of 1.0/0.5 um, in a p-tap ring |
+| `example_array` | Common-centroid 2 x 4 array `ABBA BAAB` of two n devices in 0.84/0.15 um units, with dummy rows, in a p-tap ring |
 
 The same configuration runs `examples/benches/npair_balance.spice` on the extracted `example_npair`, with both gates and both drains at equal bias. It prints the difference of the two drain currents and of the two drain capacitances at 1 MHz, and each must stay within its row, so that you can see how much imbalance the drawing adds.
 
 ## Checking
 
-The test `tests/layout/test_library.tcl` checks what signoff does not: the result dicts, the cell properties, and the refusal of bad arguments. It builds an n pair and a cross-coupled n pair, a split n pair and a broken p row, each in its own ring, a p pair and a p pair split unit by unit in n-tap rings, and a p strip that holds a feed pair and a cross-coupled pair in series, drawn with `-stubs own`, `-alike`, `-shields` and `-trim`, with via stacks beside them. It tries the kit's smallest W and L and every library limit with a value just inside, which must draw, and one just past, which must be refused without creating a cell. It writes its cells and `tmc_demo.gds` to `build/layout/test_library/` and ends with a line `N passed, N failed`. Run it through `scripts/magic_batch.sh`, which sources the script under catch, so that an error exits with status 1:
+The test `tests/layout/test_library.tcl` checks what signoff does not: the result dicts, the cell properties, and the refusal of bad arguments. It builds an n pair and a cross-coupled n pair, a split n pair and a broken p row, each in its own ring, a p pair and a p pair split unit by unit in n-tap rings, and a p strip that holds a feed pair and a cross-coupled pair in series, drawn with `-stubs own`, `-alike`, `-shields` and `-trim`, with via stacks beside them. It builds an n and a p mirror and an n and a p unit array in rings, and a unit array too narrow for its columns. For the mirrors of seven ratios and unit counts, and for the arrays in x and y, it computes the centroid of each device from the gate rectangles of the result and requires them to coincide. It tries the kit's smallest W and L and every library limit with a value just inside, which must draw, and one just past, which must be refused without creating a cell. It writes its cells and `tmc_demo.gds` to `build/layout/test_library/` and ends with a line `N passed, N failed`. Run it through `scripts/magic_batch.sh`, which sources the script under catch, so that an error exits with status 1:
 
 ```sh
 scripts/magic_batch.sh tests/layout/test_library.tcl
