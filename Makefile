@@ -43,7 +43,7 @@ EXTRACTIONS := $(EXTRACTED:%=build/extracted/%.spice)
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
-.PHONY: all netlists layouts extract test clean
+.PHONY: all netlists layouts extract check-layout test clean
 
 all: netlists layouts
 
@@ -79,6 +79,12 @@ test: all
 	else result=FAIL; tail -n 30 build/log/sizes_derived.log; fi; \
 	echo "$$result sizes_derived" >> $(OWN_TALLY); \
 	echo "$$result sizes_derived: sizing/derive.tcl --check in $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); \
+	if ( $(CHECK_LAYOUT) ) > build/log/layout_check_built.log 2>&1; then result=PASS; \
+	else result=FAIL; grep -E '^(FAIL |     |layout check [^ ]+: FAIL|check-layout:)' build/log/layout_check_built.log \
+	    || tail -n 30 build/log/layout_check_built.log; fi; \
+	echo "$$result layout_check_built" >> $(OWN_TALLY); \
+	echo "$$result layout_check_built: make check-layout in $$(( $$(date +%s) - start )) s"
 	-@$(MAKE) --no-print-directory extract > build/log/offset_agreement.log 2>&1
 	@start=$$(date +%s); \
 	if tclsh checks/offset_agreement.tcl --jobs $(JOBS) >> build/log/offset_agreement.log 2>&1; then result=PASS; \
@@ -90,6 +96,35 @@ test: all
 
 clean:
 	rm -rf build
+
+# Check the matched rows and guard rings of every built cell against its
+# structure.tcl. The check reads build/layout as it stands and remakes
+# nothing, so that a fault planted there stays in place. Run make first.
+# A cell passes only when Magic exits with 0 after the check's PASS line.
+# The loop is a variable rather than a recursive make, so that make -n test
+# prints it and does not run it.
+# The bitcell paints its six devices itself and has no matched row or ring,
+# so it has no structure.tcl and the check passes it by.
+LAYOUT_CHECK_LINES := ^(ok   |FAIL |     |layout check )
+CHECKED := $(notdir $(patsubst %/structure.tcl,%,$(wildcard cells/*/structure.tcl examples/*/structure.tcl)))
+CHECK_LAYOUT = mkdir -p build/log; failed=0; \
+	for cell in $(CHECKED); do \
+	    log=build/log/layout_check_$$cell.log; \
+	    LAYOUT_CHECK_CELL=$$cell scripts/magic_batch.sh checks/layout_check.tcl > $$log 2>&1; \
+	    status=$$?; \
+	    grep -E '$(LAYOUT_CHECK_LINES)' $$log; \
+	    if [ $$status -ne 0 ] || ! grep -q "^layout check $$cell: PASS" $$log; then \
+	        failed=$$((failed + 1)); \
+	        grep -q "^layout check $$cell: FAIL" $$log || { \
+	            echo "layout check $$cell: FAIL, Magic ended with status $$status before the check's last line"; \
+	            tail -n 20 $$log; }; \
+	    fi; \
+	done; \
+	echo "check-layout: $$failed of $(words $(CHECKED)) cells failed"; \
+	test $$failed -eq 0
+
+check-layout:
+	@$(CHECK_LAYOUT)
 
 # Check a netlist for symbols that xschem could not find
 # xschem can exit with 0 after writing such an instance as a comment.

@@ -98,4 +98,6 @@ part; the part stands in ``signoff/pending`` until it is built.
        kit's mismatch model has no gradient.
      - The expected pattern is kept in ``cells/NAME/structure.tcl``, and the check reads each finger's gate and
        drain nets and requires them to follow that pattern. A swapped-unit fault is planted.
-     - Not built yet. The rule is part of the layout check's pending row (``tyrmatchcells:check:layout``).
+     - ``checks/layout_check.tcl`` reads each finger's gate and drain nets against the pattern in
+       ``structure.tcl``; the fault ``swapped_unit`` swaps two units of the built input pair in a copy, and
+       ``make check-layout`` must fail on it.

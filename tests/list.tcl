@@ -18,4 +18,5 @@ set tests {
     {coefficients {tclsh tests/test_coefficients.tcl}}
     {bitline {tclsh tests/test_bitline.tcl}}
     {leakage {tclsh tests/test_leakage.tcl}}
+    {layout_check {tclsh tests/test_layout_check.tcl}}
 }

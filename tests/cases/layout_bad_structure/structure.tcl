@@ -1,0 +1,3 @@
+# Rows and rings of the case
+
+row lc_pair -pattern DAABBBBAAD -gates {D VSS A GA B GB} -sd {S S DA S DB

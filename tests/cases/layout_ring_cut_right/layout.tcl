@@ -1,0 +1,9 @@
+# Clean n pair in a p-tap ring cut on its right side
+
+source [file join [file dirname [info script]] .. layout_common.tcl]
+
+case::begin [info script]
+case::pair
+case::ring p VSS
+case::cut right
+case::save

@@ -178,3 +178,43 @@ The test `tests/layout/test_library.tcl` checks what signoff does not: the resul
 ```sh
 scripts/magic_batch.sh tests/layout/test_library.tcl
 ```
+
+## Layout check
+
+Extraction with R and C cannot see a missing dummy or an open guard ring, so `checks/layout_check.tcl` reads the structure of a built layout itself. It runs in Magic on `build/layout/CELL.mag`, finds every subcell that carries a `tmc_pattern` or `tmc_ring` property, and compares each with the cell's structure file. It fails in these cases.
+
+- A row has another number of gates than its pattern, counted from the transistor regions along each diffusion strip.
+- An end gate of a row with dummies does not have its gate on the off rail and both of its diffusions on the common source.
+- A gate or diffusion is on another net than the pattern gives it. A pair drawn `D BB AA BB AA D` instead of `D AA BBBB AA D` fails in this way, although its gate count and dummies are right.
+- A ring's tap (`psubdiff` for `ptap`, `nsubdiff` in n-well for `ntap`) does not form one closed loop around the rows that the file says it encloses, is of the other type, or is not on the listed net.
+- A listed row or ring is missing, or the layout holds a row or ring that the file does not list.
+
+A structure file or layout that is missing or cannot be read fails, and so does any error inside the check. The check prints one line for each row and ring, `ok` or `FAIL` with the row or ring and the first problem, and a last line `layout check CELL: PASS` or `FAIL`.
+
+The nets are read with Magic's `getnode` at a point on each gate and each diffusion of a row's own cell, and are named by that cell's labels, which the library puts on every net. The check therefore sees the row as it is drawn, not what the cell above connects to it, so a short made by the routing above a row is left to LVS. A row is read in its own coordinates, so a row that is mirrored or turned upside down where it is placed keeps its pattern from left to right.
+
+`make check-layout` checks the amplifier and every example cell, and fails when any of them fails. It reads the layouts as they are in `build/layout` and remakes nothing, so run `make` first. `make test` runs it after the own tests.
+
+### Checking your own cell
+
+Write `cells/NAME/structure.tcl` beside your layout script, with one `row` line for each row and one `ring` line for each ring, named as you named the cells. Each row gives the pattern with `|` at each break, the net of each letter, the net of every diffusion from left to right, and the letters of the dummies. Leave out `-dummies` for a row without end dummies, such as a single device. Each ring gives its tap type, its net and the rows inside it. The file is read as Tcl that knows only `row` and `ring`.
+
+```tcl
+# Rows and rings of my_cell
+
+row my_input -pattern DAABBBBAAD -gates {D TAIL A INP B INN} \
+    -sd {TAIL TAIL DA TAIL DB TAIL DB TAIL DA TAIL TAIL} -dummies D
+
+row my_tail -pattern A -gates {A BIAS} -sd {TAIL VSS}
+
+ring my_pring -tap ptap -net VSS -encloses {my_input my_tail}
+```
+
+Then build the layout and run the check on it. Add the cell to `CELLS` in the Makefile, so that `make check-layout` checks it too.
+
+```sh
+make build/layout/my_cell.mag
+LAYOUT_CHECK_CELL=my_cell scripts/magic_batch.sh checks/layout_check.tcl
+```
+
+`LAYOUT_CHECK_DIR` reads the layout from another folder, and `LAYOUT_CHECK_STRUCTURE` names another structure file. A cell under `examples/` takes its structure file from its own folder there. The test `tests/test_layout_check.tcl` draws small clean and damaged layouts from `tests/cases/layout_*` and runs the check on each.
