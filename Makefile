@@ -13,7 +13,7 @@ endif
 export PDK_ROOT
 
 # Cells, example cells of the library, and benches
-CELLS := sense_amp
+CELLS := sense_amp precharge column_mux write_driver bitcell
 EXAMPLES := $(notdir $(wildcard examples/example_*))
 EXTRACTED := sense_amp
 BENCHES := $(basename $(notdir $(wildcard benches/*.sch)))
@@ -26,7 +26,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 # Signoff configurations, in the order that make test runs them
-CONFIGS := signoff/library.toml signoff/sense_amp.toml
+CONFIGS := signoff/library.toml signoff/sense_amp.toml signoff/column.toml
 
 # Cores for the project's tests and for each signoff run
 JOBS ?= $(shell nproc)

@@ -102,7 +102,7 @@ fails "reading: bitline_ff = nan fails" "*not a finite number" {
 # the bench against the hand figure
 # 5 % holds the hand figure's own error (the off channel's charge and the
 # junctions taken at one bias) with room to spare, while a factor of 2 in
-# the device part moves the line by 19 % or more and one in the wire by 31 %.
+# the device part moves the line by 18 % or more and one in the wire by 32 %.
 set real ""
 passes "$cells cells: the bench runs" {
     set real [kickback_log build/netlist/sense_amp.spice build/tests/bitline_real]

@@ -1,0 +1,34 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=X1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -80 {}
+L 4 -100 -40 -80 -40 {}
+L 4 -100 0 -80 0 {}
+L 4 -100 40 -80 40 {}
+L 4 80 -20 100 -20 {}
+L 4 80 20 100 20 {}
+L 4 0 80 0 100 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=BL dir=inout}
+B 5 97.5 17.5 102.5 22.5 {name=BLB dir=inout}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=DIN dir=in}
+B 5 -102.5 -2.5 -97.5 2.5 {name=DIN_B dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=WE dir=in}
+B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
+T {DIN} -72.5 -40 0 0 0.2 0.2 {vcenter=true}
+T {DIN_B} -72.5 0 0 0 0.2 0.2 {vcenter=true}
+T {WE} -72.5 40 0 0 0.2 0.2 {vcenter=true}
+T {BL} 72.5 -20 0 1 0.2 0.2 {vcenter=true}
+T {BLB} 72.5 20 0 1 0.2 0.2 {vcenter=true}
+T {VSS} 0 72.5 2 0 0.2 0.2 {hcenter=true}
+T {@symname} 0 -40 0 0 0.25 0.25 {hcenter=true vcenter=true}
+T {DIN high: BLB low, BL high, stores 1} 0 -10 0 0 0.12 0.12 {hcenter=true vcenter=true}
+T {@name} -80 -97.5 0 0 0.2 0.2 {}
