@@ -104,9 +104,11 @@ clean:
 # The loop is a variable rather than a recursive make, so that make -n test
 # prints it and does not run it.
 # The bitcell paints its six devices itself and has no matched row or ring,
-# so it has no structure.tcl and the check passes it by.
+# so it is the one built cell without a structure.tcl. Every other built cell
+# is checked, and one without a structure.tcl fails.
 LAYOUT_CHECK_LINES := ^(ok   |FAIL |     |layout check )
-CHECKED := $(notdir $(patsubst %/structure.tcl,%,$(wildcard cells/*/structure.tcl examples/*/structure.tcl)))
+UNCHECKED := bitcell
+CHECKED := $(filter-out $(UNCHECKED),$(CELLS) $(EXAMPLES))
 CHECK_LAYOUT = mkdir -p build/log; failed=0; \
 	for cell in $(CHECKED); do \
 	    log=build/log/layout_check_$$cell.log; \

@@ -192,7 +192,7 @@ cycle at +100 mV. Its total, 87.98 fJ, equals the bench's figure for that polari
 | Latch nodes X and XB | 28.9 | 33 % | the resets, PMOS latch, keepers and equaliser, less what went on into P, Q and TAIL |
 | Outputs | 18.7 | 21 % | the output inverters' PMOS |
 
-The outputs are checked by hand. With +100 mV input OUT rises from 0 to VDD once per cycle and OUTB stays low, so
+The outputs are compared with a hand calculation. With +100 mV input OUT rises from 0 to VDD once per cycle and OUTB stays low, so
 the inverters draw about C_OUT VDD^2. C_OUT is the 5 fF bench load, 2 fF of wiring, the keeper's gate
 (0.42 x 1.0 um at 8.16 fF/um^2 from the pfet_01v8_lvt's toxe of 4.23 nm, 3.43 fF), the two inverter drains at
 zero bias (0.19 + 0.21 fF for the PMOS from cjs and cjsws, 0.15 + 0.05 fF for the NMOS) and the inverters'
