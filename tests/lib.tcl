@@ -37,10 +37,10 @@ proc near {value expected {tolerance 1e-9}} {
 }
 
 # Run a bench at tt on a schematic without mismatch and return its run log
-proc bench_log {bench schematic out} {
+proc bench_log {bench schematic out {config signoff/sense_amp.toml}} {
     file delete -force $out
     puts "running the $bench bench on $schematic"
-    catch {exec signoff sim signoff/sense_amp.toml $bench --schematic --corner tt --samples 0 -j 1 \
+    catch {exec signoff sim $config $bench --schematic --corner tt --samples 0 -j 1 \
         -D schematic=$schematic --out $out 2>@1} output
     set log $out/spec/$bench/tt/run.log
     if {![file exists $log]} {

@@ -7,21 +7,7 @@ cd [file dirname $here]
 
 # Run a bench of the agreement configuration at tt on a stand-in and return its run log
 proc agreement_log {bench schematic out} {
-    file delete -force $out
-    puts "running the $bench bench on $schematic"
-    catch {exec signoff sim checks/agreement.toml $bench --schematic --corner tt --samples 0 -j 1 \
-        -D schematic=$schematic --out $out 2>@1} output
-    set log $out/spec/$bench/tt/run.log
-    if {![file exists $log]} {
-        error "no run log $log; signoff said: $output"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^Error.*$} $text error_line]} {
-        error "ngspice reported an error in $log: $error_line"
-    }
-    return $text
+    return [bench_log $bench $schematic $out checks/agreement.toml]
 }
 
 # Compare the ramp with the bisection on the same stand-in
