@@ -1,5 +1,7 @@
 # Mismatch coefficient from Monte Carlo samples
 
+source [file join [file dirname [info script]] kit.tcl]
+
 namespace eval sizing::coefficient {
     variable tolerance 0.10
 }
@@ -9,10 +11,7 @@ proc sizing::coefficient::log_text {path} {
     if {![file exists $path]} {
         error "run log $path is missing"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [sizing::slurp $path]
 }
 
 # Return the first line in which ngspice reports an error, or an empty string
