@@ -95,7 +95,7 @@ proc tmc::ArrayRow {name line options at} {
         if {$letter ni $used} continue
         dict get $drains $letter
     }]]
-    tmc::row $name -type $type -w $w -l $l -pattern $pattern -gates $row_gates -sd $sd \
+    tmc::row $name -form full -type $type -w $w -l $l -pattern $pattern -gates $row_gates -sd $sd \
         -gatetracks [concat $off $gate_nets $off] -sdtracks [concat $source $drain_nets $source] \
         -at $at
 }
@@ -104,7 +104,7 @@ proc tmc::ArrayRow {name line options at} {
 proc tmc::ArrayDummyRow {name columns options at} {
     dict with options {}
     set count [expr {2 * $columns + 2}]
-    tmc::row $name -type $type -w $w -l $l -pattern [string repeat D $count] -gates [list D $off] \
+    tmc::row $name -form full -type $type -w $w -l $l -pattern [string repeat D $count] -gates [list D $off] \
         -sd [lrepeat [expr {$count + 1}] $off] -at $at
 }
 

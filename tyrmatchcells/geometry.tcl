@@ -6,8 +6,8 @@ namespace eval tmc {
 
     # Contacts are painted last, so that they replace the layers they join
     variable paint_order {
-        nwell ndiff pdiff psd nsd poly nmoslvt pmoslvt li m1 m2 m3
-        ndc pdc psc nsc pc mcon v1 v2
+        nwell ndiff pdiff psd nsd poly nmoslvt pmoslvt li m1 m2 m3 m4
+        ndc pdc psc nsc pc mcon v1 v2 v3
     }
 }
 
@@ -114,10 +114,10 @@ proc tmc::Rect {layer x0 y0 x1 y1} {
     lappend shapes [list $layer $x0 $y0 $x1 $y1]
 }
 
-# Add a port label on a rectangle in internal units
-proc tmc::Label {layer text x0 y0 x1 y1} {
+# Add a label on a rectangle in internal units, made a port unless told not to
+proc tmc::Label {layer text x0 y0 x1 y1 {port 1}} {
     variable labels
-    lappend labels [list $layer $text $x0 $y0 $x1 $y1]
+    lappend labels [list $layer $text $x0 $y0 $x1 $y1 $port]
 }
 
 proc tmc::Bbox {} {
@@ -166,11 +166,13 @@ proc tmc::Paint {dx dy} {
             }
         }
         foreach label $labels {
-            lassign $label layer text x0 y0 x1 y1
+            lassign $label layer text x0 y0 x1 y1 port
             box values [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
                 [expr {$x1 + $dx}] [expr {$y1 + $dy}]
             label $text c $layer
-            port make
+            if {$port} {
+                port make
+            }
         }
     }
 }
@@ -178,7 +180,7 @@ proc tmc::Paint {dx dy} {
 # Keys of a result dict that hold one rectangle, or lists of {name rectangle} pairs
 namespace eval tmc {
     variable rect_keys {bbox inner clear}
-    variable list_keys {ring diff gates layers sd_tracks gate_tracks}
+    variable list_keys {ring diff gates layers sd_tracks gate_tracks sd_bars gate_bars contacts}
 }
 
 # Apply xcmd to every x coordinate and ycmd to every y coordinate of a result dict

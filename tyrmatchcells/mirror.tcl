@@ -105,7 +105,7 @@ proc tmc::mirror {name args} {
     if {$sd_tracks eq ""} {
         set sd_tracks [list $source $reference $output]
     }
-    set result [tmc::row $name -type [dict get $o -type] -w [dict get $o -w] -l [dict get $o -l] \
+    set result [tmc::row $name -form full -type [dict get $o -type] -w [dict get $o -w] -l [dict get $o -l] \
         -pattern $pattern -gates [list A $gate B $gate D $off] -sd $sd \
         -gatetracks $gate_tracks -sdtracks $sd_tracks -straps [dict get $o -straps] \
         -stubs [dict get $o -stubs] -alike [dict get $o -alike] -shields [dict get $o -shields] \

@@ -22,6 +22,15 @@ proc tmc::RingMargin {type width} {
     expr {$well + $width + [tmc::RingClearance $type]}
 }
 
+# Margin in micrometres from a ring's outer box to what it encloses, for a
+# ring of the least width
+proc tmc::ring_margin {type} {
+    if {$type ni {n p}} {
+        error "tmc: ring type must be n or p, got $type"
+    }
+    tmc::um [tmc::RingMargin $type [tmc::RingWidth]]
+}
+
 proc tmc::guard_ring {name args} {
     set o [tmc::Options $args {-type p -box {} -around {} -net {} -width {}} {-net} {-net}]
     set type [dict get $o -type]

@@ -42,33 +42,60 @@ proc tmc::CheckDevice {type w l} {
 }
 
 proc tmc::row {name args} {
-    set o [tmc::Options $args {
-        -type n -w {} -l {} -pattern {} -gates {} -sd {}
-        -gatetracks {} -sdtracks {} -straps {} -stubs full -alike {} -shields {} -trim {} -at {0 0}
-    } {-w -l -pattern -gates -sd} {-gates -sd -gatetracks -sdtracks -straps -alike -shields -trim}]
-    set own [expr {[dict get $o -stubs] eq "own"}]
+    set o [tmc::RowOptions $args]
+    set size [tmc::RowSizes [dict get $o -type] [dict get $o -w] [dict get $o -l] [dict get $o -form]]
+
+    tmc::Begin
+    set strip [tmc::RowStrip $o $size]
+    if {[dict get $o -form] eq "compact"} {
+        set result [tmc::CompactWires $o $size $strip]
+    } else {
+        set result [tmc::FullWires $o $size $strip]
+    }
+    if {[dict get $o -type] eq "p"} {
+        tmc::RowWell $size [dict get $strip x1]
+    }
+
+    dict set result diff [dict get $strip diffs]
+    dict set result gates [dict get $strip gates]
+    set pattern [dict get $o -pattern]
+    set result [tmc::Emit $name [dict create tmc_pattern $pattern \
+        tmc_gates [dict get $o -gates] tmc_sd [dict get $o -sd]] [tmc::At [dict get $o -at]] $result]
+    dict set result pattern $pattern
+    dict set result pitch [tmc::um [dict get $size pitch]]
+    dict set result form [dict get $o -form]
+    return $result
+}
+
+# Read and check the options of a row, adding the gate net of every finger
+proc tmc::RowOptions {arguments} {
+    set o [tmc::Options $arguments {
+        -type n -w {} -l {} -pattern {} -gates {} -sd {} -form compact
+        -gatetracks {} -sdtracks {} -straps {} -stubs full -alike {} -shields {} -trim {}
+        -pads {} -segments {} -sdlevels {} -gatelevels {} -unit 0 -at {0 0}
+    } {-w -l -pattern -gates -sd} {-gates -sd -gatetracks -sdtracks -straps -alike -shields -trim
+        -pads -segments}]
+    if {[dict get $o -form] ni {compact full}} {
+        error "tmc: -form must be compact or full, got [dict get $o -form]"
+    }
     if {[dict get $o -stubs] ni {full own}} {
         error "tmc: -stubs must be full or own, got [dict get $o -stubs]"
     }
-
-    # Nets whose wires reach as far as each other's, each net alone by default.
-    # A shield net's wires stop at its nearest track.
-    set shields [dict get $o -shields]
-    set reach {}
-    foreach group [dict get $o -alike] {
-        foreach net $group {
-            dict set reach $net $group
+    set full_only {-straps -shields -trim}
+    set compact_only {-pads -segments -sdlevels -gatelevels -unit}
+    set other [expr {[dict get $o -form] eq "compact" ? $full_only : $compact_only}]
+    foreach option $other {
+        if {[dict get $o $option] ni {{} 0}} {
+            error "tmc: $option does not apply to the [dict get $o -form] form"
         }
     }
-    set type [dict get $o -type]
-    tmc::CheckDevice $type [dict get $o -w] [dict get $o -l]
-    set W [tmc::du [dict get $o -w]]
-    set L [tmc::du [dict get $o -l]]
-    set pattern [dict get $o -pattern]
-    set gate_nets [dict get $o -gates]
-    set sd_nets [dict get $o -sd]
+    if {[dict get $o -form] eq "compact" && [dict get $o -stubs] ne "full"} {
+        error "tmc: -stubs does not apply to the compact form"
+    }
+    tmc::CheckDevice [dict get $o -type] [dict get $o -w] [dict get $o -l]
 
     # Split the pattern into pieces of unbroken diffusion
+    set pattern [dict get $o -pattern]
     set pieces [split $pattern |]
     set letters [split [string map {| {}} $pattern] {}]
     foreach piece $pieces {
@@ -80,11 +107,13 @@ proc tmc::row {name args} {
         error "tmc: pattern has [llength $letters] gates, above the library limit of\
             [tmc::limit max_gates]"
     }
+    set gate_nets [dict get $o -gates]
     foreach letter [tmc::Unique $letters] {
         if {![dict exists $gate_nets $letter]} {
             error "tmc: -gates has no net for letter $letter of pattern $pattern"
         }
     }
+    set sd_nets [dict get $o -sd]
     set diffusions [expr {[llength $letters] + [llength $pieces]}]
     if {[llength $sd_nets] != $diffusions} {
         error "tmc: pattern $pattern has $diffusions diffusions, -sd lists [llength $sd_nets]"
@@ -92,8 +121,25 @@ proc tmc::row {name args} {
 
     # Refuse a net in the wiring options that the row does not have
     set gate_list [lmap letter $letters {dict get $gate_nets $letter}]
-    foreach option {-alike -shields -straps -trim} {
-        foreach net [concat {*}[dict get $o $option]] {
+    if {![string is digit -strict [dict get $o -unit]] || [dict get $o -unit] > [tmc::limit max_gates]} {
+        error "tmc: -unit must be a whole number of gates, got {[dict get $o -unit]}"
+    }
+    foreach option {-sdlevels -gatelevels} {
+        if {[llength [dict get $o $option]] % 2} {
+            error "tmc: $option needs pairs of a net and a level"
+        }
+        dict for {net level} [dict get $o $option] {
+            if {![string is digit -strict $level] || $level > 20} {
+                error "tmc: $option gives $net the level {$level}, not a whole number up to 20"
+            }
+        }
+    }
+    foreach option {-alike -shields -straps -trim -pads -segments -sdlevels -gatelevels} {
+        set nets [concat {*}[dict get $o $option]]
+        if {$option in {-sdlevels -gatelevels}} {
+            set nets [dict keys [dict get $o $option]]
+        }
+        foreach net $nets {
             if {$net ni $gate_list && $net ni $sd_nets} {
                 error "tmc: $option names $net, which is on no gate or diffusion"
             }
@@ -121,10 +167,21 @@ proc tmc::row {name args} {
             }
         }
     }
+    dict set o -gatetracks $gate_tracks
+    dict set o -sdtracks $sd_tracks
+    dict set o pieces $pieces
+    dict set o gate_list $gate_list
+    return $o
+}
 
-    # Take the horizontal sizes from the rules
+# Sizes of a row in internal units, from the rules and the device
+proc tmc::RowSizes {type w l form} {
+    set W [tmc::du $w]
+    set L [tmc::du $l]
     set licon [tmc::r licon_size]
     set half_licon [expr {$licon / 2}]
+
+    # Take the horizontal sizes from the rules
     set pad [tmc::max $L [expr {$licon + 2 * [tmc::r poly_over_licon]}]]
     if {($pad - $L) % 2} {
         incr pad
@@ -133,258 +190,140 @@ proc tmc::row {name args} {
         [expr {$pad + [tmc::r poly_space] - $L}]]
     set end_sd [tmc::max [tmc::r diff_past_gate] \
         [expr {[tmc::r diff_over_licon] + $licon + [tmc::r licon_gate_space]}]]
-    set pitch [expr {$L + $inner_sd}]
     set column [tmc::max [expr {[tmc::r via_size] + 2 * [tmc::r m1_over_via]}] \
         [expr {[tmc::r mcon_size] + 2 * [tmc::r m1_over_mcon]}] [tmc::r m1_width]]
-    set half_column [expr {$column / 2}]
     set track [tmc::max [expr {[tmc::r via_size] + 2 * [tmc::r m2_over_via]}] \
         [expr {[tmc::r via2_size] + 2 * [tmc::r m2_over_via2]}] [tmc::r m2_width]]
-    set track_pitch [expr {$track + [tmc::r m2_space]}]
-    set via_extra [expr {[tmc::r m1_over_via_one] - [tmc::r m1_over_via]}]
-    set via_end [expr {[tmc::r m2_over_via_one] - [tmc::r m2_over_via]}]
 
     # Take the vertical sizes from the rules
     set contact_inset [tmc::r diff_over_licon_one]
     set li_past [expr {[tmc::r li_over_licon_one] - $contact_inset}]
     set column_top [expr {$W - $contact_inset + [tmc::r m1_over_mcon_one]}]
     set pad_space [expr {$type eq "p" ? [tmc::r polycont_pdiff_space] : [tmc::r polycont_diff_space]}]
-    set contact_y [expr {$W + [tmc::max $pad_space \
+    set spaces [list $pad_space \
         [expr {[tmc::r poly_diff_space] + [tmc::r poly_over_licon_one]}] \
         [expr {$li_past + [tmc::r li_space] + [tmc::r li_over_licon_one]}] \
-        [expr {$column_top - $W + [tmc::r m1_space] + [tmc::r m1_over_mcon_one]}]]}]
+        [expr {$column_top - $W + [tmc::r m1_space] + [tmc::r m1_over_mcon_one]}]]
+
+    # A compact row's bars are as high as a lone pad must be for the metal 1
+    # area rule, and the first gate bar keeps the metal 1 space from the first
+    # diffusion bar
+    set bar [expr {[tmc::r mcon_size] + 2 * [tmc::r m1_over_mcon_one]}]
+    set bar_past [tmc::r m1_over_mcon_one]
+    set space [tmc::r m1_space]
+    if {$form eq "compact"} {
+        lappend spaces [expr {$li_past + 2 * $bar_past + $space}]
+    }
+    set contact_y [expr {$W + [tmc::max {*}$spaces]}]
     set li_pad [tmc::max [expr {$licon + 2 * [tmc::r li_over_licon_one]}] \
         [expr {int(ceil([tmc::rule li_area] / [tmc::rule li_width] / [tmc::rule grid] - 1e-9))}]]
-    set li_pad_y0 [expr {$contact_y + $half_licon - $li_pad / 2}]
 
-    # Place the S/D tracks over the strip when all of them fit, otherwise below it
-    set stack [expr {[llength $sd_tracks] * $track_pitch - [tmc::r m2_space] + 2 * $via_extra}]
-    set column_bottom [expr {$contact_inset - [tmc::r m1_over_mcon_one]}]
-    if {$stack <= $column_top - $column_bottom} {
-        set sd_top [expr {$column_top - $via_extra}]
-    } else {
-        set sd_top [expr {-[tmc::r poly_past_diff]}]
-    }
-    set sd_rows {}
-    foreach net $sd_tracks {
-        set y1 [expr {$sd_top - [llength $sd_rows] * $track_pitch}]
-        lappend sd_rows [list $net [expr {$y1 - $track}] $y1]
-    }
-    set column_bottom [tmc::min $column_bottom [expr {[lindex $sd_rows end 1] - $via_extra}]]
-    set gate_rows {}
-    set gate_bottom [expr {$contact_y - [tmc::r m1_over_mcon_one] + $via_extra}]
-    foreach net $gate_tracks {
-        set y0 [expr {$gate_bottom + [llength $gate_rows] * $track_pitch}]
-        lappend gate_rows [list $net $y0 [expr {$y0 + $track}]]
-    }
-    set stub_top [expr {[lindex $gate_rows end 2] + $via_extra}]
+    dict create W $W L $L licon $licon half_licon $half_licon pad $pad inner_sd $inner_sd \
+        end_sd $end_sd pitch [expr {$L + $inner_sd}] column $column half_column [expr {$column / 2}] \
+        track $track track_pitch [expr {$track + [tmc::r m2_space]}] \
+        via_extra [expr {[tmc::r m1_over_via_one] - [tmc::r m1_over_via]}] \
+        via_end [expr {[tmc::r m2_over_via_one] - [tmc::r m2_over_via]}] \
+        contact_inset $contact_inset li_past $li_past column_top $column_top contact_y $contact_y \
+        li_pad $li_pad li_pad_y0 [expr {$contact_y + $half_licon - $li_pad / 2}] \
+        bar $bar bar_past $bar_past space $space level_pitch [expr {$bar + $space}] \
+        type $type
+}
 
-    # Lay out the pieces along x
+# Draw the diffusion, gates and contact columns of a row, and return where the
+# columns and gates are
+proc tmc::RowStrip {o size} {
+    dict with size {}
+    set sd_nets [dict get $o -sd]
+    set gate_list [dict get $o gate_list]
     set diff_type [expr {$type eq "p" ? "pdiff" : "ndiff"}]
     set fet_type [expr {$type eq "p" ? "pmoslvt" : "nmoslvt"}]
     set contact_type [expr {$type eq "p" ? "pdc" : "ndc"}]
-    tmc::Begin
+
     set x 0
+    set x1 0
     set columns {}
     set stubs {}
     set diffs {}
     set gates {}
     set gate_index 0
     set sd_index 0
-    foreach piece $pieces {
+    set piece_index 0
+    foreach piece [dict get $o pieces] {
         set count [string length $piece]
         set x1 [expr {$x + 2 * $end_sd + $count * $L + ($count - 1) * $inner_sd}]
         tmc::Rect $diff_type $x 0 $x1 $W
         lappend diffs [list $diff_type [list $x 0 $x1 $W]]
+
+        # Draw each gate with its end caps, up to its contact
         for {set i 0} {$i < $count} {incr i} {
             set gx [expr {$x + $end_sd + $i * $pitch}]
             set letter [string index $piece $i]
-            lappend stubs [list [lindex $gate_list $gate_index] [expr {$gx + $L / 2}]]
+            lappend stubs [list [lindex $gate_list $gate_index] [expr {$gx + $L / 2}] $piece_index]
             lappend gates [list $letter [list $gx 0 [expr {$gx + $L}] $W]]
             incr gate_index
-
-            # Draw the gate, its end caps and its contact pad
-            set pad_x0 [expr {$gx - ($pad - $L) / 2}]
             tmc::Rect $fet_type $gx 0 [expr {$gx + $L}] $W
             tmc::Rect poly $gx -[tmc::r poly_past_diff] [expr {$gx + $L}] 0
             tmc::Rect poly $gx $W [expr {$gx + $L}] $contact_y
-            tmc::Rect poly $pad_x0 [expr {$contact_y - [tmc::r poly_over_licon_one]}] \
-                [expr {$pad_x0 + $pad}] [expr {$contact_y + $licon + [tmc::r poly_over_licon_one]}]
         }
 
         # Find the contact column of every diffusion of the piece
         set first [expr {$x + $end_sd - [tmc::r licon_gate_space] - $half_licon}]
-        lappend columns [list [lindex $sd_nets $sd_index] $first]
+        lappend columns [list [lindex $sd_nets $sd_index] $first $piece_index]
         incr sd_index
         for {set i 1} {$i < $count} {incr i} {
             set gate_right [expr {$x + $end_sd + $i * $pitch - $inner_sd}]
-            lappend columns [list [lindex $sd_nets $sd_index] [expr {$gate_right + $inner_sd / 2}]]
+            lappend columns [list [lindex $sd_nets $sd_index] [expr {$gate_right + $inner_sd / 2}] $piece_index]
             incr sd_index
         }
         set last_gate [expr {$x + $end_sd + ($count - 1) * $pitch + $L}]
         lappend columns [list [lindex $sd_nets $sd_index] \
-            [expr {$last_gate + [tmc::r licon_gate_space] + $half_licon}]]
+            [expr {$last_gate + [tmc::r licon_gate_space] + $half_licon}] $piece_index]
         incr sd_index
+        incr piece_index
         set x [expr {$x1 + [tmc::r diff_space]}]
     }
 
-    # Wire each diffusion column down to its S/D tracks
-    # A net outside every -alike group reaches only its own tracks
-    foreach net [concat $gate_list $sd_nets] {
-        if {![dict exists $reach $net]} {
-            dict set reach $net [list $net]
-        }
-    }
+    # Contact every diffusion
     foreach item $columns {
-        lassign $item net xc
-        set cx0 [expr {$xc - $half_licon}]
-        set cx1 [expr {$xc + $half_licon}]
+        set cx0 [expr {[lindex $item 1] - $half_licon}]
+        set cx1 [expr {$cx0 + $licon}]
         tmc::Rect $contact_type $cx0 $contact_inset $cx1 [expr {$W - $contact_inset}]
         tmc::Rect li $cx0 [expr {-$li_past}] $cx1 [expr {$W + $li_past}]
-        tmc::Rect mcon $cx0 $contact_inset $cx1 [expr {$W - $contact_inset}]
-        set bottom $column_bottom
-        if {$own} {
-            set bottom [expr {$contact_inset - [tmc::r m1_over_mcon_one]}]
-            set group [dict get $reach $net]
-            foreach row $sd_rows {
-                if {[lindex $row 0] in $group} {
-                    set bottom [tmc::min $bottom [expr {[lindex $row 1] - $via_extra}]]
-                    if {$net in $shields} {
-                        break
-                    }
-                }
-            }
-        }
-        tmc::Rect m1 [expr {$xc - $half_column}] $bottom [expr {$xc + $half_column}] $column_top
-        foreach row $sd_rows {
-            lassign $row track_net y0 y1
-            if {$track_net eq $net && $y0 >= $bottom} {
-                tmc::Rect v1 [expr {$xc - $half_column}] $y0 [expr {$xc + $half_column}] $y1
-            }
-        }
     }
+    dict create columns $columns stubs $stubs diffs $diffs gates $gates x1 $x1
+}
 
-    # Wire each gate contact up to its gate tracks
-    foreach item $stubs {
-        lassign $item net xg
-        set cx0 [expr {$xg - $half_licon}]
-        set cx1 [expr {$xg + $half_licon}]
-        tmc::Rect pc $cx0 $contact_y $cx1 [expr {$contact_y + $licon}]
-        tmc::Rect li $cx0 $li_pad_y0 $cx1 [expr {$li_pad_y0 + $li_pad}]
-        tmc::Rect mcon $cx0 $contact_y $cx1 [expr {$contact_y + $licon}]
-        set top $stub_top
-        if {$own} {
-            set group [dict get $reach $net]
-            set top 0
-            foreach row $gate_rows {
-                if {[lindex $row 0] in $group} {
-                    set top [tmc::max $top [expr {[lindex $row 2] + $via_extra}]]
-                    if {$net in $shields} {
-                        break
-                    }
-                }
-            }
-        }
-        tmc::Rect m1 [expr {$xg - $half_column}] [expr {$contact_y - [tmc::r m1_over_mcon_one]}] \
-            [expr {$xg + $half_column}] $top
-        foreach row $gate_rows {
-            lassign $row track_net y0 y1
-            if {$track_net eq $net && $y1 <= $top} {
-                tmc::Rect v1 [expr {$xg - $half_column}] $y0 [expr {$xg + $half_column}] $y1
-            }
-        }
-    }
+# Cover a p row with its own n-well
+proc tmc::RowWell {size x1} {
+    set W [dict get $size W]
+    lassign [tmc::Bbox] bx0 by0 bx1 by1
+    set margin [tmc::r nwell_over_pdiff]
+    set wx0 [tmc::min $bx0 [expr {-$margin}]]
+    set wy0 [tmc::min $by0 [expr {-$margin}]]
+    set wx1 [tmc::max $bx1 [expr {$x1 + $margin}] [expr {$wx0 + [tmc::r nwell_width]}]]
+    set wy1 [tmc::max $by1 [expr {$W + $margin}] [expr {$wy0 + [tmc::r nwell_width]}]]
+    tmc::Rect nwell $wx0 $wy0 $wx1 $wy1
+}
 
-    # Run every track over the full row, or a trimmed net's track from its
-    # first to its last contact on that side, and label each net once
-    set centres [concat [lmap item $columns {lindex $item 1}] [lmap item $stubs {lindex $item 1}]]
-    set terms {}
-    set track_lists {}
-    foreach side {sd_tracks gate_tracks} rows [list $sd_rows $gate_rows] items [list $columns $stubs] {
-        foreach row $rows {
-            lassign $row net y0 y1
-            set own_centres $centres
-            if {$net in [dict get $o -trim]} {
-                set own_centres [lmap item [lsearch -all -inline -index 0 $items $net] {lindex $item 1}]
-            }
-            set tx0 [expr {[tmc::min {*}$own_centres] - $half_column - $via_end}]
-            set tx1 [expr {[tmc::max {*}$own_centres] + $half_column + $via_end}]
-            tmc::Rect m2 $tx0 $y0 $tx1 $y1
-            if {![dict exists $terms $net]} {
-                tmc::Label m2 $net $tx0 $y0 [expr {$tx0 + $via_end}] $y1
-            }
-            dict lappend terms $net [list met2 [list $tx0 $y0 $tx1 $y1]]
-            dict lappend track_lists $side [list $net [list $tx0 $y0 $tx1 $y1]]
-        }
-    }
-
-    # Join a net that has tracks on both sides with a metal 3 strap, the straps
-    # spread evenly about the middle of the row
-    set shared {}
-    foreach net [concat [dict get $o -straps] $sd_tracks] {
-        if {$net in $gate_tracks && $net in $sd_tracks && $net ni $shared} {
-            lappend shared $net
-        }
-    }
-    foreach net $shields {
-        set count [llength [lsearch -all -index 0 [concat $sd_rows $gate_rows] $net]]
-        if {$count > 1 && $net ni $shared} {
-            error "tmc: shield net $net has several tracks but no strap to join them"
-        }
-    }
-    set via2 [expr {[tmc::r via2_size] + 2 * [tmc::r m2_over_via2]}]
-    set m3_past [expr {[tmc::r m3_over_via2] - [tmc::r m2_over_via2]}]
-    set strap [expr {$via2 + 2 * $m3_past}]
-    set strap_pitch [expr {$strap + [tmc::r m3_space]}]
-    set middle [expr {([tmc::min {*}$centres] + [tmc::max {*}$centres]) / 2}]
-    set first [expr {$middle - ([llength $shared] - 1) * $strap_pitch / 2}]
-    foreach net $shared {
-        set xs [expr {$first + [lsearch $shared $net] * $strap_pitch - $via2 / 2}]
-        set low [lsearch -inline -index 0 $sd_rows $net]
-        set high [lsearch -inline -index 0 $gate_rows $net]
-        set joined [list $low $high]
-
-        # Join every track of a shield net, since its own wires stop at the first
-        if {$net in $shields} {
-            set joined [concat [lsearch -all -inline -index 0 $sd_rows $net] \
-                [lsearch -all -inline -index 0 $gate_rows $net]]
-            set low [lindex [lsearch -all -inline -index 0 $sd_rows $net] end]
-            set high [lindex [lsearch -all -inline -index 0 $gate_rows $net] end]
-        }
-        foreach row $joined {
-            tmc::Rect v2 $xs [lindex $row 1] [expr {$xs + $via2}] [lindex $row 2]
-        }
-        set rect [list [expr {$xs - $m3_past}] [expr {[lindex $low 1] - $m3_past}] \
-            [expr {$xs + $via2 + $m3_past}] [expr {[lindex $high 2] + $m3_past}]]
-        tmc::Rect m3 {*}$rect
-        dict lappend terms $net [list met3 $rect]
-    }
-
-    # Cover a p row with its own n-well
-    if {$type eq "p"} {
-        lassign [tmc::Bbox] bx0 by0 bx1 by1
-        set margin [tmc::r nwell_over_pdiff]
-        set wx0 [tmc::min $bx0 [expr {-$margin}]]
-        set wy0 [tmc::min $by0 [expr {-$margin}]]
-        set wx1 [tmc::max $bx1 [expr {$x1 + $margin}] [expr {$wx0 + [tmc::r nwell_width]}]]
-        set wy1 [tmc::max $by1 [expr {$W + $margin}] [expr {$wy0 + [tmc::r nwell_width]}]]
-        tmc::Rect nwell $wx0 $wy0 $wx1 $wy1
-    }
-
-    set result [dict merge [dict create terms $terms diff $diffs gates $gates] $track_lists]
-    set result [tmc::Emit $name [dict create tmc_pattern $pattern \
-        tmc_gates $gate_nets tmc_sd $sd_nets] [tmc::At [dict get $o -at]] $result]
-    dict set result pattern $pattern
-    dict set result pitch [tmc::um $pitch]
-    return $result
+# Poly contact with its pad of local interconnect at x, and the poly pad from
+# x0 to x1 under it
+proc tmc::GateContact {size x x0 x1} {
+    dict with size {}
+    tmc::Rect poly $x0 [expr {$contact_y - [tmc::r poly_over_licon_one]}] \
+        $x1 [expr {$contact_y + $licon + [tmc::r poly_over_licon_one]}]
+    set cx0 [expr {$x - $half_licon}]
+    tmc::Rect pc $cx0 $contact_y [expr {$cx0 + $licon}] [expr {$contact_y + $licon}]
+    tmc::Rect li $cx0 $li_pad_y0 [expr {$cx0 + $licon}] [expr {$li_pad_y0 + $li_pad}]
 }
 
 # Common-centroid pair of two-finger units, D AA BBBB AA D
 proc tmc::pair {name args} {
     set o [tmc::Options $args {
-        -type n -w {} -l {} -gates {} -drains {} -source {} -off {} -split 0
-        -gatetracks {} -sdtracks {} -straps {} -stubs full -alike {} -shields {} -trim {} -at {0 0}
+        -type n -w {} -l {} -gates {} -drains {} -source {} -off {} -split 0 -form compact
+        -gatetracks {} -sdtracks {} -straps {} -stubs full -alike {} -shields {} -trim {}
+        -pads {} -segments {} -sdlevels {} -gatelevels {} -at {0 0}
     } {-w -l -gates -drains -source -off} {-gates -drains -source -off -gatetracks -sdtracks
-        -straps -alike -shields -trim}]
+        -straps -alike -shields -trim -pads -segments}]
     lassign [dict get $o -gates] gate_a gate_b
     lassign [dict get $o -drains] drain_a drain_b
     set source [dict get $o -source]
@@ -446,24 +385,52 @@ proc tmc::pair {name args} {
             $drain_b $source_a $drain_a $source_a $source_a]
     }
 
-    # Give each drain track one source neighbour and the other drain as the second,
-    # unless the caller orders the tracks and the straps
-    set gate_tracks [dict get $o -gatetracks]
-    if {$gate_tracks eq ""} {
-        set gate_tracks [list $off_a $gate_a $gate_b $off_b]
+    # Order the wires and group the matched nets, unless the caller does
+    set options [dict remove $o -gates -drains -source -off -split]
+    if {[dict get $o -form] eq "compact"} {
+        tmc::PairCompact options $gate_a $gate_b $drain_a $drain_b $source_a $source_b \
+            [tmc::Unique [list $off_a $off_b]] $split
+    } else {
+        tmc::PairFull options $gate_a $gate_b $drain_a $drain_b $source_a $source_b $off_a $off_b
     }
-    set sd_tracks [dict get $o -sdtracks]
-    if {$sd_tracks eq ""} {
-        set sd_tracks [list $source_a $drain_a $drain_b $source_b]
+    tmc::row $name -pattern $pattern -gates $gates -sd $sd {*}$options
+}
+
+# Give each drain track one source neighbour and the other drain as the second
+proc tmc::PairFull {var gate_a gate_b drain_a drain_b source_a source_b off_a off_b} {
+    upvar 1 $var options
+    if {[dict get $options -gatetracks] eq ""} {
+        dict set options -gatetracks [list $off_a $gate_a $gate_b $off_b]
     }
-    set straps [dict get $o -straps]
-    if {$straps eq ""} {
-        set straps [list $drain_a $source_a $source_b $drain_b]
+    if {[dict get $options -sdtracks] eq ""} {
+        dict set options -sdtracks [list $source_a $drain_a $drain_b $source_b]
     }
-    tmc::row $name -type [dict get $o -type] -w [dict get $o -w] -l [dict get $o -l] \
-        -pattern $pattern -gates $gates -sd $sd \
-        -gatetracks $gate_tracks -sdtracks $sd_tracks -straps $straps \
-        -stubs [dict get $o -stubs] -alike [dict get $o -alike] -shields [dict get $o -shields] \
-        -trim [dict get $o -trim] \
-        -at [dict get $o -at]
+    if {[dict get $options -straps] eq ""} {
+        dict set options -straps [list $drain_a $source_a $source_b $drain_b]
+    }
+}
+
+# Put the drains on the first bars and the sources below them, leave the off
+# rail as pads for the caller to tie, and give each matched pair of nets one length
+proc tmc::PairCompact {var gate_a gate_b drain_a drain_b source_a source_b off split} {
+    upvar 1 $var options
+    if {[dict get $options -sdtracks] eq ""} {
+        dict set options -sdtracks [tmc::Unique [list $drain_a $drain_b $source_a $source_b]]
+    }
+    if {[dict get $options -gatetracks] eq ""} {
+        dict set options -gatetracks [tmc::Unique [list $gate_a $gate_b {*}$off]]
+    }
+    if {[dict get $options -pads] eq ""} {
+        dict set options -pads $off
+    }
+    dict set options -unit 2
+    if {[dict get $options -segments] eq "" && $split} {
+        dict set options -segments [tmc::Unique [list $source_a $source_b]]
+    }
+    # A cross-coupled pair needs no stretching, because each of its nets
+    # already has one bar over the outer units and one over the inner ones
+    set crossed [expr {$gate_a eq $drain_b && $gate_b eq $drain_a}]
+    if {[dict get $options -alike] eq "" && !$crossed} {
+        dict set options -alike [list [list $drain_a $drain_b] [list $gate_a $gate_b]]
+    }
 }

@@ -82,6 +82,16 @@ tmc::Rule m3_space                 0.300  m3.2
 tmc::Rule m3_over_via2             0.065  m3.4
 tmc::Rule m3_area                  0.240  m3.6
 
+# Via3 and metal 4
+tmc::Rule via3_size                0.200  via3.1
+tmc::Rule via3_space               0.200  via3.2
+tmc::Rule m3_over_via3             0.060  via3.4
+tmc::Rule m3_over_via3_one         0.090  via3.5
+tmc::Rule m4_width                 0.300  m4.1
+tmc::Rule m4_space                 0.300  m4.2
+tmc::Rule m4_over_via3             0.065  m4.3
+tmc::Rule m4_area                  0.240  m4.4a
+
 # Spaces that the caller keeps between placed cells
 tmc::Rule ndiff_nwell_space        0.340  difftap.9
 tmc::Rule nwell_space              1.270  nwell.2a

@@ -4,7 +4,7 @@ namespace eval tmc {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules geometry row ring via mirror array} {
+foreach part {rules geometry row full compact ring via mirror array route} {
     source [file join $tmc::home $part.tcl]
 }
 

@@ -1,10 +1,10 @@
 # Via stacks
 
 namespace eval tmc {
-    variable stack_layers {li1 met1 met2 met3}
-    variable stack_paint {li1 li met1 m1 met2 m2 met3 m3}
-    variable stack_min {li1 li_width met1 m1_width met2 m2_width met3 m3_width}
-    variable stack_area {li1 li_area met1 m1_area met2 m2_area met3 m3_area}
+    variable stack_layers {li1 met1 met2 met3 met4}
+    variable stack_paint {li1 li met1 m1 met2 m2 met3 m3 met4 m4}
+    variable stack_min {li1 li_width met1 m1_width met2 m2_width met3 m3_width met4 m4_width}
+    variable stack_area {li1 li_area met1 m1_area met2 m2_area met3 m3_area met4 m4_area}
 }
 
 # Cut rules of the via above a layer: Magic type, border that Magic draws around
@@ -27,6 +27,11 @@ proc tmc::ViaRules {lower} {
             list v2 [tmc::r m2_over_via2] [tmc::r via2_size] [tmc::r via2_space] \
                 [expr {[tmc::r m2_over_via2_one] - [tmc::r m2_over_via2]}] $m3_past $m3_past
         }
+        met3 {
+            set m4_past [expr {[tmc::r m4_over_via3] - [tmc::r m3_over_via3]}]
+            list v3 [tmc::r m3_over_via3] [tmc::r via3_size] [tmc::r via3_space] \
+                [expr {[tmc::r m3_over_via3_one] - [tmc::r m3_over_via3]}] $m4_past $m4_past
+        }
     }
 }
 
@@ -44,8 +49,8 @@ proc tmc::via_stack {name args} {
     set o [tmc::Options $args {-from li1 -to met1 -box {}} {-box}]
     set from [lsearch $stack_layers [dict get $o -from]]
     set to [lsearch $stack_layers [dict get $o -to]]
-    if {$from < 0 || $from > 2 || $to <= $from} {
-        error "tmc: -from must be li1, met1 or met2 and -to a higher metal up to met3"
+    if {$from < 0 || $from > 3 || $to <= $from} {
+        error "tmc: -from must be li1, met1, met2 or met3 and -to a higher metal up to met4"
     }
     lassign [tmc::du_rect [dict get $o -box] -box] x0 y0 x1 y1
     tmc::CheckSides "box {[dict get $o -box]}" $x0 $y0 $x1 $y1

@@ -31,11 +31,6 @@ proc bc::size {entry key} {
 
 # Geometry in micrometres
 
-proc bc::um {value} {
-    set grid [tmc::rule grid]
-    format %.3f [expr {round($value / $grid) * $grid}]
-}
-
 proc bc::ceil {value} {
     set grid [tmc::rule grid]
     format %.3f [expr {ceil($value / $grid - 1e-6) * $grid}]
@@ -49,12 +44,12 @@ proc bc::mx {x} {
 
 proc bc::rect {layer x0 y0 x1 y1} {
     variable shapes
-    lappend shapes [list $layer [lmap value [list $x0 $y0 $x1 $y1] {bc::um $value}]]
+    lappend shapes [list $layer [lmap value [list $x0 $y0 $x1 $y1] {tmc::on_grid $value}]]
 }
 
 proc bc::pin {layer name index x0 y0 x1 y1} {
     variable labels
-    lappend labels [list $layer $name $index [lmap value [list $x0 $y0 $x1 $y1] {bc::um $value}]]
+    lappend labels [list $layer $name $index [lmap value [list $x0 $y0 $x1 $y1] {tmc::on_grid $value}]]
 }
 
 # Name a node with a label that is not a port
@@ -65,7 +60,7 @@ proc bc::node {layer name x0 y0 x1 y1} {
 # Refuse a layout whose spacing falls short of a rule
 proc bc::need {what value least} {
     if {$value < $least - 1e-6} {
-        error "$what is [bc::um $value] um, below [bc::um $least] um"
+        error "$what is [tmc::on_grid $value] um, below [tmc::on_grid $least] um"
     }
 }
 
@@ -76,17 +71,15 @@ proc bc::paint_all {} {
     variable order
     variable base
     tmc::CheckGrid
-    tmc::InternalUnits {
-        foreach layer $order {
-            foreach shape $shapes {
-                lassign $shape type rect
-                if {$type ne $layer} continue
-                lassign $rect x0 y0 x1 y1
-                box values [tmc::du $x0] [tmc::du [expr {$y0 + $base}]] \
-                    [tmc::du $x1] [tmc::du [expr {$y1 + $base}]]
-                paint $type
-            }
+    foreach layer $order {
+        foreach shape $shapes {
+            lassign $shape type rect
+            if {$type ne $layer} continue
+            lassign $rect x0 y0 x1 y1
+            tmc::draw $type [list $x0 [expr {$y0 + $base}] $x1 [expr {$y1 + $base}]]
         }
+    }
+    tmc::InternalUnits {
         foreach item $labels {
             lassign $item layer name index rect
             lassign $rect x0 y0 x1 y1

@@ -24,63 +24,7 @@ proc cm::size {entry key} {
     dict get $sizes $entry $key
 }
 
-# Geometry in micrometres
-
-proc cm::um {value} {
-    set grid [tmc::rule grid]
-    format %.3f [expr {round($value / $grid) * $grid}]
-}
-
-# Magic's box and move commands take internal units marked with an i
-proc cm::internal {args} {
-    lmap value $args {format %di [tmc::du [cm::um $value]]}
-}
-
-proc cm::rect {layer x0 y0 x1 y1} {
-    box values {*}[cm::internal $x0 $y0 $x1 $y1]
-    paint $layer
-}
-
-proc cm::pin {layer name index x0 y0 x1 y1} {
-    cm::rect $layer $x0 $y0 $x1 $y1
-    box values {*}[cm::internal $x0 $y0 $x1 $y1]
-    label $name c $layer
-    port make $index
-}
-
-# Track of a net on one side of a row (sd or gate), counted from the strip
-proc cm::track {result side net {index 0}} {
-    set found [lsearch -all -inline -index 0 [dict get $result ${side}_tracks] $net]
-    if {[llength $found] <= $index} {
-        error "[dict get $result cell] has no $side track $net"
-    }
-    lindex $found $index 1
-}
-
-# Move a placed row and its result dict
-proc cm::shift {result dx dy} {
-    select cell [dict get $result use]
-    move {*}[cm::internal $dx $dy]
-    select clear
-    tmc::translate $result $dx $dy
-}
-
-# Place a row with its diffusion centred on x and its box bottom at y
-proc cm::place {result x y} {
-    lassign [dict get $result bbox] - by0
-    set dx0 [lindex [dict get $result diff] 0 1 0]
-    set dx1 [lindex [dict get $result diff] end 1 2]
-    cm::shift $result [expr {$x - ($dx0 + $dx1) / 2.0}] [expr {$y - $by0}]
-}
-
-# Extend a track with metal 2 to x, returning the longer track
-proc cm::extend {rect x} {
-    lassign $rect x0 y0 x1 y1
-    set nx0 [tmc::min $x0 $x]
-    set nx1 [tmc::max $x1 $x]
-    cm::rect m2 $nx0 $y0 $nx1 $y1
-    list $nx0 $y0 $nx1 $y1
-}
+# Routing
 
 # Via 2 on a track at x with its metal 3 pad; the track must reach past the cut
 proc cm::via2 {x rect} {
@@ -92,8 +36,9 @@ proc cm::via2 {x rect} {
         error "via2 at $x does not fit on the track {$rect}"
     }
     set half [expr {$pad - $lip}]
-    cm::rect v2 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-    cm::rect m3 [expr {$x - $pad}] [expr {$y0 - $lip}] [expr {$x + $pad}] [expr {$y1 + $lip}]
+    tmc::draw v2 [list [expr {$x - $half}] $y0 [expr {$x + $half}] $y1]
+    tmc::draw met3 [list [expr {$x - $pad}] [expr {$y0 - $lip}] \
+        [expr {$x + $pad}] [expr {$y1 + $lip}]]
 }
 
 # Join tracks with one metal 3 riser at x and return the riser's rectangle
@@ -105,9 +50,8 @@ proc cm::riser {x tracks} {
     }
     set y0 [tmc::min {*}[lmap rect $tracks {lindex $rect 1}]]
     set y1 [tmc::max {*}[lmap rect $tracks {lindex $rect 3}]]
-    set rect [list [expr {$x - $pad}] [expr {$y0 - $lip}] [expr {$x + $pad}] [expr {$y1 + $lip}]]
-    cm::rect m3 {*}$rect
-    return $rect
+    tmc::draw met3 [list [expr {$x - $pad}] [expr {$y0 - $lip}] \
+        [expr {$x + $pad}] [expr {$y1 + $lip}]]
 }
 
 # Start the top cell
@@ -123,18 +67,19 @@ load column_mux -silent
 # Draw the pass devices of one column and one type as a matched pair in the
 # pattern of tmc::pair with -split 2, D AA D | E BB E | E BB E | D AA D. The BL
 # device is A and the BLB device B. Both have their gate on the same select
-# line, which tmc::pair refuses, so the row is drawn with tmc::row from the
-# same pattern, diffusions, tracks and straps. Each piece's source is the
-# column's line and its drain the amplifier's, and each dummy lies wholly on
-# its piece's source, so LVS drops it and it stays off.
+# line, which tmc::pair refuses, so the row is drawn with tmc::row in the
+# full-width form from the same pattern, diffusions, tracks and straps. Each
+# piece's source is the column's line and its drain the amplifier's, and each
+# dummy lies wholly on its piece's source, so LVS drops it and it stays off.
 proc cm::pass_row {name entry gate line line_b} {
     if {[cm::size $entry fingers] != 4} {
         error "$entry has [cm::size $entry fingers] fingers, the layout draws 4"
     }
     set piece_a [list $line $line BL $line $line]
     set piece_b [list $line_b $line_b BLB $line_b $line_b]
-    tmc::row $name -type [cm::size $entry type] -w [cm::size $entry w] -l [cm::size $entry l] \
-        -pattern DAAD|EBBE|EBBE|DAAD -gates [list A $gate B $gate D $line E $line_b] \
+    tmc::row $name -form full -type [cm::size $entry type] -w [cm::size $entry w] \
+        -l [cm::size $entry l] -pattern DAAD|EBBE|EBBE|DAAD \
+        -gates [list A $gate B $gate D $line E $line_b] \
         -sd [concat $piece_a $piece_b $piece_b $piece_a] \
         -gatetracks [list $line $gate $line_b] -sdtracks [list $line BL BLB $line_b] \
         -straps [list $line $line_b]
@@ -169,17 +114,17 @@ set widest [tmc::max {*}[lmap row [list $n0 $n1 $p0 $p1] {
     lassign [dict get $row bbox] x0 - x1
     expr {$x1 - $x0}
 }]]
-set select_x [cm::um [expr {$widest / 2.0 + [tmc::rule m2_space] + $cm::reach}]]
-set half [cm::um [expr {$select_x + $cm::pad + $margin_n}]]
+set select_x [tmc::on_grid [expr {$widest / 2.0 + [tmc::rule m2_space] + $cm::reach}]]
+set half [tmc::on_grid [expr {$select_x + $cm::pad + $margin_n}]]
 
 puts "layout: placing the rows"
-set n1 [cm::place $n1 0 $margin_p]
-set n0 [cm::place $n0 0 [expr {[lindex [dict get $n1 bbox] 3] + $row_space}]]
-set p_top [cm::um [expr {[lindex [dict get $n0 bbox] 3] + $margin_p}]]
-set n_bottom [cm::um [expr {$p_top + [tmc::rule ptap_nwell_space]}]]
-set p0 [cm::place $p0 0 [expr {$n_bottom + $margin_n}]]
-set p1 [cm::place $p1 0 [expr {[lindex [dict get $p0 bbox] 3] + $row_space}]]
-set n_top [cm::um [expr {[lindex [dict get $p1 bbox] 3] + $margin_n}]]
+set n1 [tmc::place $n1 0 $margin_p]
+set n0 [tmc::place $n0 0 [expr {[lindex [dict get $n1 bbox] 3] + $row_space}]]
+set p_top [tmc::on_grid [expr {[lindex [dict get $n0 bbox] 3] + $margin_p}]]
+set n_bottom [tmc::on_grid [expr {$p_top + [tmc::rule ptap_nwell_space]}]]
+set p0 [tmc::place $p0 0 [expr {$n_bottom + $margin_n}]]
+set p1 [tmc::place $p1 0 [expr {[lindex [dict get $p0 bbox] 3] + $row_space}]]
+set n_top [tmc::on_grid [expr {[lindex [dict get $p1 bbox] 3] + $margin_n}]]
 
 puts "layout: drawing the rings"
 set pring [tmc::guard_ring cm_pring -type p -box [list -$half 0 $half $p_top] -net VSS]
@@ -189,7 +134,9 @@ puts [format "layout: rings span %.3f x %.3f um" [expr {2 * $half}] $n_top]
 # Routing
 
 # Place the line risers on a metal 3 pitch outwards from the rows' straps,
-# BL-side nets to the left of the axis and BLB-side nets mirrored to the right
+# BL-side nets to the left of the axis and BLB-side nets mirrored to the right.
+# A row lists its diffusion tracks ahead of its gate tracks, so the first metal
+# 2 terminal of a column line is its diffusion track.
 puts "layout: routing the lines"
 set strap_edge 0
 foreach row [list $n0 $n1 $p0 $p1] {
@@ -203,13 +150,13 @@ foreach row [list $n0 $n1 $p0 $p1] {
         }
     }
 }
-set first_x [cm::um [expr {$strap_edge + [tmc::rule m3_space] + $cm::pad}]]
+set first_x [tmc::on_grid [expr {$strap_edge + [tmc::rule m3_space] + $cm::pad}]]
 set risers {}
 foreach {net rows index} {BL {n1 n0 p0 p1} 0 BL0 {n0 p0} 1 BL1 {n1 p1} 2} {
     set mirror [string map {BL BLB} $net]
     foreach name [list $net $mirror] sign {-1 1} {
-        set x [cm::um [expr {$sign * ($first_x + $index * $cm::pitch)}]]
-        set tracks [lmap row $rows {cm::track [set $row] sd $name}]
+        set x [tmc::on_grid [expr {$sign * ($first_x + $index * $cm::pitch)}]]
+        set tracks [lmap row $rows {tmc::term [set $row] $name met2}]
         dict set risers $name [cm::riser $x $tracks]
     }
 }
@@ -220,7 +167,8 @@ foreach {net rows index} {BL {n1 n0 p0 p1} 0 BL0 {n0 p0} 1 BL1 {n1 p1} 2} {
 puts "layout: routing the selects"
 foreach {net sign rows} {SEL -1 {n1 p0} SEL_B 1 {n0 p1}} {
     set x [expr {$sign * $select_x}]
-    set tracks [lmap row $rows {cm::extend [cm::track [set $row] gate $net] [expr {$x + $sign * $cm::reach}]}]
+    set end [expr {$x + $sign * $cm::reach}]
+    set tracks [lmap row $rows {tmc::reach met2 [tmc::term [set $row] $net met2] $end}]
     dict set risers $net [cm::riser $x $tracks]
 }
 
@@ -230,12 +178,12 @@ set index 0
 foreach net {BL0 BLB0 BL1 BLB1 BL BLB SEL SEL_B} {
     lassign [dict get $risers $net] x0 y0 x1 y1
     set middle [expr {($y0 + $y1) / 2.0}]
-    cm::pin m3 $net [incr index] $x0 [expr {$middle - 0.3}] $x1 [expr {$middle + 0.3}]
+    tmc::pin met3 $net [incr index] [list $x0 [expr {$middle - 0.3}] $x1 [expr {$middle + 0.3}]]
 }
 foreach {net ring} [list VDD $nring VSS $pring] {
     lassign [lindex [dict get $ring ring] 2 1] x0 y0 x1 y1
     set middle [expr {($y0 + $y1) / 2.0}]
-    cm::pin m1 $net [incr index] $x0 [expr {$middle - 0.3}] $x1 [expr {$middle + 0.3}]
+    tmc::pin met1 $net [incr index] [list $x0 [expr {$middle - 0.3}] $x1 [expr {$middle + 0.3}]]
 }
 
 # Save the cell and its rows, and write the GDS

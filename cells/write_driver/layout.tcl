@@ -23,52 +23,6 @@ proc wd::size {entry key} {
     dict get $sizes $entry $key
 }
 
-# Geometry in micrometres
-
-proc wd::um {value} {
-    set grid [tmc::rule grid]
-    format %.3f [expr {round($value / $grid) * $grid}]
-}
-
-proc wd::internal {args} {
-    lmap value $args {format %di [tmc::du [wd::um $value]]}
-}
-
-proc wd::rect {layer x0 y0 x1 y1} {
-    box values {*}[wd::internal $x0 $y0 $x1 $y1]
-    paint $layer
-}
-
-proc wd::pin {layer name index rect} {
-    wd::rect $layer {*}$rect
-    box values {*}[wd::internal {*}$rect]
-    label $name c $layer
-    port make $index
-}
-
-# Track of a net on one side of a row (sd or gate), counted from the strip
-proc wd::track {result side net {index 0}} {
-    set found [lsearch -all -inline -index 0 [dict get $result ${side}_tracks] $net]
-    if {[llength $found] <= $index} {
-        error "[dict get $result cell] has no $side track $net"
-    }
-    lindex $found $index 1
-}
-
-proc wd::diff_centre {result} {
-    set x0 [lindex [dict get $result diff] 0 1 0]
-    set x1 [lindex [dict get $result diff] end 1 2]
-    expr {($x0 + $x1) / 2.0}
-}
-
-# Move a placed row and its result dict
-proc wd::shift {result dx dy} {
-    select cell [dict get $result use]
-    move {*}[wd::internal $dx $dy]
-    select clear
-    tmc::translate $result [wd::um $dx] [wd::um $dy]
-}
-
 # Routing
 
 # Via 2 on a track at x with its metal 3 pad; the track must reach past the cut
@@ -81,8 +35,9 @@ proc wd::via2 {x rect} {
         error "via2 at $x does not fit on the track {$rect}"
     }
     set half [expr {$pad - $lip}]
-    wd::rect v2 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-    wd::rect m3 [expr {$x - $pad}] [expr {$y0 - $lip}] [expr {$x + $pad}] [expr {$y1 + $lip}]
+    tmc::draw v2 [list [expr {$x - $half}] $y0 [expr {$x + $half}] $y1]
+    tmc::draw met3 [list [expr {$x - $pad}] [expr {$y0 - $lip}] \
+        [expr {$x + $pad}] [expr {$y1 + $lip}]]
 }
 
 # Join two tracks with a metal 3 riser at x
@@ -93,21 +48,22 @@ proc wd::riser {x from to} {
     wd::via2 $x $to
     set y0 [tmc::min [lindex $from 1] [lindex $to 1]]
     set y1 [tmc::max [lindex $from 3] [lindex $to 3]]
-    wd::rect m3 [expr {$x - $pad}] [expr {$y0 - $lip}] [expr {$x + $pad}] [expr {$y1 + $lip}]
+    tmc::draw met3 [list [expr {$x - $pad}] [expr {$y0 - $lip}] \
+        [expr {$x + $pad}] [expr {$y1 + $lip}]]
 }
 
 # Tie a track to the left (-1) or right (1) side of a ring. The track runs on
 # in metal 2 past the via 1 towards the cell edge, as the via's end rule needs.
 proc wd::to_side {ring rect sign} {
     lassign [lindex [dict get $ring ring] [expr {$sign < 0 ? 2 : 3}] 1] rx0 - rx1 -
-    lassign $rect x0 y0 x1 y1
+    lassign $rect - y0 - y1
     set past [expr {[tmc::rule m2_over_via_one] - [tmc::rule m2_over_via]}]
     if {$sign < 0} {
-        wd::rect m2 $rx0 $y0 $x1 $y1
-        wd::rect v1 [expr {$rx0 + $past}] $y0 $rx1 $y1
+        tmc::reach met2 $rect $rx0
+        tmc::draw v1 [list [expr {$rx0 + $past}] $y0 $rx1 $y1]
     } else {
-        wd::rect m2 $x0 $y0 $rx1 $y1
-        wd::rect v1 $rx0 $y0 [expr {$rx1 - $past}] $y1
+        tmc::reach met2 $rect $rx1
+        tmc::draw v1 [list $rx0 $y0 [expr {$rx1 - $past}] $y1]
     }
 }
 
@@ -134,26 +90,25 @@ foreach entry {enable data} {
 # Draw the data pair. DIN_B pulls MID, the series node under BL, and DIN pulls
 # MIDB under BLB. Both sources and the dummies are on VSS.
 puts "layout: drawing the data pair"
-set data [tmc::pair wd_data -type n -w [wd::size data w] -l [wd::size data l] \
+set data [tmc::pair wd_data -form full -type n -w [wd::size data w] -l [wd::size data l] \
     -gates {DIN_B DIN} -drains {MID MIDB} -source VSS -off VSS -at {0 0}]
 
 # Draw the enable row above it, the BL units outside and the BLB units inside
 # as in the data pair. Each unit has its bitline diffusion between its two
 # gates, so BL and BLB carry the same junctions.
 puts "layout: drawing the enable row"
-set space [tmc::rule m1_space]
-set enable [tmc::row wd_enable -type n -w [wd::size enable w] -l [wd::size enable l] \
+set enable [tmc::row wd_enable -form full -type n -w [wd::size enable w] -l [wd::size enable l] \
     -pattern AA|BBBB|AA -gates {A WE B WE} \
-    -sd {MID BL MID  MIDB BLB MIDB BLB MIDB  MID BL MID} -sdtracks {MID BL BLB MIDB} \
-    -at [list 0 [wd::um [expr {[lindex [dict get $data bbox] 3] + $space}]]]]
-set enable [wd::shift $enable [expr {[wd::diff_centre $data] - [wd::diff_centre $enable]}] 0]
+    -sd {MID BL MID  MIDB BLB MIDB BLB MIDB  MID BL MID} -sdtracks {MID BL BLB MIDB}]
+
+# Centre the enable row over the data pair, a metal 1 space above it. Both
+# boxes are symmetric about their diffusions, so the diffusions line up too.
+lassign [dict get $data bbox] x0 - x1 y1
+set enable [tmc::place $enable [expr {($x0 + $x1) / 2.0}] [expr {$y1 + [tmc::rule m1_space]}]]
 
 # Close the p-tap ring around both rows
 puts "layout: drawing the ring"
-lassign [dict get $data bbox] ax0 ay0 ax1 ay1
-lassign [dict get $enable bbox] bx0 by0 bx1 by1
-set ring [tmc::guard_ring wd_ring -type p -net VSS \
-    -around [list [tmc::min $ax0 $bx0] $ay0 [tmc::max $ax1 $bx1] $by1]]
+set ring [tmc::guard_ring wd_ring -type p -net VSS -around [tmc::bounds [list $data $enable]]]
 lassign [dict get $ring bbox] cx0 cy0 cx1 cy1
 puts [format "layout: ring spans %.3f x %.3f um" [expr {$cx1 - $cx0}] [expr {$cy1 - $cy0}]]
 
@@ -163,31 +118,31 @@ puts [format "layout: ring spans %.3f x %.3f um" [expr {$cx1 - $cx0}] [expr {$cy
 # source tracks to the dummies' gate tracks.
 puts "layout: routing"
 foreach sign {-1 1} {
-    wd::to_side $ring [wd::track $data sd VSS] $sign
+    wd::to_side $ring [tmc::term $data VSS met2] $sign
 }
 
 # Join each series node on a metal 3 riser, MID at the left end of the rows
 # and MIDB at the right end
 foreach {net sign} {MID -1 MIDB 1} {
-    set low [wd::track $data sd $net]
-    set high [wd::track $enable sd $net]
+    set low [tmc::term $data $net met2]
+    set high [tmc::term $enable $net met2]
     if {$sign < 0} {
         set x [expr {[tmc::max [lindex $low 0] [lindex $high 0]] + $wd::reach}]
     } else {
         set x [expr {[tmc::min [lindex $low 2] [lindex $high 2]] - $wd::reach}]
     }
-    wd::riser [wd::um $x] $low $high
+    wd::riser [tmc::on_grid $x] $low $high
 }
 
 # Label the ports on their tracks and the ring
 puts "layout: labelling the ports"
 set index 0
-foreach {row side net} [list $enable sd BL $enable sd BLB $data gate DIN $data gate DIN_B $enable gate WE] {
-    wd::pin m2 $net [incr index] [wd::track $row $side $net]
+foreach {row net} [list $enable BL $enable BLB $data DIN $data DIN_B $enable WE] {
+    tmc::pin met2 $net [incr index] [tmc::term $row $net met2]
 }
 lassign [lindex [dict get $ring ring] 2 1] x0 y0 x1 y1
 set middle [expr {($y0 + $y1) / 2.0}]
-wd::pin m1 VSS [incr index] [list $x0 [expr {$middle - 0.3}] $x1 [expr {$middle + 0.3}]]
+tmc::pin met1 VSS [incr index] [list $x0 [expr {$middle - 0.3}] $x1 [expr {$middle + 0.3}]]
 
 # Save the cell and its rows, and write the GDS
 puts "layout: saving"

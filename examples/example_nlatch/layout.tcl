@@ -3,7 +3,7 @@
 source [file join [pwd] examples example.tcl]
 
 example::begin example_nlatch
-set latch [tmc::pair example_nlatch_row -type n -w 0.5 -l 0.15 -gates {OUTB OUT} \
+set latch [tmc::pair example_nlatch_row -form full -type n -w 0.5 -l 0.15 -gates {OUTB OUT} \
     -drains {OUT OUTB} -source VSS -off VSS -at {0 0}]
 set ring [tmc::guard_ring example_nlatch_ring -type p -around [dict get $latch bbox] -net VSS]
 

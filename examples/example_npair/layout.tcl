@@ -3,7 +3,7 @@
 source [file join [pwd] examples example.tcl]
 
 example::begin example_npair
-set pair [tmc::pair example_npair_row -type n -w 1.0 -l 0.15 -gates {GA GB} -drains {DA DB} \
+set pair [tmc::pair example_npair_row -form full -type n -w 1.0 -l 0.15 -gates {GA GB} -drains {DA DB} \
     -source S -off VSS -at {0 0}]
 set ring [tmc::guard_ring example_npair_ring -type p -around [dict get $pair bbox] -net VSS]
 

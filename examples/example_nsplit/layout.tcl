@@ -3,7 +3,7 @@
 source [file join [pwd] examples example.tcl]
 
 example::begin example_nsplit
-set pair [tmc::pair example_nsplit_row -type n -w 0.6 -l 0.2 -gates {GA GB} -drains {DA DB} \
+set pair [tmc::pair example_nsplit_row -form full -type n -w 0.6 -l 0.2 -gates {GA GB} -drains {DA DB} \
     -source {SA SB} -off VSS -split 1 -at {0 0}]
 set ring [tmc::guard_ring example_nsplit_ring -type p -around [dict get $pair bbox] -net VSS]
 

@@ -3,7 +3,7 @@
 source [file join [pwd] examples example.tcl]
 
 example::begin example_prow
-set row [tmc::row example_prow_row -type p -w 0.6 -l 0.35 -pattern DPPD|DQQD \
+set row [tmc::row example_prow_row -form full -type p -w 0.6 -l 0.35 -pattern DPPD|DQQD \
     -gates {P PB Q QB D VDD} -sd {VDD VDD X VDD VDD VDD VDD Y VDD VDD} -at {0 0}]
 set ring [tmc::guard_ring example_prow_ring -type n -around [dict get $row bbox] -net VDD]
 

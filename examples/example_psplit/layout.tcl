@@ -3,7 +3,7 @@
 source [file join [pwd] examples example.tcl]
 
 example::begin example_psplit
-set pair [tmc::pair example_psplit_row -type p -w 0.42 -l 0.35 -gates {GA GB} -drains {DA DB} \
+set pair [tmc::pair example_psplit_row -form full -type p -w 0.42 -l 0.35 -gates {GA GB} -drains {DA DB} \
     -source {SA SB} -off {SA SB} -split 2 -at {0 0}]
 set ring [tmc::guard_ring example_psplit_ring -type n -around [dict get $pair bbox] -net VDD]
 

@@ -3,7 +3,7 @@
 source [file join [pwd] examples example.tcl]
 
 example::begin example_via
-set row [tmc::row example_via_row -type n -w 0.84 -l 0.15 -pattern A -gates {A G} -sd {VSS D} \
+set row [tmc::row example_via_row -form full -type n -w 0.84 -l 0.15 -pattern A -gates {A G} -sd {VSS D} \
     -at {0 0}]
 set ring [tmc::guard_ring example_via_ring -type p -around [dict get $row bbox] -net VSS]
 example::tie $row sd VSS $ring

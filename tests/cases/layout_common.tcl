@@ -34,7 +34,7 @@ proc case::pair {args} {
         -type n -w 0.84 -l 0.15 -pattern DAABBBBAAD -gates {D VSS A GA B GB}
         -sd {S S DA S DB S DB S DA S S} -at {0 0}
     } $args]
-    set pair [tmc::row lc_pair {*}$options]
+    set pair [tmc::row lc_pair -form full {*}$options]
 }
 
 # Draw the ring lc_ring around the pair

@@ -129,6 +129,171 @@ proc m3_clashes {result} {
     return $clashes
 }
 
+# Contacts of a net on one side of a compact row, the gate ones above the strip
+proc side_contacts {result net side} {
+    set top [lindex [dict get $result diff] 0 1 3]
+    set found {}
+    foreach item [lsearch -all -inline -index 0 [dict get $result contacts] $net] {
+        set rect [lindex $item 1]
+        if {([lindex $rect 1] >= $top - 1e-6) == ($side eq "gate")} {
+            lappend found $rect
+        }
+    }
+    return $found
+}
+
+# Bars of a compact row, as {side net}, whose ends are not the first and last
+# contact of their net under them plus the metal 1 end rule
+proc stretched {result} {
+    set past [tmc::rule m1_over_mcon_one]
+    set found {}
+    foreach side {sd gate} {
+        foreach item [dict get $result ${side}_bars] {
+            lassign $item net rect
+            lassign $rect x0 - x1
+            set lows {}
+            set highs {}
+            foreach contact [side_contacts $result $net $side] {
+                if {[lindex $contact 0] >= $x0 - 1e-6 && [lindex $contact 2] <= $x1 + 1e-6} {
+                    lappend lows [lindex $contact 0]
+                    lappend highs [lindex $contact 2]
+                }
+            }
+            if {$lows eq "" || abs([tmc::min {*}$lows] - $past - $x0) > 1e-6 ||
+                    abs([tmc::max {*}$highs] + $past - $x1) > 1e-6} {
+                lappend found [list $side $net]
+            }
+        }
+    }
+    return $found
+}
+
+# Nets of a compact row whose one bar on a side leaves a contact of that side out
+proc uncovered {result} {
+    set found {}
+    foreach side {sd gate} {
+        foreach item [dict get $result ${side}_bars] {
+            lassign $item net rect
+            if {[bar_count $result $side $net] > 1} {
+                continue
+            }
+            foreach contact [side_contacts $result $net $side] {
+                if {[lindex $contact 0] < [lindex $rect 0] - 1e-6 || [lindex $contact 2] > [lindex $rect 2] + 1e-6} {
+                    lappend found [list $side $net]
+                    break
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# Height of a bar edge over the bottom of the strip, since a bar below the
+# strip moves the box
+proc from_strip {result side net edge} {
+    expr {[lindex [tmc::bar $result $side $net] $edge] - [lindex [dict get $result diff] 0 1 1]}
+}
+
+proc bar_count {result side net} {
+    llength [lsearch -all -index 0 [dict get $result ${side}_bars] $net]
+}
+
+# Labels of a cell, one item per label, read with the cell loaded for editing
+proc cell_labels {cell} {
+    select clear
+    set parent [cellname list self]
+    load $cell -silent
+    select top cell
+    select area
+    set labels [lmap item [lindex [what -list] 1] {lindex $item 0}]
+    select clear
+    load $parent -silent
+    return $labels
+}
+
+# Paint of the edit cell at a point in micrometres
+proc paint_at {x y} {
+    set cx [tmc::du [tmc::on_grid $x]]
+    set cy [tmc::du [tmc::on_grid $y]]
+    tmc::InternalUnits {
+        box values [expr {$cx - 1}] [expr {$cy - 1}] [expr {$cx + 1}] [expr {$cy + 1}]
+        select area
+        set found [lindex [what -list] 0]
+        select clear
+    }
+    return $found
+}
+
+# Paint of the edit cell anywhere within 50 um of the origin
+proc any_paint {} {
+    tmc::InternalUnits {
+        box values -10000 -10000 10000 10000
+        select area
+        set found [lindex [what -list] 0]
+        select clear
+    }
+    return $found
+}
+
+# Run a routing call that must raise an error matching a pattern and paint
+# nothing, in a cell of its own
+proc refuses_paint {name pattern body} {
+    global refusal_cells
+    select clear
+    set parent [cellname list self]
+    set cell rt_refused_[incr refusal_cells]
+    cellname create $cell
+    load $cell -silent
+    set code [catch {uplevel 1 $body} message]
+    set painted [any_paint]
+    load $parent -silent
+    check $name [expr {$code == 1 && [string match $pattern $message] && $painted eq ""}] \
+        "(got: $message, painted: $painted)"
+}
+set refusal_cells 0
+
+# Box of a placed instance in micrometres
+proc instance_box {use} {
+    select cell $use
+    tmc::InternalUnits {
+        set units [box values]
+    }
+    select clear
+    lmap value $units {tmc::um $value}
+}
+
+proc same_rect {a b} {
+    foreach p $a q $b {
+        if {$p eq "" || $q eq "" || abs($p - $q) > 1e-6} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Rectangles of a result dict whose corners are out of order
+proc disordered {result} {
+    set found {}
+    set rects [list [dict get $result bbox]]
+    foreach key {sd_bars gate_bars contacts diff gates} {
+        foreach item [dict get $result $key] {
+            lappend rects [lindex $item 1]
+        }
+    }
+    dict for {net items} [dict get $result terms] {
+        foreach item $items {
+            lappend rects [lindex $item 1]
+        }
+    }
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        if {$x0 >= $x1 || $y0 >= $y1} {
+            lappend found $rect
+        }
+    }
+    return $found
+}
+
 puts "test: loading the package"
 lappend auto_path [file join $root tyrmatchcells]
 check "package loads" [expr {![catch {package require tyrmatchcells} version]}] $version
@@ -159,16 +324,16 @@ load tmc_demo -silent
 
 puts "test: refused arguments"
 refuses "pfet_01v8_lvt below 0.35 um is refused" "*L >= 0.35*" {
-    tmc::pair bad_p -type p -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VDD
+    tmc::pair bad_p -form full -type p -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VDD
 }
 refuses "nfet_01v8_lvt below 0.42 um is refused" "*below 0.42*" {
-    tmc::pair bad_n -type n -w 0.3 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS
+    tmc::pair bad_n -form full -type n -w 0.3 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS
 }
 refuses "off-grid size is refused" "*grid*" {
-    tmc::pair bad_grid -type n -w 1.0003 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS
+    tmc::pair bad_grid -form full -type n -w 1.0003 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS
 }
 refuses "two sources without -split are refused" "*-split 1*" {
-    tmc::pair bad_source -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source {SA SB} -off VSS
+    tmc::pair bad_source -form full -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source {SA SB} -off VSS
 }
 refuses "unknown option is refused" "*unknown option*" {
     tmc::guard_ring bad_ring -type p -box {0 0 5 5} -net VSS -colour red
@@ -180,64 +345,64 @@ load tmc_limits -silent
 
 puts "test: sizes at the kit's limits"
 refuses "pfet L 0.345 um is refused" "*L >= 0.35*" {
-    tmc::row bad_p_l -type p -w 0.42 -l 0.345 -pattern A -gates {A G} -sd {S D}
+    tmc::row bad_p_l -form full -type p -w 0.42 -l 0.345 -pattern A -gates {A G} -sd {S D}
 }
 set result [draws "pfet L 0.35 um draws" lim_p_l {
-    tmc::row lim_p_l -type p -w 0.42 -l 0.35 -pattern A -gates {A G} -sd {S D}
+    tmc::row lim_p_l -form full -type p -w 0.42 -l 0.35 -pattern A -gates {A G} -sd {S D}
 }]
 check "pfet L 0.35 um gate is 0.35 x 0.42 um" [expr {[gate_size $result] eq {0.350 0.420}}] [gate_size $result]
 refuses "pfet W 0.415 um is refused" "*below 0.42*" {
-    tmc::row bad_p_w -type p -w 0.415 -l 0.35 -pattern A -gates {A G} -sd {S D}
+    tmc::row bad_p_w -form full -type p -w 0.415 -l 0.35 -pattern A -gates {A G} -sd {S D}
 }
 set result [draws "pfet W 0.42 um draws" lim_p_w {
-    tmc::pair lim_p_w -type p -w 0.42 -l 0.35 -gates {GA GB} -drains {DA DB} -source S -off VDD
+    tmc::pair lim_p_w -form full -type p -w 0.42 -l 0.35 -gates {GA GB} -drains {DA DB} -source S -off VDD
 }]
 check "pfet W 0.42 um gate is 0.35 x 0.42 um" [expr {[gate_size $result] eq {0.350 0.420}}] [gate_size $result]
 refuses "nfet L 0.145 um is refused" "*below 0.15*" {
-    tmc::row bad_n_l -type n -w 0.42 -l 0.145 -pattern A -gates {A G} -sd {S D}
+    tmc::row bad_n_l -form full -type n -w 0.42 -l 0.145 -pattern A -gates {A G} -sd {S D}
 }
 refuses "nfet W 0.415 um is refused" "*below 0.42*" {
-    tmc::row bad_n_w -type n -w 0.415 -l 0.15 -pattern A -gates {A G} -sd {S D}
+    tmc::row bad_n_w -form full -type n -w 0.415 -l 0.15 -pattern A -gates {A G} -sd {S D}
 }
 set result [draws "nfet W 0.42 um, L 0.15 um draws" lim_n {
-    tmc::row lim_n -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D}
+    tmc::row lim_n -form full -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D}
 }]
 check "nfet gate is 0.15 x 0.42 um" [expr {[gate_size $result] eq {0.150 0.420}}] [gate_size $result]
 
 puts "test: device types and splits"
 refuses "row of type nokit is refused" "*-type must be n or p*" {
-    tmc::row bad_type -type nokit -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D}
+    tmc::row bad_type -form full -type nokit -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D}
 }
 refuses "pair of type nokit is refused" "*-type must be n or p*" {
-    tmc::pair bad_type -type nokit -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS
+    tmc::pair bad_type -form full -type nokit -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS
 }
 refuses "ring of type nokit is refused" "*-type must be p*or n*" {
     tmc::guard_ring bad_type -type nokit -box {0 0 5 5} -net VSS
 }
 foreach split {3 one} {
     refuses "-split $split is refused" "*-split must be 0, 1 or 2*" {
-        tmc::pair bad_split -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source {SA SB} \
+        tmc::pair bad_split -form full -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source {SA SB} \
             -off VSS -split $split
     }
 }
 
 puts "test: library limits"
 set result [draws "W 100 um draws" lim_w {
-    tmc::row lim_w -type n -w 100 -l 0.15 -pattern A -gates {A G} -sd {S D}
+    tmc::row lim_w -form full -type n -w 100 -l 0.15 -pattern A -gates {A G} -sd {S D}
 }]
 check "W 100 um gate is 0.15 x 100 um" [expr {[gate_size $result] eq {0.150 100.000}}] [gate_size $result]
 refuses "W 100.005 um is refused" "*above the library limit of 100 um*" {
-    tmc::row bad_w -type n -w 100.005 -l 0.15 -pattern A -gates {A G} -sd {S D}
+    tmc::row bad_w -form full -type n -w 100.005 -l 0.15 -pattern A -gates {A G} -sd {S D}
 }
 refuses "W 1e9 um is refused" "*above the library limit of 100 um*" {
-    tmc::row bad_w -type n -w 1e9 -l 0.15 -pattern A -gates {A G} -sd {S D}
+    tmc::row bad_w -form full -type n -w 1e9 -l 0.15 -pattern A -gates {A G} -sd {S D}
 }
 set result [draws "L 20 um draws" lim_l {
-    tmc::row lim_l -type p -w 0.42 -l 20 -pattern A -gates {A G} -sd {S D}
+    tmc::row lim_l -form full -type p -w 0.42 -l 20 -pattern A -gates {A G} -sd {S D}
 }]
 check "L 20 um gate is 20 x 0.42 um" [expr {[gate_size $result] eq {20.000 0.420}}] [gate_size $result]
 refuses "L 20.005 um is refused" "*above the library limit of 20 um*" {
-    tmc::row bad_l -type p -w 0.42 -l 20.005 -pattern A -gates {A G} -sd {S D}
+    tmc::row bad_l -form full -type p -w 0.42 -l 20.005 -pattern A -gates {A G} -sd {S D}
 }
 
 # Alternate the diffusions of a long row between two nets
@@ -246,7 +411,7 @@ proc long_row {name count} {
     for {set i 1} {$i <= $count} {incr i 2} {
         lset sd $i D
     }
-    tmc::row $name -type n -w 0.42 -l 0.15 -pattern [string repeat A $count] -gates {A G} -sd $sd
+    tmc::row $name -form full -type n -w 0.42 -l 0.15 -pattern [string repeat A $count] -gates {A G} -sd $sd
 }
 set result [draws "500 gates draw" lim_gates {long_row lim_gates 500}]
 check "500 gates come back" [expr {[llength [dict get $result gates]] == 500}]
@@ -269,27 +434,27 @@ refuses "via stack of 1000.005 um is refused" "*side of 1000.005 um, above the l
     tmc::via_stack bad_via -from li1 -to met1 -box {0 0 1000.005 0.5}
 }
 draws "row at 100000 um draws" lim_far {
-    tmc::row lim_far -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D} -at {100000 -100000}
+    tmc::row lim_far -form full -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D} -at {100000 -100000}
 }
 refuses "row at 100000.005 um is refused" "*-at of 100000.005 um is beyond the library limit*" {
-    tmc::row bad_far -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D} -at {100000.005 0}
+    tmc::row bad_far -form full -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D} -at {100000.005 0}
 }
 refuses "row at 1e9 um is refused" "*-at of 1e9 um is beyond the library limit*" {
-    tmc::row bad_far -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D} -at {1e9 0}
+    tmc::row bad_far -form full -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D} -at {1e9 0}
 }
 
 puts "test: negative and garbled sizes"
 refuses "negative W is refused" "*W = -1 um is below 0.42*" {
-    tmc::row bad_w -type n -w -1 -l 0.15 -pattern A -gates {A G} -sd {S D}
+    tmc::row bad_w -form full -type n -w -1 -l 0.15 -pattern A -gates {A G} -sd {S D}
 }
 refuses "garbled W is refused" "*-w must be a number of micrometres, got {1,0}*" {
-    tmc::row bad_w -type n -w 1,0 -l 0.15 -pattern A -gates {A G} -sd {S D}
+    tmc::row bad_w -form full -type n -w 1,0 -l 0.15 -pattern A -gates {A G} -sd {S D}
 }
 refuses "L of NaN is refused" "*-l must be a number of micrometres*" {
-    tmc::row bad_l -type n -w 1 -l NaN -pattern A -gates {A G} -sd {S D}
+    tmc::row bad_l -form full -type n -w 1 -l NaN -pattern A -gates {A G} -sd {S D}
 }
 refuses "garbled -at is refused" "*-at must be a number of micrometres*" {
-    tmc::row bad_at -type n -w 1 -l 0.15 -pattern A -gates {A G} -sd {S D} -at {0 1.2.3}
+    tmc::row bad_at -form full -type n -w 1 -l 0.15 -pattern A -gates {A G} -sd {S D} -at {0 1.2.3}
 }
 refuses "garbled ring -box is refused" "*-box must be a number of micrometres*" {
     tmc::guard_ring bad_ring -type p -box {0 0 5 5um} -net VSS
@@ -309,21 +474,21 @@ refuses "via stack -box of negative size is refused" "*empty rectangle*" {
 
 puts "test: empty names"
 refuses "row with an empty cell name is refused" "*cell name is empty*" {
-    tmc::row {} -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D}
+    tmc::row {} -form full -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S D}
 }
 refuses "row with an empty gate net is refused" "*-gates holds an empty name*" {
-    tmc::row bad_name -type n -w 0.42 -l 0.15 -pattern A -gates {A {}} -sd {S D}
+    tmc::row bad_name -form full -type n -w 0.42 -l 0.15 -pattern A -gates {A {}} -sd {S D}
 }
 refuses "row with an empty diffusion net is refused" "*-sd holds an empty name*" {
-    tmc::row bad_name -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S { }}
+    tmc::row bad_name -form full -type n -w 0.42 -l 0.15 -pattern A -gates {A G} -sd {S { }}
 }
 refuses "pair with an empty cell name is refused" "*cell name is empty*" {
-    tmc::pair { } -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS
+    tmc::pair { } -form full -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS
 }
 foreach {option value} {-gates {{} GB} -drains {DA {}} -source {{}} -off {{}}} {
     set options [dict create -gates {GA GB} -drains {DA DB} -source S -off VSS $option $value]
     refuses "pair with an empty net in $option is refused" "*$option holds an empty name*" {
-        tmc::pair bad_name -type n -w 1 -l 0.15 {*}$options
+        tmc::pair bad_name -form full -type n -w 1 -l 0.15 {*}$options
     }
 }
 refuses "ring with an empty cell name is refused" "*cell name is empty*" {
@@ -342,12 +507,12 @@ refuses "via stack with an empty cell name is refused" "*cell name is empty*" {
 puts "test: wiring options naming nets the row lacks"
 foreach {option value net} {-alike {{DI DIB}} DIB -shields VDD VDD -straps {D Q} Q -trim {DI Q} Q} {
     refuses "$option naming $net is refused" "*$option names $net, which is on no gate or diffusion*" {
-        tmc::row bad_net -type p -w 0.42 -l 0.35 -pattern A -gates {A DI} -sd {S D} -stubs own \
+        tmc::row bad_net -form full -type p -w 0.42 -l 0.35 -pattern A -gates {A DI} -sd {S D} -stubs own \
             $option $value
     }
 }
 refuses "pair -straps naming DX is refused" "*-straps names DX*" {
-    tmc::pair bad_net -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS \
+    tmc::pair bad_net -form full -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS \
         -straps {DA DX}
 }
 
@@ -527,11 +692,11 @@ refuses "array at 1e9 um is refused" "*-at of 1e9 um is beyond the library limit
 load tmc_demo -silent
 
 puts "test: building the n pair in a p-tap ring"
-set npair [tmc::pair demo_npair -type n -w 1.0 -l 0.15 -gates {GA GB} -drains {DA DB} \
+set npair [tmc::pair demo_npair -form full -type n -w 1.0 -l 0.15 -gates {GA GB} -drains {DA DB} \
     -source S -off VSS -at {0 0}]
 set nring [tmc::guard_ring demo_npair_ring -type p -around [dict get $npair bbox] -net VSS]
 refuses "an existing cell name is refused" "*exists already*" {
-    tmc::pair demo_npair -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS
+    tmc::pair demo_npair -form full -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS
 }
 set terms [dict get $npair terms]
 check "n pair names every net" [expr {[lsort [dict keys $terms]] eq [lsort {S DA DB VSS GA GB}]}] \
@@ -542,35 +707,35 @@ check "n pair fills the ring's clear box" [inside [dict get $npair bbox] [dict g
 check "ring returns four metal 1 sides" [expr {[llength [dict get $nring ring]] == 4}]
 
 puts "test: building the p pair in an n-tap ring"
-set ppair [tmc::pair demo_ppair -type p -w 0.84 -l 0.35 -gates {GA GB} -drains {DA DB} \
+set ppair [tmc::pair demo_ppair -form full -type p -w 0.84 -l 0.35 -gates {GA GB} -drains {DA DB} \
     -source S -off VDD -at {12 0}]
 set pring [tmc::guard_ring demo_ppair_ring -type n -around [dict get $ppair bbox] -net VDD]
 check "p pair fits the ring's clear box" [inside [dict get $ppair bbox] [dict get $pring clear]]
 
 puts "test: building the split n pair in a p-tap ring"
-set split [tmc::pair demo_nsplit -type n -w 0.6 -l 0.2 -gates {GA GB} -drains {DA DB} \
+set split [tmc::pair demo_nsplit -form full -type n -w 0.6 -l 0.2 -gates {GA GB} -drains {DA DB} \
     -source {SA SB} -off VSS -split 1 -at {0 10}]
 set split_ring [tmc::guard_ring demo_nsplit_ring -type p -around [dict get $split bbox] -net VSS]
 check "split pair names both sources" [expr {[dict exists $split terms SA] && [dict exists $split terms SB]}]
 
 puts "test: building the p pair split unit by unit in an n-tap ring"
-set unit [tmc::pair demo_punits -type p -w 0.42 -l 0.35 -gates {GA GB} -drains {DA DB} \
+set unit [tmc::pair demo_punits -form full -type p -w 0.42 -l 0.35 -gates {GA GB} -drains {DA DB} \
     -source {SA SB} -off {SA SB} -split 2 -at {34 10}]
 set unit_ring [tmc::guard_ring demo_punits_ring -type n -around [dict get $unit bbox] -net VDD]
 check "unit split pair has four pieces" [expr {[llength [dict get $unit diff]] == 4}]
 refuses "two off nets without -split are refused" "*two off nets*" {
-    tmc::pair bad_off -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off {S VSS}
+    tmc::pair bad_off -form full -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off {S VSS}
 }
 
 puts "test: building the cross-coupled n pair in a p-tap ring"
-set latch [tmc::pair demo_nlatch -type n -w 0.5 -l 0.15 -gates {OUTB OUT} -drains {OUT OUTB} \
+set latch [tmc::pair demo_nlatch -form full -type n -w 0.5 -l 0.15 -gates {OUTB OUT} -drains {OUT OUTB} \
     -source VSS -off VSS -at {12 10}]
 set latch_ring [tmc::guard_ring demo_nlatch_ring -type p -around [dict get $latch bbox] -net VSS]
 set straps [lmap net {OUT OUTB} {llength [lsearch -all -index 0 [dict get $latch terms $net] met3]}]
 check "cross-coupled nets are strapped on metal 3" [expr {$straps eq {1 1}}] $straps
 
 puts "test: building a broken p row in an n-tap ring"
-set row [tmc::row demo_prow -type p -w 0.6 -l 0.35 -pattern DPPD|DQQD \
+set row [tmc::row demo_prow -form full -type p -w 0.6 -l 0.35 -pattern DPPD|DQQD \
     -gates {P PB Q QB D VDD} -sd {VDD VDD X VDD VDD VDD VDD Y VDD VDD} -at {22 10}]
 set row_ring [tmc::guard_ring demo_prow_ring -type n -around [dict get $row bbox] -net VDD]
 check "row tracks follow first use" [expr {
@@ -587,7 +752,7 @@ check "translate moves every rectangle" [expr {
 
 puts "test: building a p strip with short wires in an n-tap ring"
 set strip_sd [concat VDD {VDD NX X NX} {VDD NXB XB NXB} {VDD NXB XB NXB} {VDD NX X NX} VDD VDD]
-set strip [tmc::row demo_pstrip -type p -w 0.42 -l 0.35 -pattern DPQQPRSSRRSSRPQQPD \
+set strip [tmc::row demo_pstrip -form full -type p -w 0.42 -l 0.35 -pattern DPQQPRSSRRSSRPQQPD \
     -gates {D VDD P DI Q XB R DIB S X} -sd $strip_sd -gatetracks {VDD DI DIB VDD X XB VDD} \
     -sdtracks {VDD NX NXB VDD XB X VDD} -straps {X VDD XB} -stubs own \
     -alike {{DI DIB} {NX NXB} {X XB}} -shields VDD -trim {X XB} -at {0 20}]
@@ -605,10 +770,10 @@ set strap [lindex [lsearch -inline -index 0 [dict get $strip terms VDD] met3] 1]
 set outer [lindex [lsearch -all -inline -index 0 [dict get $strip sd_tracks] VDD] end 1]
 check "the VDD strap reaches the outer shield track" [expr {[lindex $strap 1] < [lindex $outer 1]}]
 refuses "an unknown -stubs value is refused" "*-stubs must be*" {
-    tmc::row bad_stubs -type p -w 0.42 -l 0.35 -pattern A -gates {A G} -sd {S D} -stubs some
+    tmc::row bad_stubs -form full -type p -w 0.42 -l 0.35 -pattern A -gates {A G} -sd {S D} -stubs some
 }
 refuses "a -trim net on no terminal is refused" "*-trim names*" {
-    tmc::row bad_trim -type p -w 0.42 -l 0.35 -pattern A -gates {A G} -sd {S D} -trim {Q}
+    tmc::row bad_trim -form full -type p -w 0.42 -l 0.35 -pattern A -gates {A G} -sd {S D} -trim {Q}
 }
 
 puts "test: building the n mirror in a p-tap ring"
@@ -712,6 +877,290 @@ foreach result [list $npair $nring $ppair $pring $split $split_ring $unit $unit_
         $latch $latch_ring $row $row_ring $strip $strip_ring $nmirror $nmirror_ring \
         $pmirror $pmirror_ring $narray $narray_ring $parray $parray_ring $thin $thin_ring] {
     report_size $result
+}
+
+cellname create tmc_compact
+load tmc_compact -silent
+
+puts "test: compact rows"
+set level_pitch [expr {[tmc::rule mcon_size] + 2 * [tmc::rule m1_over_mcon_one] + [tmc::rule m1_space]}]
+set plain [tmc::row cmp_plain -type n -w 0.6 -l 0.15 -pattern ABAB -gates {A G B H} -sd {S D S D S}]
+check "the compact form is the default" [expr {[dict get $plain form] eq "compact"}] [dict get $plain form]
+check "compact row result has sd_bars, gate_bars and contacts" \
+    [expr {[has_keys $plain {sd_bars gate_bars contacts}] eq ""}] [has_keys $plain {sd_bars gate_bars contacts}]
+set counts [lmap {side net} {sd S sd D gate G gate H} {bar_count $plain $side $net}]
+check "compact row has one bar for each net and side" [expr {$counts eq {1 1 1 1}}] $counts
+check "every bar spans from its net's first contact to its last" \
+    [expr {[stretched $plain] eq "" && [uncovered $plain] eq ""}] \
+    "(stretched: [stretched $plain], uncovered: [uncovered $plain])"
+set faults {}
+foreach {side net} {sd S sd D gate G gate H} {
+    set bar [tmc::bar $plain $side $net]
+    if {![same_rect [tmc::term $plain $net] $bar]} {
+        lappend faults $net
+    }
+}
+check "every bar is the metal 1 terminal of its net" [expr {$faults eq ""}] $faults
+lassign [list [tmc::bar $plain sd S] [tmc::bar $plain sd D]] s d
+check "overlapping diffusion bars take levels one pitch apart" \
+    [expr {abs([lindex $s 3] - [lindex $d 3] - $level_pitch) < 1e-6}] "(S $s, D $d)"
+set labels [cell_labels cmp_plain]
+check "every bar of the row is labelled with its net" [expr {[lsort $labels] eq {D G H S}}] $labels
+
+puts "test: compact pairs"
+set pair [tmc::pair cmp_pair -type n -w 1.0 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS \
+    -at {0 5}]
+check "a plain pair stretches the inner drain and gate to the outer ones" \
+    [expr {[lsort [stretched $pair]] eq {{gate GB} {sd DB}}}] [stretched $pair]
+foreach {side a b} {sd DA DB gate GA GB} {
+    lassign [list [tmc::bar $pair $side $a] [tmc::bar $pair $side $b]] bar_a bar_b
+    check "$a and $b bars have one extent" [expr {
+        abs([lindex $bar_a 0] - [lindex $bar_b 0]) < 1e-6 && abs([lindex $bar_a 2] - [lindex $bar_b 2]) < 1e-6}] \
+        "($a $bar_a, $b $bar_b)"
+}
+check "a plain pair leaves one pad on each dummy gate" [expr {[bar_count $pair gate VSS] == 2}] \
+    [dict get $pair gate_bars]
+set latch [tmc::pair cmp_latch -type n -w 0.5 -l 0.15 -gates {XB X} -drains {X XB} -source S -off VSS \
+    -at {0 10}]
+check "a cross-coupled compact pair has no stretched bars" [expr {[stretched $latch] eq ""}] [stretched $latch]
+set split [tmc::pair cmp_split -type n -w 0.5 -l 0.15 -gates {XB X} -drains {X XB} -source {P Q} \
+    -off VSS -split 2 -at {0 15}]
+check "a split cross-coupled compact pair has no stretched bars" [expr {[stretched $split] eq ""}] \
+    [stretched $split]
+set counts [lmap net {P Q X XB} {bar_count $split sd $net}]
+check "a split pair has a source bar on each piece and one bar on each drain" \
+    [expr {$counts eq {2 2 1 1}}] $counts
+set labels [cell_labels cmp_split]
+set bars [concat [dict get $split sd_bars] [dict get $split gate_bars]]
+check "every bar of the split pair is labelled with its net" [expr {
+    [lsort $labels] eq [lsort [lmap item $bars {lindex $item 0}]]}] "(labels $labels)"
+
+puts "test: compact pads, segments and groups"
+set pads [tmc::row cmp_pads -type n -w 0.6 -l 0.15 -pattern DADAD -gates {A G D VSS} \
+    -sd {S D S D S D} -pads {VSS S} -at {0 20}]
+lassign [list [bar_count $pads gate VSS] [llength [side_contacts $pads VSS gate]] \
+    [bar_count $pads sd S] [llength [side_contacts $pads S sd]]] vss_pads vss_contacts s_pads s_contacts
+check "-pads gives each of the 3 contacts of VSS and of S a pad of its own" [expr {
+    $vss_pads == 3 && $vss_contacts == 3 && $s_pads == 3 && $s_contacts == 3 && [stretched $pads] eq ""}] \
+    "(VSS $vss_pads pads on $vss_contacts contacts, S $s_pads on $s_contacts, stretched [stretched $pads])"
+check "a net left out of -pads keeps one bar" [expr {[bar_count $pads sd D] == 1}]
+set labels [cell_labels cmp_pads]
+check "every pad is labelled with its net" [expr {[lsort $labels] eq {D G S S S VSS VSS VSS}}] $labels
+set pieces [tmc::row cmp_pieces -type n -w 0.6 -l 0.15 -pattern AA|AA|AA -gates {A G} \
+    -sd {S D S S D S S D S} -segments S -at {0 25}]
+set spans {}
+foreach item [lsearch -all -inline -index 0 [dict get $pieces sd_bars] S] {
+    lassign [lindex $item 1] bx0 - bx1
+    set count 0
+    foreach piece [dict get $pieces diff] {
+        lassign [lindex $piece 1] px0 - px1
+        if {$bx0 < $px1 && $bx1 > $px0} {
+            incr count
+        }
+    }
+    lappend spans $count
+}
+check "-segments gives S a bar on each of the 3 pieces" [expr {$spans eq {1 1 1}}] "(pieces under each bar: $spans)"
+check "a net left out of -segments keeps one bar over all pieces" [expr {
+    [bar_count $pieces sd D] == 1 && [uncovered $pieces] eq ""}] [uncovered $pieces]
+
+foreach {sd wide narrow y} {{X S Y S X} X Y 45 {Y S X S Y} Y X 50} {
+    set group [tmc::row cmp_alike_$wide -type n -w 0.6 -l 0.15 -pattern ABBA -gates {A G B H} -sd $sd \
+        -alike {{X Y}} -at [list 10 $y]]
+    lassign [list [tmc::bar $group sd $wide] [tmc::bar $group sd $narrow]] wide_bar narrow_bar
+    check "-alike {{X Y}} stretches the narrower $narrow to the wider $wide" [expr {
+        abs([lindex $wide_bar 0] - [lindex $narrow_bar 0]) < 1e-6 &&
+        abs([lindex $wide_bar 2] - [lindex $narrow_bar 2]) < 1e-6 &&
+        [lsort [stretched $group]] eq [list [list sd $narrow]]}] "($wide $wide_bar, $narrow $narrow_bar)"
+}
+
+puts "test: compact levels"
+set base [tmc::row cmp_base -type n -w 0.6 -l 0.15 -pattern A -gates {A G} -sd {S D} -at {0 30}]
+set low [tmc::row cmp_low -type n -w 0.6 -l 0.15 -pattern A -gates {A G} -sd {S D} \
+    -sdlevels {D 2} -gatelevels {G 3} -at {0 35}]
+set drop [expr {[from_strip $base sd D 3] - [from_strip $low sd D 3]}]
+check "-sdlevels {D 2} puts D two pitches below the top level" \
+    [expr {abs($drop - 2 * $level_pitch) < 1e-6}] "(dropped $drop um)"
+set rise [expr {[from_strip $low gate G 1] - [from_strip $base gate G 1]}]
+check "-gatelevels {G 3} puts G three pitches above the lowest level" \
+    [expr {abs($rise - 3 * $level_pitch) < 1e-6}] "(raised $rise um)"
+check "a level moves only its own net" [expr {abs([from_strip $base sd S 3] - [from_strip $low sd S 3]) < 1e-6}]
+draws "-gatelevels {G 20} draws" cmp_top_level {
+    tmc::row cmp_top_level -type n -w 0.6 -l 0.15 -pattern A -gates {A G} -sd {S D} -gatelevels {G 20} -at {0 40}
+}
+
+puts "test: compact refusals"
+set row_options {-type n -w 0.6 -l 0.15 -pattern A -gates {A G} -sd {S D}}
+refuses "row of -form half is refused" "*-form must be compact or full, got half*" {
+    tmc::row bad_form {*}$row_options -form half
+}
+refuses "pair of -form half is refused" "*-form must be compact or full, got half*" {
+    tmc::pair bad_form -form half -type n -w 1 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS
+}
+foreach {option value} {-straps S -shields S -trim S} {
+    refuses "$option in the compact form is refused" "*$option does not apply to the compact form*" {
+        tmc::row bad_option {*}$row_options $option $value
+    }
+}
+refuses "-stubs own in the compact form is refused" "*-stubs does not apply to the compact form*" {
+    tmc::row bad_option {*}$row_options -stubs own
+}
+foreach {option value} {-pads S -segments S -sdlevels {S 1} -gatelevels {G 1}} {
+    refuses "$option in the full form is refused" "*$option does not apply to the full form*" {
+        tmc::row bad_option {*}$row_options -form full $option $value
+    }
+}
+foreach {option value} {-sdlevels {NOPE 1} -gatelevels {NOPE 1} -pads NOPE -segments NOPE} {
+    refuses "$option naming NOPE is refused" "*$option names NOPE, which is on no gate or diffusion*" {
+        tmc::row bad_net {*}$row_options $option $value
+    }
+}
+foreach level {x 1.5 -1 21 {}} {
+    refuses "-sdlevels level {$level} is refused" "*-sdlevels gives D the level {$level}, not a whole number*" {
+        tmc::row bad_level {*}$row_options -sdlevels [list D $level]
+    }
+}
+refuses "-gatelevels level 21 is refused" "*-gatelevels gives G the level {21}, not a whole number up to 20*" {
+    tmc::row bad_level {*}$row_options -gatelevels {G 21}
+}
+refuses "-sdlevels without a level is refused" "*-sdlevels needs pairs of a net and a level*" {
+    tmc::row bad_level {*}$row_options -sdlevels D
+}
+
+cellname create tmc_routes
+load tmc_routes -silent
+
+puts "test: finding bars and terminals"
+set found {cell found sd_bars {{N {5 0 6 1}} {M {0 0 1 1}} {N {1 0 2 1}}} gate_bars {}
+    terms {N {{met1 {0 0 1 1}} {met2 {2 0 3 1}} {met1 {4 0 5 1}}}}}
+set reversed [dict replace $found sd_bars [lreverse [dict get $found sd_bars]]]
+foreach {what result} [list "listed right to left" $found "listed left to right" $reversed] {
+    set picked [lmap index {0 1 end} {tmc::bar $result sd N $index}]
+    check "bars $what come back left to right" [expr {$picked eq {{1 0 2 1} {5 0 6 1} {5 0 6 1}}}] $picked
+}
+foreach index {2 -1} {
+    refuses "bar $index of two is refused" "*found has no sd bar $index on N*" {
+        tmc::bar $found sd N $index
+    }
+}
+refuses "a bar of a net without one is refused" "*found has no gate bar 0 on N*" {
+    tmc::bar $found gate N
+}
+set picked [list [tmc::term $found N] [tmc::term $found N met1 1] [tmc::term $found N met2]]
+check "term picks by layer and index" [expr {$picked eq {{0 0 1 1} {4 0 5 1} {2 0 3 1}}}] $picked
+refuses "a terminal on a missing layer is refused" "*found has no met3 terminal 0 on N*" {
+    tmc::term $found N met3
+}
+refuses "a terminal past the last is refused" "*found has no met1 terminal 2 on N*" {
+    tmc::term $found N met1 2
+}
+refuses "a terminal of a missing net is refused" "*NOPE*" {
+    tmc::term $found NOPE
+}
+set picked [list [tmc::bar $split sd P 0] [tmc::bar $split sd P end]]
+check "the first P bar of the split pair is on its left piece and the last on its right" [expr {
+    [lindex $picked 0 2] < [lindex [dict get $split bbox] 0] + 3 &&
+    [lindex $picked 1 0] > [lindex [dict get $split bbox] 2] - 3}] $picked
+check "centre and spans of a rectangle" [expr {[tmc::centre {1 2 1.29 3}] eq {1.145 2.500} &&
+    abs([tmc::span_x {1 2 1.29 3}] - 0.29) < 1e-6 && abs([tmc::span_y {1 2 1.29 3}] - 1) < 1e-6}]
+
+puts "test: wires"
+set bottom {met1 {0 0 2 0.29}}
+set top {met1 {1 2 3 2.29}}
+set wire [tmc::riser met2 2 $bottom $top]
+check "a riser at the shared edge runs from one terminal's middle to the other's" \
+    [same_rect $wire {1.930 0.075 2.070 2.215}] $wire
+check "a riser lands on both terminals through via1" [expr {
+    "via1" in [paint_at 2 0.145] && "via1" in [paint_at 2 2.145]}] "([paint_at 2 0.145], [paint_at 2 2.145])"
+refuses_paint "a riser just left of the upper terminal is refused" "*riser at x = 0.995 misses*{1 2 3 2.29}*" {
+    tmc::riser met2 0.995 $bottom $top
+}
+refuses_paint "a riser just right of the lower terminal is refused" "*riser at x = 2.005 misses*{0 0 2 0.29}*" {
+    tmc::riser met2 2.005 $bottom $top
+}
+refuses_paint "a runner beside a terminal is refused" "*runner at y = 0.295 misses*" {
+    tmc::runner met2 0.295 $bottom {met1 {4 0 5 1}}
+}
+set wire [tmc::line met2 0 5 1 5]
+check "a line grows its ends by half a width" [same_rect $wire {-0.070 4.930 1.070 5.070}] $wire
+refuses_paint "a line 5 nm off the axis is refused" "*not along one axis*" {
+    tmc::line met2 0 0 1 0.005
+}
+set strap [tmc::reach met1 {0 8 1 8.29} 2.5]
+check "reach stretches a terminal to x" [same_rect $strap {0.000 8.000 2.500 8.290}] $strap
+
+puts "test: moving primitives"
+set moved [tmc::row rt_moved -type n -w 0.6 -l 0.15 -pattern AB -gates {A G B H} -sd {S D S} -at {0 12}]
+set before [tmc::bar $moved sd D]
+set moved [tmc::shift $moved 1.005 -2]
+check "shift moves the instance with the dict" [same_rect [instance_box [dict get $moved use]] \
+    [dict get $moved bbox]] "(instance [instance_box [dict get $moved use]], dict [dict get $moved bbox])"
+check "shift moves the bars" [same_rect [tmc::bar $moved sd D] [list [expr {[lindex $before 0] + 1.005}] \
+    [expr {[lindex $before 1] - 2}] [expr {[lindex $before 2] + 1.005}] [expr {[lindex $before 3] - 2}]]] \
+    [tmc::bar $moved sd D]
+set moved [tmc::place $moved 20 15]
+lassign [dict get $moved bbox] x0 y0 x1
+check "place centres the box on x with its bottom on y" \
+    [expr {abs(($x0 + $x1) / 2.0 - 20) < 0.0026 && abs($y0 - 15) < 1e-6}] [dict get $moved bbox]
+check "place moves the instance with the dict" [same_rect [instance_box [dict get $moved use]] \
+    [dict get $moved bbox]] "(instance [instance_box [dict get $moved use]], dict [dict get $moved bbox])"
+set before [tmc::bar $moved sd D]
+set turned [tmc::turn_over $moved]
+check "turn_over keeps every rectangle in order" [expr {[disordered $turned] eq ""}] [disordered $turned]
+check "turn_over keeps the box" [expr {[same_rect [dict get $turned bbox] [dict get $moved bbox]] &&
+    [same_rect [instance_box [dict get $turned use]] [dict get $moved bbox]]}]
+set after [tmc::bar $turned sd D]
+lassign [dict get $moved bbox] - y0 - y1
+check "turn_over mirrors the bars about the middle of the box" [expr {
+    abs([lindex $after 1] - ($y0 + $y1 - [lindex $before 3])) < 1e-6}] "(before $before, after $after)"
+flatten rt_turned
+load rt_turned -silent
+# Probe beside the bar's contact, where Magic shows bare metal 1
+lassign [tmc::centre $after] x_new
+lassign [tmc::centre $before] x_old
+set y_new [expr {[lindex $after 1] + 0.03}]
+set y_old [expr {[lindex $before 1] + 0.03}]
+check "the turned instance has the D bar where the dict says" [expr {
+    "metal1" in [paint_at $x_new $y_new] && "metal1" ni [paint_at $x_old $y_old]}] \
+    "(new [paint_at $x_new $y_new], old [paint_at $x_old $y_old])"
+load tmc_routes -silent
+
+puts "test: via stacks at a point"
+foreach {from to cuts y} {li1 met3 {viali via1 via2} 20 met1 met4 {via1 via2 via3} 25} {
+    set stack [tmc::via 40 $y $from $to]
+    set outside {}
+    foreach item [dict get $stack layers] {
+        lassign [lindex $item 1] x0 y0 x1 y1
+        if {!($x0 < 40 && $x1 > 40 && $y0 < $y && $y1 > $y)} {
+            lappend outside [lindex $item 0]
+        }
+    }
+    set layers [lmap item [dict get $stack layers] {lindex $item 0}]
+    check "via $from to $to lists layers $layers, each over the point" [expr {$outside eq ""}] $outside
+    set painted [paint_at 40 $y]
+    set missing [lmap cut $cuts {if {$cut in $painted} continue; set cut}]
+    check "via $from to $to paints [join $cuts {, }] at the point" [expr {$missing eq ""}] \
+        "(painted $painted)"
+}
+set stack [tmc::via 45 20 met1 met2 1]
+lassign [dict get $stack bbox] x0 y0 x1 y1
+check "a turned via stands upright" [expr {$y1 - $y0 > $x1 - $x0}] [dict get $stack bbox]
+refuses_paint "a via from met2 down to met1 is refused" "*-to a higher metal*" {
+    tmc::via 0 0 met2 met1
+}
+
+puts "test: ties to a ring"
+set tie_ring [tmc::guard_ring rt_ring -type p -box {50 0 60 10} -net VSS]
+lassign [lindex [dict get $tie_ring ring] 2 1] rx0
+set strap [tmc::tie $tie_ring {53 4 53.29 4.29} left]
+check "a tie to the left side runs from the ring's outer edge to the terminal" \
+    [same_rect $strap [list $rx0 4.000 53.290 4.290]] $strap
+lassign [lindex [dict get $tie_ring ring] 1 1] - - - ry1
+set strap [tmc::tie $tie_ring {55 6 55.29 6.29} top]
+check "a tie to the top side runs from the terminal to the ring's outer edge" \
+    [same_rect $strap [list 55.000 6.000 55.290 $ry1]] $strap
+refuses_paint "a tie to a side named middle is refused" "*middle*" {
+    tmc::tie $tie_ring {53 4 53.29 4.29} middle
 }
 
 puts "test: cell properties"

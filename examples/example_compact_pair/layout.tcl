@@ -1,0 +1,21 @@
+# Compact ABBA n pair in a p-tap ring
+
+source [file join [pwd] examples example.tcl]
+
+example::begin example_compact_pair
+set pair [tmc::pair example_compact_pair_row -type n -w 1.0 -l 0.15 -gates {GA GB} -drains {DA DB} \
+    -source S -off VSS -at {0 0}]
+set ring [tmc::guard_ring example_compact_pair_ring -type p -around [dict get $pair bbox] -net VSS]
+
+# Tie the dummies' gate pads to the ring
+tmc::tie $ring [tmc::bar $pair gate VSS 0] left
+tmc::tie $ring [tmc::bar $pair gate VSS end] right
+
+# Label the ports
+set index 0
+foreach {side net} {gate GA gate GB sd DA sd DB sd S} {
+    tmc::pin met1 $net [incr index] [tmc::bar $pair $side $net]
+}
+tmc::pin met1 VSS [incr index] [lindex [dict get $ring ring] 2 1]
+
+example::save example_compact_pair

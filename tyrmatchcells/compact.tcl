@@ -1,0 +1,196 @@
+# Compact rows: metal 1 bars from the first to the last contact of each net
+
+namespace eval tmc {}
+
+proc tmc::CompactWires {o size strip} {
+    set sd_items [tmc::CompactItems $o $size [dict get $strip columns]]
+    set gate_items [tmc::CompactItems $o $size \
+        [tmc::CompactGroups $size [dict get $strip stubs] [dict get $o -unit]]]
+    set space [dict get $size space]
+    set sd_items [tmc::CompactLevels $sd_items [dict get $o -sdtracks] [dict get $o -sdlevels] $space]
+    set gate_items [tmc::CompactLevels $gate_items [dict get $o -gatetracks] [dict get $o -gatelevels] $space]
+
+    set result [dict create terms {} sd_bars {} gate_bars {} contacts {}]
+    set bars {}
+    foreach item $sd_items {
+        lappend bars [dict get $item net] [tmc::CompactSdBar $size $item result]
+    }
+    foreach item $gate_items {
+        lappend bars [dict get $item net] [tmc::CompactGateBar $size $item result]
+    }
+
+    # Label every bar, since the bars of one net need not meet in the row.
+    # The first label of each net is its port.
+    set labelled {}
+    foreach {net rect} $bars {
+        tmc::Label m1 $net {*}$rect [expr {$net ni $labelled}]
+        lappend labelled $net
+    }
+    return $result
+}
+
+# Join runs of neighbouring gates on one net in poly, with one contact in the
+# middle of each run. A run may cross a diffusion break. With a unit of N
+# gates, a run is cut into units of N from its first gate, so that each unit
+# keeps a contact of its own.
+proc tmc::CompactGroups {size stubs unit} {
+    dict with size {}
+    set runs {}
+    set run {}
+    foreach item $stubs {
+        if {$run ne "" && [lindex $item 0] eq [lindex $run 0 0]
+                && ($unit == 0 || [llength $run] < $unit)} {
+            lappend run $item
+            continue
+        }
+        if {$run ne ""} {
+            lappend runs $run
+        }
+        set run [list $item]
+    }
+    lappend runs $run
+    set groups {}
+    foreach run $runs {
+        set first [lindex $run 0 1]
+        set last [lindex $run end 1]
+        set centre [expr {($first + $last) / 2}]
+        tmc::GateContact $size $centre [expr {$first - $pad / 2}] [expr {$last - $pad / 2 + $pad}]
+        lappend groups [list [lindex $run 0 0] $centre [lindex $run 0 2]]
+    }
+    return $groups
+}
+
+# Gather the contacts of each net into items, each to be joined by one bar: a
+# pad net gives an item per contact, a segmented net an item per piece
+proc tmc::CompactItems {o size contacts} {
+    dict with size {}
+    set order {}
+    set found {}
+    foreach contact $contacts {
+        lassign $contact net x piece
+        if {$net in [dict get $o -pads]} {
+            set key [list $net $x]
+        } elseif {$net in [dict get $o -segments]} {
+            set key [list $net piece$piece]
+        } else {
+            set key [list $net]
+        }
+        if {$key ni $order} {
+            lappend order $key
+        }
+        dict lappend found $key $x
+    }
+    set reach [expr {$half_licon + $bar_past}]
+    set items {}
+    foreach key $order {
+        set xs [dict get $found $key]
+        lappend items [dict create net [lindex $key 0] xs $xs \
+            x0 [expr {[tmc::min {*}$xs] - $reach}] x1 [expr {[tmc::max {*}$xs] + $reach}] \
+            alike [expr {[llength $key] == 1}]]
+    }
+
+    # Give the whole-net items of each matched group one extent
+    foreach group [dict get $o -alike] {
+        set x0 {}
+        set x1 {}
+        foreach item $items {
+            if {[dict get $item alike] && [dict get $item net] in $group} {
+                lappend x0 [dict get $item x0]
+                lappend x1 [dict get $item x1]
+            }
+        }
+        if {$x0 eq ""} {
+            continue
+        }
+        set items [lmap item $items {
+            if {[dict get $item alike] && [dict get $item net] in $group} {
+                dict set item x0 [tmc::min {*}$x0]
+                dict set item x1 [tmc::max {*}$x1]
+            }
+            set item
+        }]
+    }
+    return $items
+}
+
+# Put each item on the first level, counted from the strip, where it keeps the
+# metal 1 space from every item there, taking the nets in the given order. A
+# net in lowest starts no nearer than the level given there.
+proc tmc::CompactLevels {items order lowest space} {
+    set placed {}
+    foreach net $order {
+        foreach item $items {
+            if {[dict get $item net] ne $net} {
+                continue
+            }
+            set level [expr {[dict exists $lowest $net] ? [dict get $lowest $net] : 0}]
+            while 1 {
+                set clear 1
+                foreach other $placed {
+                    if {[dict get $other level] == $level
+                            && [dict get $item x0] < [dict get $other x1] + $space
+                            && [dict get $other x0] < [dict get $item x1] + $space} {
+                        set clear 0
+                        break
+                    }
+                }
+                if {$clear} {
+                    break
+                }
+                incr level
+            }
+            dict set item level $level
+            lappend placed $item
+        }
+    }
+    return $placed
+}
+
+# Diffusion bars run down from the top of the strip. A column reaches a bar
+# below its own contact with local interconnect.
+proc tmc::CompactSdBar {size item var} {
+    upvar 1 $var result
+    dict with size {}
+    set top [expr {$W + $li_past + $bar_past - [dict get $item level] * $level_pitch}]
+    set cut_y1 [expr {$top - $bar_past}]
+    set cut_y0 [expr {$cut_y1 - $licon}]
+    foreach x [dict get $item xs] {
+        set cx0 [expr {$x - $half_licon}]
+        tmc::Rect mcon $cx0 $cut_y0 [expr {$cx0 + $licon}] $cut_y1
+        if {$cut_y0 < -$li_past} {
+            tmc::Rect li $cx0 $cut_y0 [expr {$cx0 + $licon}] [expr {-$li_past}]
+        }
+        dict lappend result contacts [list [dict get $item net] \
+            [list $cx0 [tmc::min $cut_y0 -$li_past] [expr {$cx0 + $licon}] [expr {$W + $li_past}]]]
+    }
+    return [tmc::CompactBar $item [list [dict get $item x0] [expr {$top - $bar}] [dict get $item x1] $top] sd_bars]
+}
+
+# Gate bars run up from the gate contacts, which reach them with local interconnect
+proc tmc::CompactGateBar {size item var} {
+    upvar 1 $var result
+    dict with size {}
+    set cut_y0 [expr {$contact_y + [dict get $item level] * $level_pitch}]
+    set cut_y1 [expr {$cut_y0 + $licon}]
+    foreach x [dict get $item xs] {
+        set cx0 [expr {$x - $half_licon}]
+        tmc::Rect mcon $cx0 $cut_y0 [expr {$cx0 + $licon}] $cut_y1
+        set li_top [tmc::max $cut_y1 [expr {$li_pad_y0 + $li_pad}]]
+        tmc::Rect li $cx0 $li_pad_y0 [expr {$cx0 + $licon}] $li_top
+        dict lappend result contacts [list [dict get $item net] [list $cx0 $li_pad_y0 [expr {$cx0 + $licon}] $li_top]]
+    }
+    set y0 [expr {$cut_y0 - $bar_past}]
+    return [tmc::CompactBar $item [list [dict get $item x0] $y0 [dict get $item x1] [expr {$y0 + $bar}]] gate_bars]
+}
+
+# Paint a bar and list it as a terminal of its net
+proc tmc::CompactBar {item rect key} {
+    upvar 1 result result
+    tmc::Rect m1 {*}$rect
+    set net [dict get $item net]
+    set terms [dict get $result terms]
+    dict lappend terms $net [list met1 $rect]
+    dict set result terms $terms
+    dict lappend result $key [list $net $rect]
+    return $rect
+}

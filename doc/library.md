@@ -26,7 +26,7 @@ Each procedure returns a Tcl dict whose coordinates are those of the cell you ar
 | `bbox` | `{x0 y0 x1 y1}` of the placed cell |
 | `terms` | Dict from net name to a list of `{layer {x0 y0 x1 y1}}` terminal rectangles |
 
-Layers in results are named `li1`, `met1`, `met2` and `met3`, which Magic also accepts for painting. Every net is labelled once in the new cell as a port on its first track, so an extraction of the cell alone names its nets.
+Layers in results are named `li1`, `met1`, `met2`, `met3` and `met4`, which Magic also accepts for painting. Every net is labelled in the new cell as a port, so an extraction of the cell alone names its nets.
 
 ## Limits
 
@@ -52,18 +52,42 @@ set row [tmc::row prech -type p -w 0.6 -l 0.35 -pattern DPPD|DQQD \
 
 A row is one strip of gates in the order of `-pattern`. Each letter is one gate, and `-gates` maps each letter to its net. A `|` breaks the diffusion at that place, and each piece gets its own end diffusions. `-sd` lists the net of every diffusion from left to right, one more per piece than there are gates in it. `-type` is `n` (nfet_01v8_lvt) or `p` (pfet_01v8_lvt, with an n-well over the whole row). `-w` is the width of each finger and `-l` the gate length. W below 0.42 um, and L below 0.35 um for the p type, is refused.
 
-Every diffusion carries a column of licon and mcon with a metal 1 strap, and every gate has its own poly contact above the strip. The gate pitch is the larger of 0.48 um and L + 0.28 um, so that neighbouring poly contact pads keep their spacing. Gates are joined on metal 2 tracks above the strip and diffusions on metal 2 tracks below it. The diffusion tracks lie over the strip when all of them fit on it, and below it otherwise. Each track runs the full width of the row and is 0.28 um high, so a via2 can land anywhere on it. `-gatetracks` and `-sdtracks` set the order of the tracks, nearest the strip first. A net may have more than one track. By default each net gets one track, in the order in which it first appears. Every metal 1 column and gate strap runs across all the tracks of its side, so that each track crosses the same wires.
+Every diffusion carries a column of licon with local interconnect, and every gate reaches a poly contact above the strip. The gate pitch is the larger of 0.48 um and L + 0.28 um, so that neighbouring poly contact pads keep their spacing. `-form` chooses how the nets are joined. The compact form, the default, joins each net on metal 1 bars within the row. The full form (`-form full`) joins each net on metal 2 tracks that run the whole width of the row, and is what mirrors and unit arrays use. An option of one form is refused in the other, and so is a `-form` other than `compact` or `full`.
+
+### Compact form
+
+Each net is joined by a metal 1 bar that runs from its first contact to its last. Diffusion bars lie over the strip, on levels counted down from its top, and continue below the strip when the levels over it run out. The top of the first level is 0.08 um above the diffusion. A diffusion column has its mcon at the level of its net's bar and is carried down in local interconnect to a bar below the strip. Gate bars lie above the gate contacts, on levels counted up from the contacts, and each gate contact is carried up in local interconnect to its bar. Every bar is 0.29 um high, the least that lets the pad of a single contact meet the metal 1 area rule, and the levels are 0.43 um apart. Neighbouring gates of one net are joined in poly and share one contact in the middle of the run, also across a break in the diffusion.
+
+Nets take their levels in the order of `-sdtracks` and `-gatetracks`, which by default is the order in which they first appear. Each bar takes the first level, counted from the strip, on which it keeps the metal 1 space from every bar already there, so nets whose contacts do not overlap share a level. `-sdlevels {NET LEVEL ...}` and `-gatelevels` give a net the lowest level that it may take, as a whole number from 0 to 20. The sense amplifier raises the gate X of its PMOS latch with `-gatelevels {X 2}`, so that the two cross-coupling wires pass each other.
+
+Three options group the contacts into bars in other ways:
+
+- `-pads NETS` gives every contact of these nets a pad of its own and no bar, for you to tie, for example an off rail whose pads go to the ring.
+- `-segments NETS` gives these nets one bar on each piece of diffusion, for example the two sources of a split pair.
+- `-alike {{A B} ...}` gives the whole-net bars of each group one extent, from the first contact of any net of the group to the last, so that the matched nets have bars of one length.
+
+A net in `-alike`, `-pads`, `-segments`, `-sdlevels` or `-gatelevels` that the row does not have is refused, and so is a level that is not a whole number up to 20. Every bar is labelled with its net, because the bars of one net need not meet in the row, and the first label of each net is its port. The terms of a net are its bars on metal 1, and `tmc::bar` picks one of them by side and place (see Routing).
+
+The compact pair of `example_compact_pair` takes about 22 um2 in its ring, against about 38 um2 for the same pair in the full form (`example_npair`).
+
+### Full form
+
+Every diffusion column carries an mcon with a metal 1 strap, and every gate has its own poly contact. Gates are joined on metal 2 tracks above the strip and diffusions on metal 2 tracks below it. The diffusion tracks lie over the strip when all of them fit on it, and below it otherwise. Each track runs the full width of the row and is 0.28 um high, so a via2 can land anywhere on it. `-gatetracks` and `-sdtracks` set the order of the tracks, nearest the strip first. A net may have more than one track. By default each net gets one track, in the order in which it first appears. Every metal 1 column and gate strap runs across all the tracks of its side, so that each track crosses the same wires. Every net is labelled once, as a port on its first track.
 
 With `-stubs own`, each metal 1 column and gate strap ends at the farthest track of its own net instead of crossing every track of its side. This cuts the coupling of a net to the tracks beyond its own, but a net far from the strip then has longer wires than a net near it. `-alike` lists groups of nets whose wires all reach the farthest track of any net in the group, as in `-alike {{DA DB}}`, so that both nets of a matched pair cross the same tracks. `-shields` lists nets, usually a rail, whose wires stop at the net's nearest track on each side. The further tracks of such a net then act as shields between other tracks, and the net's metal 3 strap joins all of them. `-trim` lists nets whose tracks run only from the first to the last contact of the net on that side. A net in `-alike`, `-shields`, `-straps` or `-trim` that the row does not have is refused. Trimmed tracks of a matched pair have one total length only where the pattern gives it, for example the gates and drains of a cross-coupled pair whose A units are outside its B units.
 
 A net that has tracks on both sides (a cross-coupled gate and drain, or an off rail that is also the source) is joined by a metal 3 strap over the row. The straps are spread evenly about the middle of the row, in the order of `-straps` and then of `-sdtracks`.
 
+### Row results
+
 | Extra key | Contents |
 | --- | --- |
-| `sd_tracks`, `gate_tracks` | Lists of `{net {x0 y0 x1 y1}}`, nearest the strip first |
+| `sd_bars`, `gate_bars` | Compact form: the metal 1 bars of each side as `{net {x0 y0 x1 y1}}`, also given as the terms of each net |
+| `contacts` | Compact form: `{net {x0 y0 x1 y1}}` of the local interconnect that carries every contact to its bar |
+| `sd_tracks`, `gate_tracks` | Full form: lists of `{net {x0 y0 x1 y1}}`, nearest the strip first |
 | `diff` | Diffusion rectangles, one per piece |
 | `gates` | `{letter {x0 y0 x1 y1}}` for every gate, left to right |
-| `pattern`, `pitch` | The pattern and the gate pitch |
+| `pattern`, `pitch`, `form` | The pattern, the gate pitch and the form |
 
 The cell carries the Magic properties `tmc_pattern` (the pattern, with `|` at each break), `tmc_gates` (the letter map) and `tmc_sd` (the diffusion nets).
 
@@ -74,13 +98,17 @@ set input [tmc::pair sa_input -type n -w 1.0 -l 0.15 -gates {BL BLB} \
     -drains {DA DB} -source TAIL -off VSS -at {0 0}]
 ```
 
-A pair is a row with the pattern `DAABBBBAAD`. Each device is made of two-finger units with the unit's drain between its own two gates, and every end and A/B boundary diffusion is the common source. The two end dummies have their gate on the off rail (`-off`, VSS for n and VDD for p) and both diffusions on the source. The sign-off LVS drops a dummy only when its gate and both diffusions are on one net, so a pair whose source is not a rail (the tail of an input pair) takes its source as the off net, which keeps the dummy off just as well. The diffusion tracks are ordered source, A drain, B drain, source, and the gate tracks off rail, A gate, B gate, off rail. Each drain track therefore has the other drain and one source track as neighbours, and both drain tracks have the same length and cross the same wires.
+A pair is a row with the pattern `DAABBBBAAD`. Each device is made of two-finger units with the unit's drain between its own two gates, and every end and A/B boundary diffusion is the common source. The two end dummies have their gate on the off rail (`-off`, VSS for n and VDD for p) and both diffusions on the source. The sign-off LVS drops a dummy only when its gate and both diffusions are on one net, so a pair whose source is not a rail (the tail of an input pair) takes its source as the off net, which keeps the dummy off just as well.
 
-With `-split 1` and two sources (`-source {SA SB}`), the strip is broken at each A/B boundary and every piece gets its own end dummies. The pattern becomes `DAAD|DBBBBD|DAAD`, the A pieces and their dummies sit on SA, and the B piece and its dummies on SB. The diffusion tracks are then SA, DA, DB, SB. Note that SA then carries two pieces' worth of end diffusions and dummies against one for SB. With `-split 2` every unit is a piece of its own, `DAAD|DBBD|DBBD|DAAD`, so both sources carry the same diffusions and dummies, at the cost of one more break. Two off nets, as in `-off {SA SB}`, put the dummies of each piece on that piece's own source, and the B pieces' dummies then take the letter E.
+In the compact form the drains take their levels first, nearest the top of the strip, and the sources then take the nearest levels left free. The A and B gates take the first gate levels. The off rail is left as one pad on each dummy gate, for you to tie to the ring with `tmc::tie`. When the source is also the off rail, its diffusions are pads as well. The drain bars of A and B have one extent, and so have the gate bars, so both nets of each matched pair have the same length of metal 1.
 
-A cross-coupled pair is drawn by naming each drain as the other device's gate, as in `-gates {OUTB OUT} -drains {OUT OUTB}`. The row then straps each gate track to its drain track on metal 3, at mirrored places about the middle of the row.
+In the full form the diffusion tracks are ordered source, A drain, B drain, source, and the gate tracks off rail, A gate, B gate, off rail. Each drain track therefore has the other drain and one source track as neighbours, and both drain tracks have the same length and cross the same wires.
 
-`-gatetracks`, `-sdtracks` and `-straps` are passed to the row and replace the orders above, and so are `-stubs`, `-alike`, `-shields` and `-trim`. Note that the A gates sit beside the end dummies, so the A gate net couples more to the off net than the B gate net does. Where that matters, give the B gate track one more off-net neighbour than the A gate track, as in `-gatetracks {DI VDD DIB VDD}`.
+With `-split 1` and two sources (`-source {SA SB}`), the strip is broken at each A/B boundary and every piece gets its own end dummies. The pattern becomes `DAAD|DBBBBD|DAAD`, the A pieces and their dummies sit on SA, and the B piece and its dummies on SB. In the compact form each source has one bar on each of its pieces, which you join above the row, and in the full form the diffusion tracks are SA, DA, DB, SB. Note that SA then carries two pieces' worth of end diffusions and dummies against one for SB. With `-split 2` every unit is a piece of its own, `DAAD|DBBD|DBBD|DAAD`, so both sources carry the same diffusions and dummies, at the cost of one more break. Two off nets, as in `-off {SA SB}`, put the dummies of each piece on that piece's own source, and the B pieces' dummies then take the letter E.
+
+A cross-coupled pair is drawn by naming each drain as the other device's gate, as in `-gates {OUTB OUT} -drains {OUT OUTB}`. In the compact form its bars keep the extent of their own contacts, because each net already has one bar over the outer units and one over the inner ones, and you join each drain bar to its gate bar, for example with a riser of metal 2 (see `example_compact_split`). In the full form the row straps each gate track to its drain track on metal 3, at mirrored places about the middle of the row.
+
+`-form`, `-gatetracks` and `-sdtracks` are passed to the row and replace the orders above. So are `-pads`, `-segments`, `-alike`, `-sdlevels` and `-gatelevels` in the compact form, and `-straps`, `-stubs`, `-alike`, `-shields` and `-trim` in the full form. Note that the A gates sit beside the end dummies, so the A gate net couples more to the off net than the B gate net does. Where that matters in the full form, give the B gate track one more off-net neighbour than the A gate track, as in `-gatetracks {DI VDD DIB VDD}`.
 
 ## Current mirrors
 
@@ -142,13 +170,41 @@ The cell carries the Magic property `tmc_ring` with the tap type and the net, fo
 set stack [tmc::via_stack . -from met2 -to met3 -box {2.0 1.03 2.4 1.31}]
 ```
 
-A stack fills a rectangle of its lowest layer with as many cuts of each via as fit. With the name `.` it is painted straight into the cell you are editing, and any other name makes a new cell placed on the rectangle. `-from` is `li1`, `met1` or `met2` and `-to` a higher metal up to `met3`. The lowest layer is exactly the box. Each higher layer covers the box and also the enclosure that its own rules need around the cuts, so met1 over mcon stands 0.06 um out of the box and met3 over via2 stands 0.025 um out. Note that a stack of the height of a track fits the track exactly.
+A stack fills a rectangle of its lowest layer with as many cuts of each via as fit. With the name `.` it is painted straight into the cell you are editing, and any other name makes a new cell placed on the rectangle. `-from` is `li1`, `met1`, `met2` or `met3` and `-to` a higher metal up to `met4`. The lowest layer is exactly the box. Each higher layer covers the box and also the enclosure that its own rules need around the cuts, so met1 over mcon stands 0.06 um out of the box and met3 over via2 stands 0.025 um out. Note that a stack of the height of a track fits the track exactly.
 
 | Extra key | Contents |
 | --- | --- |
 | `layers` | `{layer {x0 y0 x1 y1}}` of every layer painted |
 | `cuts` | Number of cuts of each via, for example `mcon 4 v1 4 v2 2` |
 | `below_area` | Layers whose area in the stack alone is under the kit's minimum, which the wire joining the stack must make up |
+
+## Routing
+
+The routing procedures join placed primitives in the cell you are editing. They take rectangles `{x0 y0 x1 y1}` in micrometres and put every coordinate that they draw on the 5 nm grid. A terminal is given with its layer, as in `[list met1 [tmc::bar $pair sd DA]]`. A wire has the least width of its layer unless you give one, and its ends grow by half a width, so that two wires meeting at a point overlap. The sense amplifier's layout script routes a whole cell this way, and the compact example cells show the usual steps.
+
+| Call | Does |
+| --- | --- |
+| `tmc::draw met2 {1.0 2.0 1.14 3.5}` | Paints a rectangle and returns it on the grid |
+| `tmc::pin met1 GA 1 [tmc::bar $pair gate GA]` | Paints a rectangle and labels it as port 1 of the edit cell |
+| `tmc::term $ring VSS met1 2` | Returns the third metal 1 terminal of VSS |
+| `tmc::bar $pair sd P end` | Returns a bar of P on the diffusion side (`sd`) or the gate side (`gate`) of a compact row, counted from the left, with `end` for the last |
+| `tmc::centre $bar` | Returns the middle `{x y}` on the grid |
+| `tmc::span_x $bar`, `tmc::span_y $bar` | Return the width and the height |
+| `set pair [tmc::shift $pair 0 1.5]` | Moves the instance and returns its dict moved with it |
+| `set pair [tmc::place $pair 0 3.0]` | Moves the instance so that its box is centred on x = 0 with its bottom at y = 3.0 |
+| `set pair [tmc::turn_over $pair]` | Turns the instance upside down in its own box and returns its dict mirrored with it |
+| `tmc::via 2.0 1.2 met1 met3` | Paints a stack of single vias centred on a point |
+| `tmc::line met2 0 1.2 3.0 1.2` | Paints a wire between two points along one axis |
+| `tmc::riser met2 4.6 [list met1 $drain] [list met1 $gate]` | Paints a vertical wire at x between two terminals, with a via stack onto each terminal on a lower layer |
+| `tmc::runner met3 0.6 [list met1 $left] [list met1 $right]` | Paints a horizontal wire at y between two terminals in the same way |
+| `tmc::reach met1 $bar 5.2` | Stretches a terminal along x to reach x and returns the new rectangle |
+| `tmc::tie $ring [tmc::bar $pair gate VSS 0] left` | Paints a metal 1 strap from a terminal to the side of a ring that it faces |
+
+`tmc::shift`, `tmc::place` and `tmc::turn_over` return a new dict, so assign it back to the variable of the primitive before you route to it. After `tmc::turn_over` every rectangle is mirrored about the middle of the box and still has its lower-left corner first, and the box itself stays where it was.
+
+`tmc::bar` and `tmc::term` refuse a bar or terminal that the dict does not hold. A riser must lie within the x range of both of its terminals, a runner within the y range of both, and a line along one axis, or the wire is refused. Each via stack of a riser stands at the middle height of its terminal, and that of a runner at the middle of its terminal along x. The box of a stack from `tmc::via` is the smallest that holds one cut of every via between the two layers, and it lies along x. A last argument of 1 stands it upright for a vertical wire, and a riser or runner does so itself on a terminal that is taller than it is wide.
+
+`tmc::tie` takes the side as `left`, `right`, `bottom` or `top`. The strap runs at the height of the terminal to a side ring, or over its width to the bottom or top ring, and crosses anything in between. Tie a pad only where no metal 1 of another net lies between it and the ring, as on the end dummies of a pair and, going up, on the inner dummies of a split pair.
 
 ## Placing cells together
 
@@ -168,12 +224,14 @@ Each procedure has an example cell in `examples/`, with a layout script and a SP
 | `example_via` | One n transistor whose drain and gate tracks rise to metal 3 on via stacks, in a p-tap ring |
 | `example_mirror` | Diode-connected n mirror of ratio 1:2, `DBBAABBD` of 1.0/0.5 um, in a p-tap ring |
 | `example_array` | Common-centroid 2 x 4 array `ABBA BAAB` of two n devices in 0.84/0.15 um units, with dummy rows, in a p-tap ring |
+| `example_compact_pair` | Compact ABBA n pair of 4 + 4 fingers of 1.0/0.15 um with end dummies, in a p-tap ring that its dummy gate pads are tied to |
+| `example_compact_split` | Compact cross-coupled n pair of 0.5/0.15 um split unit by unit, with the pieces of each source (P, Q) joined and the latch closed on metal 2, in a p-tap ring |
 
 The same configuration runs `examples/benches/npair_balance.spice` on the extracted `example_npair`, with both gates and both drains at equal bias. It prints the difference of the two drain currents and of the two drain capacitances at 1 MHz, and each must stay within its row, so that you can see how much imbalance the drawing adds.
 
 ## Checking
 
-The test `tests/layout/test_library.tcl` checks what signoff does not: the result dicts, the cell properties, and the refusal of bad arguments. It builds an n pair and a cross-coupled n pair, a split n pair and a broken p row, each in its own ring, a p pair and a p pair split unit by unit in n-tap rings, and a p strip that holds a feed pair and a cross-coupled pair in series, drawn with `-stubs own`, `-alike`, `-shields` and `-trim`, with via stacks beside them. It builds an n and a p mirror and an n and a p unit array in rings, and a unit array too narrow for its columns. For the mirrors of seven ratios and unit counts, and for the arrays in x and y, it computes the centroid of each device from the gate rectangles of the result and requires them to coincide. It tries the kit's smallest W and L and every library limit with a value just inside, which must draw, and one just past, which must be refused without creating a cell. It writes its cells and `tmc_demo.gds` to `build/layout/test_library/` and ends with a line `N passed, N failed`. Run it through `scripts/magic_batch.sh`, which sources the script under catch, so that an error exits with status 1:
+The test `tests/layout/test_library.tcl` checks what signoff does not: the result dicts, the cell properties, and the refusal of bad arguments. It builds an n pair and a cross-coupled n pair, a split n pair and a broken p row, each in its own ring, a p pair and a p pair split unit by unit in n-tap rings, and a p strip that holds a feed pair and a cross-coupled pair in series, drawn with `-stubs own`, `-alike`, `-shields` and `-trim`, with via stacks beside them. It builds an n and a p mirror and an n and a p unit array in rings, and a unit array too narrow for its columns. For the mirrors of seven ratios and unit counts, and for the arrays in x and y, it computes the centroid of each device from the gate rectangles of the result and requires them to coincide. It draws compact rows and pairs and checks that every bar spans from the first to the last contact of its net beneath it, that a plain pair stretches only its inner drain and gate bars to the outer ones and a cross-coupled pair stretches none, that `-pads`, `-segments`, `-sdlevels` and `-gatelevels` give the bars and levels they name, and that every bar is labelled. It calls each routing procedure on known rectangles, moves a row with `tmc::shift`, `tmc::place` and `tmc::turn_over` and compares its dict with the instance, and reads the paint of each via stack at its point. It tries the kit's smallest W and L and every library limit with a value just inside, which must draw, and one just past, which must be refused without creating a cell. It writes its cells and `tmc_demo.gds` to `build/layout/test_library/` and ends with a line `N passed, N failed`. Run it through `scripts/magic_batch.sh`, which sources the script under catch, so that an error exits with status 1:
 
 ```sh
 scripts/magic_batch.sh tests/layout/test_library.tcl
