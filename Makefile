@@ -73,6 +73,9 @@ endef
 test: all
 	@mkdir -p build/log
 	@rm -f $(OWN_TALLY) $(SIGNOFF_TALLY)
+	@# Extract once before the tests, two of which read the extracted netlist
+	@# and would otherwise start the extraction at the same time
+	-@$(MAKE) --no-print-directory extract > build/log/extract_before_tests.log 2>&1
 	-tclsh tests/run.tcl --tally $(OWN_TALLY)
 	@start=$$(date +%s); \
 	if tclsh sizing/derive.tcl --check --jobs $(JOBS) > build/log/sizes_derived.log 2>&1; then result=PASS; \
@@ -91,6 +94,12 @@ test: all
 	else result=FAIL; tail -n 30 build/log/offset_agreement.log; fi; \
 	echo "$$result offset_agreement" >> $(OWN_TALLY); \
 	echo "$$result offset_agreement: checks/offset_agreement.tcl in $$(( $$(date +%s) - start )) s"
+	-@$(MAKE) --no-print-directory extract > build/log/wiring_budget.log 2>&1
+	@start=$$(date +%s); \
+	if tclsh checks/wiring.tcl >> build/log/wiring_budget.log 2>&1; then result=PASS; \
+	else result=FAIL; grep -E '^(FAIL|wiring check)' build/log/wiring_budget.log || tail -n 30 build/log/wiring_budget.log; fi; \
+	echo "$$result wiring_budget" >> $(OWN_TALLY); \
+	echo "$$result wiring_budget: checks/wiring.tcl in $$(( $$(date +%s) - start )) s"
 	$(foreach config,$(CONFIGS),$(call run_signoff,$(config)))
 	@tclsh tests/tally.tcl $(OWN_TALLY) $(SIGNOFF_TALLY)
 
@@ -171,6 +180,14 @@ build/extracted/%.spice: build/gds/%.gds build/layout/%.mag build/netlist/%.spic
 	@rm -f $@
 	signoff extract $(call config,$*) $*
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+# Picture of the sense amplifier's layout
+# The picture is committed in doc/layout and is left out of all. Run make
+# picture after the sense amplifier's layout changes.
+.PHONY: picture
+picture: build/gds/sense_amp.gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set; point it at a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) doc/layout/picture.py $< sense_amp doc/layout/sense_amp.png
 
 # Missing sources
 cells/%.sch:

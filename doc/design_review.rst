@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work started, and a second reading of the plan and the specification added
-two more cases. Each finding below is kept with the failing case, its severity, the fix that the design carries,
+two more cases (R9, R10). R11 to R13 came from the first layout's figures and two schematic studies after it, and
+R14 to R18 from a reading of the changed plan. Each finding below is kept with the failing case, its severity, the fix that the design carries,
 and the test or run that shows the fix holds. A row whose test belongs to a part that is not built yet names that
 part; the part stands in ``signoff/pending`` until it is built.
 
@@ -24,11 +25,10 @@ part; the part stands in ``signoff/pending`` until it is built.
        Every end and A/B diffusion is the common source, and a dummy has its gate on the off rail and both
        diffusions on the common source. Pairs that share no net are split by diffusion breaks.
      - Row ``offset_layout`` of ``signoff run signoff/sense_amp.toml`` (extracted netlist, no mismatch, every
-       corner; -1.5 to -0.3 mV at the five corners that decide). The ``lvs`` check of ``sense_amp``. The dummies
-       of the input pair and of the PMOS latch have their gate on the common source rather than on the rail,
-       because the sign-off LVS drops a dummy only when its gate and both diffusions are on one net; with the
-       source at or above VSS the dummy is off either way. Layout-check cases with a dummy diffusion on a drain net and a
-       dummy gate on a signal net come with the layout check (``tyrmatchcells:check:layout``).
+       corner). The ``lvs`` check of ``sense_amp``, whose schematic lists the dummies: their gates are on VSS and
+       their diffusions on TAIL, P or Q, so the sign-off LVS keeps them as devices. The NMOS latch pair is split at
+       every unit (``DAAD|DBBD|DBBD|DAAD``), so P and Q carry the same diffusions and dummies. The layout-check
+       cases ``layout_dummy_on_drain`` and ``layout_dummy_gate_signal`` in ``tests/test_layout_check.tcl``.
    * - R2
      - high
      - A decision read 300 ps after SAE is too early at ss_cold, so a matched amplifier measures a large offset
@@ -37,9 +37,8 @@ part; the part stands in ``signoff/pending`` until it is built.
        0.9 VDD and the other below 0.1 VDD, and any other outcome or a result at a range end prints no figure.
        ``resolved_100mv`` is judged 1 ns after SAE.
      - ``tests/test_offset_unresolved.tcl`` (a latch that can't resolve leaves the row without a figure). Row
-       ``offset_layout`` at ss_cold, which gives no figure yet because the extracted amplifier does not decide near
-       its offset inside the window at the ss corners (``sense_amp:spec:offset`` in ``signoff/pending``). The
-       ``narrow_input`` fault comes with the ramped-input bench (``tyrmatchcells:fault:narrow_input``).
+       ``offset_layout`` at ss_cold. The ``narrow_input`` fault in ``signoff/sense_amp.toml``, whose offset lies
+       far outside the row.
    * - R3
      - high
      - A plain StrongARM at a bitline common mode of VDD - 50 mV refers its NMOS latch to the input with a gain
@@ -51,8 +50,8 @@ part; the part stands in ``signoff/pending`` until it is built.
      - medium
      - An own ngspice deck without a fixed seed draws new mismatch between runs and between resets.
      - Every own deck fixes the sample's seed and calls ``setseed`` with it before every ``reset``.
-     - No own deck runs mismatch yet: the benches of this release run only under signoff, which sets the seed. The
-       repeat-run and repeated-reset tests come with the sizing procedure (``tyrmatchcells:study:sizing``).
+     - ``tests/test_coefficients.tcl``: one sample run twice gives the same result, and a device current is
+       unchanged across two resets with the same seed.
    * - R5
      - high
      - A pattern run of the 8x8 array takes minutes, so the planned sequence took CI past its time limit.
@@ -101,3 +100,63 @@ part; the part stands in ``signoff/pending`` until it is built.
      - ``checks/layout_check.tcl`` reads each finger's gate and drain nets against the pattern in
        ``structure.tcl``; the fault ``swapped_unit`` swaps two units of the built input pair in a copy, and
        ``make check-layout`` must fail on it.
+   * - R11
+     - high
+     - The first layout's rows ran every track across the full row and crossed every metal 1 column with every
+       track, so the extracted amplifier carried 107 fF of wiring, 18 fF on each latch node.
+     - A wiring budget per node and in all, compact rows by default (a bar runs only between the first and last
+       contact of its net), and the routing in the library (``tyrmatchcells/route.tcl``).
+     - The goal on ``sense_amp.wiring_fF`` in ``signoff/sense_amp.toml`` and ``checks/wiring.tcl`` (stage
+       ``wiring_budget`` of ``make test``), with the hand comparison of one node in ``tests/test_wiring_hand.tcl``.
+       The compact layout carries 32.5 fF against the 24 fF goal, and its latch nodes and P and Q are over their
+       budgets; those nodes stand as listed misses in ``signoff/pending``.
+   * - R12
+     - high
+     - A StrongARM without keepers sat metastable for more than 4 ns at ss_cold near its trip point, so the offset
+       bench voided most samples there.
+     - Output-fed keepers on the latch nodes. The bench ends the search at the first undecided step and prints
+       the bracket.
+     - Row ``offset`` at ss_cold, where every extracted sample gives a figure; the bracket line in the run log of
+       any sample that does not (three samples at ss_hot).
+   * - R13
+     - high
+     - A charge-limited tail looked cheaper only because its node was still low when the energy window closed.
+     - The energy bench prints no figure unless every internal node ends the cycle within 10 mV of where it
+       began it.
+     - ``tests/test_energy_drift.tcl``: a deck that leaves one node discharged makes the energy bench print no
+       figure.
+   * - R14
+     - high
+     - P, Q and TAIL have no reset, so they never return to their DC values, and a rule against the state before
+       SAE rose voids every run.
+     - Each polarity in its own run of at least three identical cycles at the rated cycle; the last cycle must end
+       within 10 mV of where it began.
+     - ``tests/test_energy_drift.tcl`` and row ``energy``, whose drift list names P, Q, TAIL, X, XB and both
+       outputs.
+   * - R15
+     - high
+     - Energy grows with the time SAE stays low, and the plan had no rated cycle, so layout could only add energy
+       to a circuit that already missed the row.
+     - A rated cycle (SAE high 1.5 ns, low 3.0 ns), design targets met at schematic level with the full wiring
+       budget before layout, and the wiring goal.
+     - ``doc/topology.md`` runs of the chosen schematic and of the sized one, row ``energy``, and the wiring goal.
+   * - R16
+     - high
+     - The minimum reset left the winning latch node low after SAE fell, so a read right after an opposite read
+       returned the old data at ss, and the trip point moved towards the previous decision.
+     - A ``back_to_back`` bench at every corner, a design target of every read correct and a shift of at most
+       1 mV, and an X-XB equaliser on SAE.
+     - Rows ``back_to_back`` and ``history`` in ``signoff/sense_amp.toml`` at every corner.
+   * - R17
+     - medium
+     - The study's worst offset was over the plan's 33 mV target, so a fresh draw on the extracted netlist had a
+       large chance of passing 40 mV.
+     - 33 mV at every corner in the schematic Monte Carlo before layout, with energy met by other means than
+       taking area from the pairs; the sizing procedure sizes to that target.
+     - ``doc/topology.md`` runs, ``tclsh sizing/derive.tcl --check`` in ``make test``, and row ``offset``.
+   * - R18
+     - medium
+     - An own deck's ``.spiceinit`` holding only the seed drops the kit's ``ngbehavior=hsa``, and ngspice then
+       stops on multi-finger devices.
+     - Every generated ``.spiceinit`` starts with the kit's spinit lines, then the seed.
+     - ``tests/test_coefficients.tcl``: an nf=4 pair runs with the run folder's ``.spiceinit`` from an empty HOME.

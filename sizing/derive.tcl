@@ -97,11 +97,13 @@ proc card {text name} {
 }
 
 # Input-referred sigma in mV of some instances at one corner
-proc referred {text gains coefficients names corner} {
+# An instance in singles is one device rather than one side of a pair.
+proc referred {text gains coefficients names corner singles} {
     set sum 0.0
     foreach name $names {
         lassign [card $text $name] device width length
-        set sigma [expr {[dict get $gains $name $corner] * [sizing::pair_sigma [dict get $coefficients $device] $width $length]}]
+        set spread [expr {$name in $singles ? "device_sigma" : "pair_sigma"}]
+        set sigma [expr {[dict get $gains $name $corner] * [sizing::$spread [dict get $coefficients $device] $width $length]}]
         set sum [expr {$sum + $sigma * $sigma}]
     }
     return [expr {sqrt($sum)}]
@@ -114,14 +116,14 @@ if {[catch {
     }
     set coefficients [sizing::coefficients $models]
     lassign [read_limits $limits] corners limit_mv samples energy_limit energy_corners
-    set target [sizing::target_sigma $limit_mv $systematic_mv $samples]
+    set target [sizing::target_sigma $offset_target_mv $systematic_mv $samples]
     set committed [read_sizes $sizes_file]
     set base [sizing::slurp build/netlist/$cell.spice]
 } message]} {
     fail $message
 }
-puts [format "sizing: coefficients %s mV um; offset row %s mV of %d samples, less %s mV systematic, gives a sigma target of %.3f mV" \
-    $coefficients $limit_mv $samples $systematic_mv $target]
+puts [format "sizing: coefficients %s mV um; design target %s mV of %d samples (row %s mV), less %s mV systematic, gives a sigma target of %.3f mV" \
+    $coefficients $offset_target_mv $samples $limit_mv $systematic_mv $target]
 
 # Start from the committed widths
 set widths {}
@@ -139,8 +141,14 @@ set converged 0
 for {set pass 1} {$pass <= $passes} {incr pass} {
     set resized {}
     dict for {pair spec} $pairs {
-        set fingers [dict get $spec fingers]
+        set counts {}
         foreach entry [dict get $spec entries] {
+            dict set counts $entry [dict get $spec fingers]
+        }
+        if {[dict exists $spec dummies]} {
+            set counts [dict merge $counts [dict get $spec dummies]]
+        }
+        dict for {entry fingers} $counts {
             foreach instance [dict get $instances $entry] {
                 dict set resized X$instance [list [format %g [expr {$fingers * [dict get $widths $pair]}]] \
                     [dict get $spec l] $fingers]
@@ -161,7 +169,7 @@ for {set pass 1} {$pass <= $passes} {incr pass} {
     set groups {}
     set fixed_mv 0.0
     foreach corner $corners {
-        set fixed_mv [expr {max($fixed_mv, [referred $text $gains $coefficients $fixed $corner])}]
+        set fixed_mv [expr {max($fixed_mv, [referred $text $gains $coefficients $fixed $corner $single])}]
     }
     dict for {pair spec} $pairs {
         set worst 0.0
@@ -209,7 +217,7 @@ if {!$converged} {
 # Predict the sigma at each corner with the gains of the last pass
 puts "sizing: predicted sigma at each corner"
 foreach corner $corners {
-    puts [format "sizing:   %-8s %.3f mV" $corner [referred $text $gains $coefficients $probes $corner]]
+    puts [format "sizing:   %-8s %.3f mV" $corner [referred $text $gains $coefficients $probes $corner $single]]
 }
 foreach name $probes {
     set line "sizing:   gain of $name:"
@@ -237,11 +245,18 @@ foreach corner $energy_corners {
 }
 
 # Write the sizes file
+# The dummies of a pair take its finger width and gate length.
 set sizes [dict merge $kept]
 dict for {pair spec} $pairs {
     foreach entry [dict get $spec entries] {
         dict set sizes $entry [dict create type [string index [dict get $spec device] 0] \
             w [dict get $widths $pair] l [dict get $spec l] fingers [dict get $spec fingers]]
+    }
+    if {[dict exists $spec dummies]} {
+        dict for {entry fingers} [dict get $spec dummies] {
+            dict set sizes $entry [dict create type [string index [dict get $spec device] 0] \
+                w [dict get $widths $pair] l [dict get $spec l] fingers $fingers]
+        }
     }
 }
 set lines [list "# Sense amplifier device sizes" \
@@ -254,7 +269,7 @@ foreach entry $order {
         fail "no size for $entry"
     }
     set size [dict get $sizes $entry]
-    lappend lines [format "    %-9s {type %s w %s l %s fingers %s}" $entry \
+    lappend lines [format "    %-12s {type %s w %s l %s fingers %s}" $entry \
         [dict get $size type] [dict get $size w] [dict get $size l] [dict get $size fingers]]
 }
 lappend lines "\}"

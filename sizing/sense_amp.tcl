@@ -5,56 +5,58 @@ set kit sky130A
 set limits signoff/sense_amp.limits.toml
 set sizes_file cells/sense_amp/sizes.tcl
 
-# Systematic part of the offset budget in mV
+# Offset budget in mV
+# Size to the 33 mV design target rather than the row's 40 mV, so that the
+# fresh draw of mismatch on the extracted netlist still fits within the row.
+set offset_target_mv 33.0
 set systematic_mv 3.0
 
 # Pairs that the procedure sizes
 # Each names the sizes entries that it sets, one instance of each entry whose
-# gate is stepped, the device, the fingers and the gate length. The feed and
-# PMOS latch pairs share one strip in the layout, so they share one size.
+# gate is stepped, the device, the fingers and the gate length, and the
+# entries of its dummies with their finger counts.
 set pairs {
-    input  {entries {input} probes {XMIN1} device nfet_01v8_lvt fingers 4 l 0.35}
-    nlatch {entries {nlatch} probes {XMNL1} device nfet_01v8_lvt fingers 4 l 0.15}
-    pmos   {entries {feed platch} probes {XMPD1 XMPL1} device pfet_01v8_lvt fingers 4 l 0.35}
+    input  {entries {input} probes {XMIN1} device nfet_01v8_lvt fingers 4 l 0.25
+            dummies {input_dummy 2}}
+    nlatch {entries {nlatch} probes {XMNL1} device nfet_01v8_lvt fingers 4 l 0.15
+            dummies {nlatch_dummy 4}}
 }
 
 # Devices whose mismatch counts but which keep their sizes
-# The footer and the SAEB inverter are common to both sides, and the second
-# output inverters act after the decision, so they are left out.
-set fixed {XMPR1 XMRS1 XMB1P XMB1N}
+# The footer is common to both sides, so it is left out. The equaliser is a
+# single device, so its own sigma counts rather than that of a pair.
+set fixed {XMPL1 XMRS1 XMEQ XMKP1 XMB1N XMB1P}
+set single {XMEQ}
 
 # Instances of each sizes entry in the schematic
 set instances {
-    input     {MIN1 MIN2}
-    footer    {MFT1}
-    precharge {MPR1 MPR2}
-    feed      {MPD1 MPD2}
-    platch    {MPL1 MPL2}
-    nlatch    {MNL1 MNL2}
-    reset     {MRS1 MRS2}
-    enable_n  {MSN}
-    enable_p  {MSP}
-    buf1_n    {MB1N MB3N}
-    buf1_p    {MB1P MB3P}
-    buf2_n    {MB2N MB4N}
-    buf2_p    {MB2P MB4P}
+    input      {MIN1 MIN2}
+    footer     {MFT}
+    nlatch     {MNL1 MNL2}
+    platch     {MPL1 MPL2}
+    reset      {MRS1 MRS2}
+    equaliser  {MEQ}
+    keeper     {MKP1 MKP2}
+    inverter_n {MB1N MB2N}
+    inverter_p {MB1P MB2P}
+    input_dummy  {MDI}
+    nlatch_dummy {MDP MDQ}
 }
 
 # Sizes that the procedure does not choose
+# The footer is 1 x 1.05/0.15 um drawn as two fingers around a shared drain.
 set kept {
-    footer    {type n w 0.84 l 0.2 fingers 1}
-    precharge {type p w 0.42 l 0.35 fingers 1}
-    reset     {type n w 0.42 l 0.15 fingers 1}
-    enable_n  {type n w 0.84 l 0.15 fingers 1}
-    enable_p  {type p w 0.42 l 0.35 fingers 1}
-    buf1_n    {type n w 1.26 l 0.15 fingers 1}
-    buf1_p    {type p w 0.42 l 0.35 fingers 1}
-    buf2_n    {type n w 0.84 l 0.15 fingers 1}
-    buf2_p    {type p w 1.68 l 0.35 fingers 1}
+    footer     {type n w 0.525 l 0.15 fingers 2}
+    platch     {type p w 0.42 l 0.35 fingers 1}
+    reset      {type p w 0.42 l 0.35 fingers 1}
+    equaliser  {type p w 0.42 l 0.35 fingers 1}
+    keeper     {type p w 0.42 l 1.0 fingers 1}
+    inverter_n {type n w 0.42 l 0.15 fingers 1}
+    inverter_p {type p w 0.84 l 0.35 fingers 1}
 }
 
 # Order of the entries in the sizes file
-set order {input footer precharge feed platch nlatch reset enable_n enable_p buf1_n buf1_p buf2_n buf2_p}
+set order {input input_dummy footer nlatch nlatch_dummy platch reset equaliser keeper inverter_n inverter_p}
 
 # Least finger width in um
 set min_width 0.42

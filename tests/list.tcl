@@ -19,4 +19,6 @@ set tests {
     {bitline {tclsh tests/test_bitline.tcl}}
     {leakage {tclsh tests/test_leakage.tcl}}
     {layout_check {tclsh tests/test_layout_check.tcl}}
+    {wiring_logic {tclsh tests/test_wiring.tcl}}
+    {wiring_hand {make extract && tclsh tests/test_wiring_hand.tcl}}
 }

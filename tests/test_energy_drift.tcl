@@ -15,7 +15,7 @@ passes "drifting tail: the drift of the tail is reported for both inputs" {
     set found [regexp -all -inline -line {^energy: (\S+) drifted (\S+) mV over the last cycle.*$} $drifting]
     if {[llength $found] != 6} {error "expected two drift lines, found [expr {[llength $found] / 3}]"}
     foreach {line net drift} $found {
-        if {$net ne "xdut.tail1"} {error "reported $net"}
+        if {$net ne "xdut.tail"} {error "reported $net"}
         if {![string is double -strict $drift] || abs($drift) <= 10} {error "reported a drift of $drift mV"}
         puts "     $line"
     }

@@ -15,11 +15,12 @@ passes "input pair gain at tt is 1" {
     near $gain 1.0 0.01
 }
 
-# A device on the output side of the latch acts after the decision
-passes "second output inverter has no gain at tt" {
+# The equaliser is off while SAE is high and joins X and XB alike while it is
+# low, so its threshold moves neither side against the other
+passes "equaliser has no gain at tt" {
     set text [sizing::slurp build/netlist/sense_amp.spice]
-    set gains [sizing::gains signoff/sense_amp.toml $text XMB2P tt 1 build/tests/sizing_gain 10.0 {5.0}]
-    set gain [dict get $gains XMB2P tt]
+    set gains [sizing::gains signoff/sense_amp.toml $text XMEQ tt 1 build/tests/sizing_gain 10.0 {5.0}]
+    set gain [dict get $gains XMEQ tt]
     puts "     measured $gain"
     if {$gain > 0.01} {
         error "gain $gain"

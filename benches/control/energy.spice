@@ -8,7 +8,7 @@
 * Nets of the cell that must repeat every cycle
 * A net left out of this list is not checked for drift, so the list follows
 * the nets of cells/sense_amp/sense_amp.sch.
-set cell_nets = ( xdut.di xdut.dib xdut.tail1 xdut.nx xdut.nxb xdut.x xdut.xb xdut.saeb xdut.xn xdut.xbn out outb )
+set cell_nets = ( xdut.p xdut.q xdut.tail xdut.x xdut.xb out outb )
 
 setplot const
 let drift_limit_mv = 10

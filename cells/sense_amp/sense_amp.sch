@@ -4,165 +4,118 @@ K {}
 V {}
 S {}
 E {}
-T {Input stage} 200 -420 0 0 0.4 0.4 {}
-T {Latch} 1180 -420 0 0 0.4 0.4 {}
-T {Enable inverter} 1940 -420 0 0 0.4 0.4 {}
-T {Output buffers} 2540 -420 0 0 0.4 0.4 {}
-N 60 -340 220 -340 {lab=VDD}
-N 220 -340 560 -340 {lab=VDD}
-N 560 -340 1100 -340 {lab=VDD}
-N 1100 -340 1420 -340 {lab=VDD}
-N 1420 -340 2040 -340 {lab=VDD}
-N 2040 -340 2320 -340 {lab=VDD}
-N 2320 -340 2600 -340 {lab=VDD}
-N 2600 -340 2940 -340 {lab=VDD}
-N 2940 -340 3220 -340 {lab=VDD}
-N 60 60 390 60 {lab=VSS}
-N 390 60 760 60 {lab=VSS}
-N 760 60 1100 60 {lab=VSS}
-N 1100 60 1420 60 {lab=VSS}
-N 1420 60 1760 60 {lab=VSS}
-N 1760 60 2040 60 {lab=VSS}
-N 2040 60 2320 60 {lab=VSS}
-N 2320 60 2600 60 {lab=VSS}
-N 2600 60 2940 60 {lab=VSS}
-N 2940 60 3220 60 {lab=VSS}
-N 220 -340 220 -300 {lab=VDD}
-N 560 -340 560 -300 {lab=VDD}
-N 220 -240 220 -210 {lab=DI}
-N 220 -210 220 -180 {lab=DI}
-N 220 -210 260 -210 {lab=DI}
-N 560 -240 560 -210 {lab=DIB}
-N 560 -210 560 -180 {lab=DIB}
-N 520 -210 560 -210 {lab=DIB}
-N 220 -120 220 -90 {lab=TAIL1}
-N 560 -120 560 -90 {lab=TAIL1}
-N 220 -90 390 -90 {lab=TAIL1}
-N 390 -90 560 -90 {lab=TAIL1}
-N 390 -90 390 -50 {lab=TAIL1}
-N 390 10 390 60 {lab=VSS}
-N 150 -270 180 -270 {lab=SAE}
-N 600 -270 630 -270 {lab=SAE}
-N 120 -150 180 -150 {lab=BL}
-N 600 -150 660 -150 {lab=BLB}
-N 120 -20 350 -20 {lab=SAE}
-N 220 -270 320 -270 {lab=VDD}
-N 460 -270 560 -270 {lab=VDD}
-N 220 -150 320 -150 {lab=VSS}
-N 460 -150 560 -150 {lab=VSS}
-N 390 -20 490 -20 {lab=VSS}
-N 1100 -340 1100 -300 {lab=VDD}
-N 1420 -340 1420 -300 {lab=VDD}
-N 1100 -240 1100 -210 {lab=NX}
-N 1100 -210 1100 -180 {lab=NX}
-N 1060 -210 1100 -210 {lab=NX}
-N 1420 -240 1420 -210 {lab=NXB}
-N 1420 -210 1420 -180 {lab=NXB}
-N 1420 -210 1460 -210 {lab=NXB}
-N 1100 -120 1100 -100 {lab=X}
-N 1100 -100 1100 -50 {lab=X}
-N 1420 -120 1420 -70 {lab=XB}
-N 1420 -70 1420 -50 {lab=XB}
-N 760 -100 760 -50 {lab=X}
-N 720 -100 760 -100 {lab=X}
-N 760 -100 1100 -100 {lab=X}
-N 1100 -100 1340 -100 {lab=X}
-N 1180 -70 1420 -70 {lab=XB}
-N 1420 -70 1760 -70 {lab=XB}
-N 1760 -70 1760 -50 {lab=XB}
-N 1760 -70 1800 -70 {lab=XB}
-N 1140 -150 1180 -150 {lab=XB}
-N 1180 -150 1180 -70 {lab=XB}
-N 1180 -70 1180 -20 {lab=XB}
-N 1140 -20 1180 -20 {lab=XB}
-N 1340 -150 1380 -150 {lab=X}
-N 1340 -150 1340 -100 {lab=X}
-N 1340 -100 1340 -20 {lab=X}
-N 1340 -20 1380 -20 {lab=X}
-N 1100 10 1100 60 {lab=VSS}
-N 1420 10 1420 60 {lab=VSS}
-N 760 10 760 60 {lab=VSS}
-N 1760 10 1760 60 {lab=VSS}
-N 1030 -270 1060 -270 {lab=DI}
-N 1460 -270 1490 -270 {lab=DIB}
-N 690 -20 720 -20 {lab=SAEB}
-N 1800 -20 1830 -20 {lab=SAEB}
-N 1100 -270 1200 -270 {lab=VDD}
-N 1320 -270 1420 -270 {lab=VDD}
-N 1000 -150 1100 -150 {lab=VDD}
-N 1420 -150 1520 -150 {lab=VDD}
-N 1000 -20 1100 -20 {lab=VSS}
-N 1420 -20 1520 -20 {lab=VSS}
-N 760 -20 860 -20 {lab=VSS}
-N 1660 -20 1760 -20 {lab=VSS}
-N 2040 -340 2040 -260 {lab=VDD}
-N 2040 -60 2040 60 {lab=VSS}
-N 2040 -200 2040 -160 {lab=SAEB}
-N 2040 -160 2040 -120 {lab=SAEB}
-N 2040 -160 2100 -160 {lab=SAEB}
-N 1980 -230 2000 -230 {lab=SAE}
-N 1980 -230 1980 -160 {lab=SAE}
-N 1980 -160 1980 -90 {lab=SAE}
-N 1980 -90 2000 -90 {lab=SAE}
-N 1940 -160 1980 -160 {lab=SAE}
-N 2040 -230 2140 -230 {lab=VDD}
-N 2040 -90 2140 -90 {lab=VSS}
-N 2320 -340 2320 -260 {lab=VDD}
-N 2320 -60 2320 60 {lab=VSS}
-N 2320 -200 2320 -160 {lab=XN}
-N 2320 -160 2320 -120 {lab=XN}
-N 2320 -160 2440 -160 {lab=XN}
-N 2440 -160 2540 -160 {lab=XN}
-N 2260 -230 2280 -230 {lab=X}
-N 2260 -230 2260 -160 {lab=X}
-N 2260 -160 2260 -90 {lab=X}
-N 2260 -90 2280 -90 {lab=X}
-N 2220 -160 2260 -160 {lab=X}
-N 2320 -230 2420 -230 {lab=VDD}
-N 2320 -90 2420 -90 {lab=VSS}
-N 2600 -340 2600 -260 {lab=VDD}
-N 2600 -60 2600 60 {lab=VSS}
-N 2600 -200 2600 -160 {lab=OUT}
-N 2600 -160 2600 -120 {lab=OUT}
-N 2600 -160 2660 -160 {lab=OUT}
-N 2540 -230 2560 -230 {lab=XN}
-N 2540 -230 2540 -160 {lab=XN}
-N 2540 -160 2540 -90 {lab=XN}
-N 2540 -90 2560 -90 {lab=XN}
-N 2600 -230 2700 -230 {lab=VDD}
-N 2600 -90 2700 -90 {lab=VSS}
-N 2940 -340 2940 -260 {lab=VDD}
-N 2940 -60 2940 60 {lab=VSS}
-N 2940 -200 2940 -160 {lab=XBN}
-N 2940 -160 2940 -120 {lab=XBN}
-N 2940 -160 3060 -160 {lab=XBN}
-N 3060 -160 3160 -160 {lab=XBN}
-N 2880 -230 2900 -230 {lab=XB}
-N 2880 -230 2880 -160 {lab=XB}
-N 2880 -160 2880 -90 {lab=XB}
-N 2880 -90 2900 -90 {lab=XB}
-N 2840 -160 2880 -160 {lab=XB}
-N 2940 -230 3040 -230 {lab=VDD}
-N 2940 -90 3040 -90 {lab=VSS}
-N 3220 -340 3220 -260 {lab=VDD}
-N 3220 -60 3220 60 {lab=VSS}
-N 3220 -200 3220 -160 {lab=OUTB}
-N 3220 -160 3220 -120 {lab=OUTB}
-N 3220 -160 3280 -160 {lab=OUTB}
-N 3160 -230 3180 -230 {lab=XBN}
-N 3160 -230 3160 -160 {lab=XBN}
-N 3160 -160 3160 -90 {lab=XBN}
-N 3160 -90 3180 -90 {lab=XBN}
-N 3220 -230 3320 -230 {lab=VDD}
-N 3220 -90 3320 -90 {lab=VSS}
-C {ipin.sym} 120 -150 0 0 {name=p1 lab=BL}
-C {ipin.sym} 660 -150 0 1 {name=p2 lab=BLB}
-C {ipin.sym} 120 -20 0 0 {name=p3 lab=SAE}
-C {opin.sym} 2660 -160 0 0 {name=p4 lab=OUT}
-C {opin.sym} 3280 -160 0 0 {name=p5 lab=OUTB}
-C {iopin.sym} 60 -340 0 1 {name=p6 lab=VDD}
-C {iopin.sym} 60 60 0 1 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -270 0 0 {name=MPR1
+T {Latch} 320 -600 0 0 0.4 0.4 {}
+T {Input pair and footer} 320 160 0 0 0.4 0.4 {}
+T {Output inverters} 1240 -600 0 0 0.4 0.4 {}
+N 100 -450 100 -500 {lab=VDD}
+N 240 -450 240 -500 {lab=VDD}
+N 400 -450 400 -500 {lab=VDD}
+N 400 -390 400 -360 {lab=X}
+N 400 -360 400 -290 {lab=X}
+N 100 -390 100 -360 {lab=X}
+N 240 -390 240 -360 {lab=X}
+N 100 -360 240 -360 {lab=X}
+N 240 -360 400 -360 {lab=X}
+N 400 -360 460 -360 {lab=X}
+N 60 -420 40 -420 {lab=OUT}
+N 200 -420 180 -420 {lab=SAE}
+N 360 -420 340 -420 {lab=XB}
+N 360 -260 340 -260 {lab=XB}
+N 100 -420 140 -420 {lab=VDD}
+N 240 -420 280 -420 {lab=VDD}
+N 400 -420 440 -420 {lab=VDD}
+N 400 -260 440 -260 {lab=VSS}
+N 400 -120 440 -120 {lab=VSS}
+N 400 -230 400 -190 {lab=P}
+N 400 -190 400 -150 {lab=P}
+N 400 -190 460 -190 {lab=P}
+N 360 -120 300 -120 {lab=BL}
+N 400 -90 400 -60 {lab=TAIL}
+N 400 -60 600 -60 {lab=TAIL}
+N 1100 -450 1100 -500 {lab=VDD}
+N 960 -450 960 -500 {lab=VDD}
+N 800 -450 800 -500 {lab=VDD}
+N 800 -390 800 -360 {lab=XB}
+N 800 -360 800 -290 {lab=XB}
+N 1100 -390 1100 -360 {lab=XB}
+N 960 -390 960 -360 {lab=XB}
+N 1100 -360 960 -360 {lab=XB}
+N 960 -360 800 -360 {lab=XB}
+N 800 -360 740 -360 {lab=XB}
+N 1140 -420 1160 -420 {lab=OUTB}
+N 1000 -420 1020 -420 {lab=SAE}
+N 840 -420 860 -420 {lab=X}
+N 840 -260 860 -260 {lab=X}
+N 1100 -420 1060 -420 {lab=VDD}
+N 960 -420 920 -420 {lab=VDD}
+N 800 -420 760 -420 {lab=VDD}
+N 800 -260 760 -260 {lab=VSS}
+N 800 -120 760 -120 {lab=VSS}
+N 800 -230 800 -190 {lab=Q}
+N 800 -190 800 -150 {lab=Q}
+N 800 -190 740 -190 {lab=Q}
+N 840 -120 900 -120 {lab=BLB}
+N 800 -90 800 -60 {lab=TAIL}
+N 800 -60 600 -60 {lab=TAIL}
+N 600 -370 600 -400 {lab=XB}
+N 600 -310 600 -280 {lab=X}
+N 560 -340 540 -340 {lab=SAE}
+N 600 -340 640 -340 {lab=VDD}
+N 600 -60 600 -30 {lab=TAIL}
+N 560 0 500 0 {lab=SAE}
+N 600 0 640 0 {lab=VSS}
+N 600 30 600 80 {lab=VSS}
+N 1300 -330 1300 -500 {lab=VDD}
+N 1300 -150 1300 80 {lab=VSS}
+N 1300 -270 1300 -240 {lab=OUT}
+N 1300 -240 1300 -210 {lab=OUT}
+N 1300 -240 1360 -240 {lab=OUT}
+N 1260 -300 1240 -300 {lab=X}
+N 1240 -300 1240 -240 {lab=X}
+N 1240 -240 1240 -180 {lab=X}
+N 1240 -180 1260 -180 {lab=X}
+N 1200 -240 1240 -240 {lab=X}
+N 1300 -300 1340 -300 {lab=VDD}
+N 1300 -180 1340 -180 {lab=VSS}
+N 1600 -330 1600 -500 {lab=VDD}
+N 1600 -150 1600 80 {lab=VSS}
+N 1600 -270 1600 -240 {lab=OUTB}
+N 1600 -240 1600 -210 {lab=OUTB}
+N 1600 -240 1660 -240 {lab=OUTB}
+N 1560 -300 1540 -300 {lab=XB}
+N 1540 -300 1540 -240 {lab=XB}
+N 1540 -240 1540 -180 {lab=XB}
+N 1540 -180 1560 -180 {lab=XB}
+N 1500 -240 1540 -240 {lab=XB}
+N 1600 -300 1640 -300 {lab=VDD}
+N 1600 -180 1640 -180 {lab=VSS}
+N 40 -500 100 -500 {lab=VDD}
+N 100 -500 240 -500 {lab=VDD}
+N 240 -500 400 -500 {lab=VDD}
+N 400 -500 800 -500 {lab=VDD}
+N 800 -500 960 -500 {lab=VDD}
+N 960 -500 1100 -500 {lab=VDD}
+N 1100 -500 1300 -500 {lab=VDD}
+N 1300 -500 1600 -500 {lab=VDD}
+N 40 80 600 80 {lab=VSS}
+N 600 80 1300 80 {lab=VSS}
+N 1300 80 1600 80 {lab=VSS}
+C {ipin.sym} 300 -120 0 0 {name=p1 lab=BL}
+C {ipin.sym} 900 -120 0 1 {name=p2 lab=BLB}
+C {ipin.sym} 500 0 0 0 {name=p3 lab=SAE}
+C {opin.sym} 1360 -240 0 0 {name=p4 lab=OUT}
+C {opin.sym} 1660 -240 0 0 {name=p5 lab=OUTB}
+C {iopin.sym} 40 -500 0 1 {name=p6 lab=VDD}
+C {iopin.sym} 40 80 0 1 {name=p7 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -420 0 0 {name=MKP1
+L=1
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -420 0 0 {name=MRS1
 L=0.35
 W=0.42
 nf=1
@@ -170,7 +123,7 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -270 0 1 {name=MPR2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -420 0 0 {name=MPL1
 L=0.35
 W=0.42
 nf=1
@@ -178,89 +131,87 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -150 0 0 {name=MIN1
-L=0.35
-W=3.48
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -260 0 0 {name=MNL1
+L=0.15
+W=3.18
 nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -150 0 1 {name=MIN2
-L=0.35
-W=3.48
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -120 0 0 {name=MIN1
+L=0.25
+W=4.3
 nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 370 -20 0 0 {name=MFT1
-L=0.2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -420 0 1 {name=MKP2
+L=1
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -420 0 1 {name=MRS2
+L=0.35
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -420 0 1 {name=MPL2
+L=0.35
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 -260 0 1 {name=MNL2
+L=0.15
+W=3.18
+nf=4
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 -120 0 1 {name=MIN2
+L=0.25
+W=4.3
+nf=4
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -340 0 0 {name=MEQ
+L=0.35
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 0 0 0 {name=MFT
+L=0.15
+W=1.05
+nf=2
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -300 0 0 {name=MB1P
+L=0.35
 W=0.84
 nf=1
 mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 260 -210 0 1 {name=l1 lab=DI}
-C {lab_pin.sym} 520 -210 0 0 {name=l2 lab=DIB}
-C {lab_pin.sym} 390 -90 0 1 {name=l3 lab=TAIL1}
-C {lab_pin.sym} 150 -270 0 0 {name=l4 lab=SAE}
-C {lab_pin.sym} 630 -270 0 1 {name=l5 lab=SAE}
-C {lab_pin.sym} 320 -270 0 1 {name=l6 lab=VDD}
-C {lab_pin.sym} 460 -270 0 0 {name=l7 lab=VDD}
-C {lab_pin.sym} 320 -150 0 1 {name=l8 lab=VSS}
-C {lab_pin.sym} 460 -150 0 0 {name=l9 lab=VSS}
-C {lab_pin.sym} 490 -20 0 1 {name=l10 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -270 0 0 {name=MPD1
-L=0.35
-W=3.66
-nf=4
-mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -270 0 1 {name=MPD2
-L=0.35
-W=3.66
-nf=4
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -150 0 1 {name=MPL1
-L=0.35
-W=3.66
-nf=4
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -150 0 0 {name=MPL2
-L=0.35
-W=3.66
-nf=4
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 -20 0 1 {name=MNL1
-L=0.15
-W=3.5
-nf=4
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -20 0 0 {name=MNL2
-L=0.15
-W=3.5
-nf=4
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 -20 0 0 {name=MRS1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 -180 0 0 {name=MB1N
 L=0.15
 W=0.42
 nf=1
@@ -268,123 +219,102 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1780 -20 0 1 {name=MRS2
-L=0.15
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1060 -210 0 0 {name=l11 lab=NX}
-C {lab_pin.sym} 1460 -210 0 1 {name=l12 lab=NXB}
-C {lab_pin.sym} 720 -100 0 0 {name=l13 lab=X}
-C {lab_pin.sym} 1800 -70 0 1 {name=l14 lab=XB}
-C {lab_pin.sym} 1030 -270 0 0 {name=l15 lab=DI}
-C {lab_pin.sym} 1490 -270 0 1 {name=l16 lab=DIB}
-C {lab_pin.sym} 690 -20 0 0 {name=l17 lab=SAEB}
-C {lab_pin.sym} 1830 -20 0 1 {name=l18 lab=SAEB}
-C {lab_pin.sym} 1200 -270 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 1320 -270 0 0 {name=l20 lab=VDD}
-C {lab_pin.sym} 1000 -150 0 0 {name=l21 lab=VDD}
-C {lab_pin.sym} 1520 -150 0 1 {name=l22 lab=VDD}
-C {lab_pin.sym} 1000 -20 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 1520 -20 0 1 {name=l24 lab=VSS}
-C {lab_pin.sym} 860 -20 0 1 {name=l25 lab=VSS}
-C {lab_pin.sym} 1660 -20 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 -230 0 0 {name=MSP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -300 0 0 {name=MB2P
 L=0.35
-W=0.42
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2020 -90 0 0 {name=MSN
-L=0.15
 W=0.84
 nf=1
 mult=1
-model=nfet_01v8_lvt
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1940 -160 0 0 {name=l27 lab=SAE}
-C {lab_pin.sym} 2100 -160 0 1 {name=l28 lab=SAEB}
-C {lab_pin.sym} 2140 -230 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} 2140 -90 0 1 {name=l30 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -230 0 0 {name=MB1P
-L=0.35
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 -180 0 0 {name=MB2N
+L=0.15
 W=0.42
 nf=1
 mult=1
-model=pfet_01v8_lvt
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -90 0 0 {name=MB1N
-L=0.15
-W=1.26
-nf=1
+C {lab_pin.sym} 460 -360 0 1 {name=l1 lab=X}
+C {lab_pin.sym} 40 -420 0 0 {name=l2 lab=OUT}
+C {lab_pin.sym} 180 -420 0 0 {name=l3 lab=SAE}
+C {lab_pin.sym} 340 -420 0 0 {name=l4 lab=XB}
+C {lab_pin.sym} 340 -260 0 0 {name=l5 lab=XB}
+C {lab_pin.sym} 140 -420 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 280 -420 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 440 -420 0 1 {name=l8 lab=VDD}
+C {lab_pin.sym} 440 -260 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} 440 -120 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 460 -190 0 1 {name=l11 lab=P}
+C {lab_pin.sym} 740 -360 0 0 {name=l12 lab=XB}
+C {lab_pin.sym} 1160 -420 0 1 {name=l13 lab=OUTB}
+C {lab_pin.sym} 1020 -420 0 1 {name=l14 lab=SAE}
+C {lab_pin.sym} 860 -420 0 1 {name=l15 lab=X}
+C {lab_pin.sym} 860 -260 0 1 {name=l16 lab=X}
+C {lab_pin.sym} 1060 -420 0 0 {name=l17 lab=VDD}
+C {lab_pin.sym} 920 -420 0 0 {name=l18 lab=VDD}
+C {lab_pin.sym} 760 -420 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 760 -260 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 760 -120 0 0 {name=l21 lab=VSS}
+C {lab_pin.sym} 740 -190 0 0 {name=l22 lab=Q}
+C {lab_pin.sym} 600 -400 0 1 {name=l23 lab=XB}
+C {lab_pin.sym} 600 -280 0 1 {name=l24 lab=X}
+C {lab_pin.sym} 540 -340 0 0 {name=l25 lab=SAE}
+C {lab_pin.sym} 640 -340 0 1 {name=l26 lab=VDD}
+C {lab_pin.sym} 600 -60 0 1 {name=l27 lab=TAIL}
+C {lab_pin.sym} 640 0 0 1 {name=l28 lab=VSS}
+C {lab_pin.sym} 1200 -240 0 0 {name=l29 lab=X}
+C {lab_pin.sym} 1340 -300 0 1 {name=l30 lab=VDD}
+C {lab_pin.sym} 1340 -180 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1500 -240 0 0 {name=l32 lab=XB}
+C {lab_pin.sym} 1640 -300 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 1640 -180 0 1 {name=l34 lab=VSS}
+N 220 370 220 340 {lab=TAIL}
+N 180 400 140 400 {lab=VSS}
+N 220 430 220 460 {lab=TAIL}
+N 220 400 260 400 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MDI
+L=0.25
+W=2.15
+nf=2
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2220 -160 0 0 {name=l31 lab=X}
-C {lab_pin.sym} 2440 -160 0 1 {name=l32 lab=XN}
-C {lab_pin.sym} 2420 -230 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 2420 -90 0 1 {name=l34 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 -230 0 0 {name=MB2P
-L=0.35
-W=1.68
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2580 -90 0 0 {name=MB2N
+C {lab_pin.sym} 220 340 3 0 {name=l101 lab=TAIL}
+C {lab_pin.sym} 140 400 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 220 460 1 0 {name=l103 lab=TAIL}
+C {lab_pin.sym} 260 400 0 1 {name=l104 lab=VSS}
+N 460 370 460 340 {lab=P}
+N 420 400 380 400 {lab=VSS}
+N 460 430 460 460 {lab=P}
+N 460 400 500 400 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 400 0 0 {name=MDP
 L=0.15
-W=0.84
-nf=1
+W=3.18
+nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2700 -230 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 2700 -90 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2920 -230 0 0 {name=MB3P
-L=0.35
-W=0.42
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 -90 0 0 {name=MB3N
+C {lab_pin.sym} 460 340 3 0 {name=l105 lab=P}
+C {lab_pin.sym} 380 400 0 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 460 460 1 0 {name=l107 lab=P}
+C {lab_pin.sym} 500 400 0 1 {name=l108 lab=VSS}
+N 700 370 700 340 {lab=Q}
+N 660 400 620 400 {lab=VSS}
+N 700 430 700 460 {lab=Q}
+N 700 400 740 400 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 400 0 0 {name=MDQ
 L=0.15
-W=1.26
-nf=1
+W=3.18
+nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2840 -160 0 0 {name=l37 lab=XB}
-C {lab_pin.sym} 3060 -160 0 1 {name=l38 lab=XBN}
-C {lab_pin.sym} 3040 -230 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 3040 -90 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -230 0 0 {name=MB4P
-L=0.35
-W=1.68
-nf=1
-mult=1
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 -90 0 0 {name=MB4N
-L=0.15
-W=0.84
-nf=1
-mult=1
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 3320 -230 0 1 {name=l41 lab=VDD}
-C {lab_pin.sym} 3320 -90 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 700 340 3 0 {name=l109 lab=Q}
+C {lab_pin.sym} 620 400 0 0 {name=l110 lab=VSS}
+C {lab_pin.sym} 700 460 1 0 {name=l111 lab=Q}
+C {lab_pin.sym} 740 400 0 1 {name=l112 lab=VSS}
+T {Dummies of the input pair and the NMOS latch pair} 160 300 0 0 0.3 0.3 {}

@@ -4,17 +4,15 @@
 # in um, and the number of fingers of each device.
 
 set sizes {
-    input     {type n w 0.870 l 0.35 fingers 4}
-    footer    {type n w 0.84 l 0.2 fingers 1}
-    precharge {type p w 0.42 l 0.35 fingers 1}
-    feed      {type p w 0.915 l 0.35 fingers 4}
-    platch    {type p w 0.915 l 0.35 fingers 4}
-    nlatch    {type n w 0.875 l 0.15 fingers 4}
-    reset     {type n w 0.42 l 0.15 fingers 1}
-    enable_n  {type n w 0.84 l 0.15 fingers 1}
-    enable_p  {type p w 0.42 l 0.35 fingers 1}
-    buf1_n    {type n w 1.26 l 0.15 fingers 1}
-    buf1_p    {type p w 0.42 l 0.35 fingers 1}
-    buf2_n    {type n w 0.84 l 0.15 fingers 1}
-    buf2_p    {type p w 1.68 l 0.35 fingers 1}
+    input        {type n w 1.075 l 0.25 fingers 4}
+    input_dummy  {type n w 1.075 l 0.25 fingers 2}
+    footer       {type n w 0.525 l 0.15 fingers 2}
+    nlatch       {type n w 0.795 l 0.15 fingers 4}
+    nlatch_dummy {type n w 0.795 l 0.15 fingers 4}
+    platch       {type p w 0.42 l 0.35 fingers 1}
+    reset        {type p w 0.42 l 0.35 fingers 1}
+    equaliser    {type p w 0.42 l 0.35 fingers 1}
+    keeper       {type p w 0.42 l 1.0 fingers 1}
+    inverter_n   {type n w 0.42 l 0.15 fingers 1}
+    inverter_p   {type p w 0.84 l 0.35 fingers 1}
 }

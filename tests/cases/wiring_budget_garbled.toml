@@ -1,0 +1,3 @@
+# A budget that is not a number
+[budget_fF]
+x = four

@@ -1,0 +1,4 @@
+* Net A of the stand-in layout at 1/1.51 of its hand figure of 2.19728 fF
+.subckt wiring_case VSS
+C0 a VSS 1.4552f
+.ends

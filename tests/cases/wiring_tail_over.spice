@@ -1,0 +1,9 @@
+* Node tail 0.01 fF past its 3 fF budget
+.subckt sense_amp BL BLB SAE OUT OUTB VDD VSS
+C0 x VSS 1f
+C1 xb VSS 1f
+C2 p VSS 1f
+C3 q VSS 1f
+C4 tail VSS 2.5f
+C5 tail SAE 5.1e-16
+.ends

@@ -1,6 +1,7 @@
 # Sizing the matched pairs
 
-The pairs of the sense amplifier are sized from the offset row back to gate area. You run
+The input pair and the NMOS latch of the sense amplifier are sized from the offset budget back to gate area. You
+run
 
     tclsh sizing/derive.tcl            # writes cells/sense_amp/sizes.tcl
     tclsh sizing/derive.tcl --check    # fails when that file is not what it derives
@@ -16,28 +17,37 @@ default is `JOBS`, or every core). The layout script and the schematic both take
    (`sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt` and `..._pfet_01v8_lvt`), and the device's `delvto` in
    `models_fet.spice` must scale it by 1/sqrt(l w mult). A kit that is not under `PDK_ROOT` (for example
    `--kit nokit`), a missing or garbled model file, or any other scaling stops the procedure.
-2. The sigma target comes from the offset row of `signoff/sense_amp.limits.toml` (40 mV for |mean| + 3 sigma of
-   40 samples). The systematic budget of 3 mV is taken off, and sigma is held one standard error of a 40-run
-   estimate, 1/sqrt(78) or 11.3 %, below the rest: (40 - 3) / (3 x 1.113) = 11.08 mV.
+2. The sigma target comes from the design target of the architecture's offset budget (tyrmatchcells
+   architecture, section Offset budget), 33 mV for |mean| + 3 sigma of 40 samples, rather than from the 40 mV
+   of the offset row, so that a fresh draw of mismatch on the extracted netlist still fits within the row. The
+   sample count and the corners come from `signoff/sense_amp.limits.toml`. The systematic budget of 3 mV is
+   taken off, and sigma is held one standard error of a 40-run estimate, 1/sqrt(78) or 11.3 %, below the rest:
+   (33 - 3) / (3 x 1.113) = 8.98 mV.
 3. The referral gain of each device is measured at all seven corners on the schematic netlist, with no mismatch:
    a source of +10 mV and then -10 mV is put in series with the device's gate, the offset bench finds the trip
    point each time, and the gain is the difference over 20 mV. A bias of 5 mV on the other input device keeps
    the trip point off zero, where a symmetric netlist cannot decide. Where the bench's search ends at an
    undecided step with a bracket no wider than 0.25 mV, the middle of the bracket stands for the trip point;
-   otherwise the next bias (6.3, then 3.7 mV) is tried, and if none serves the procedure fails.
-4. The pairs that are sized are the input pair, the NMOS latch, and the feed and PMOS latch pairs, which share
-   one strip and so one size. Each pair's gain is its worst over the corners. The devices that keep their sizes
-   (precharge, reset, first output inverter) add 0.85 mV, taken off the target. The footer and the SAEB inverter
-   are common to both sides, and the second output inverters act after the decision, so they are not counted.
-5. The gate area is split to meet the target with the least total. With sigma^2 the sum of 2 (g_i k_i)^2 / A_i,
+   otherwise the next bias (6.3, then 3.7 mV) is tried, and if none serves the procedure fails. The bisection
+   step of 61 uV over 20 mV makes every gain a multiple of about 0.003.
+4. The pairs that are sized are the input pair (four fingers at L = 0.25 um) and the NMOS latch (four fingers at
+   L = 0.15 um), since the layout draws each as two-finger units in ABBA order. Only the finger width is
+   derived, and it is at least 0.42 um. Each pair's gain is its worst over the corners.
+5. The PMOS latch, the resets, the equaliser, the keepers and the output inverters keep their sizes, and their
+   share of sigma at the worst corner is taken off the target. Each counts as a pair with the kit's pair sigma,
+   except the equaliser, which is one device between X and XB and counts with the sigma of one device. The
+   footer is common to both sides and is not counted.
+6. The gate area is split to meet the target with the least total. With sigma^2 the sum of 2 (g_i k_i)^2 / A_i,
    the least sum of A_i gives each pair an area in proportion to g_i k_i (a Lagrange multiplier). Each area
    becomes a finger width at the pair's gate length and four fingers, rounded up to the 5 nm grid.
-6. The gains move with the sizes, so the procedure measures them again at the new sizes and repeats, each pass
-   moving the widths 70 % of the way (in ratio) to what the gains ask for, until every width is within 3 % of
-   that, or fails after 10 passes.
-7. The energy bench then runs on the sized schematic at the energy row's corners, and each figure is printed
-   against the row. The least total area is also the least gate capacitance that the pairs add, so no other split
-   of the same sigma draws less, and the row is reported rather than met by the split.
+7. The gains move with the sizes, so the procedure measures the pairs' gains again at the new sizes and
+   repeats, each pass moving the widths 70 % of the way (in ratio) to what the gains ask for, until every width
+   is within 3 % of that, or fails after 10 passes. The devices that keep their sizes are measured in the first
+   pass only.
+8. The energy bench then runs on the sized schematic at the energy row's corners, and each figure is printed
+   against the row. The schematic has no wiring capacitors, so these figures are below what the layout will
+   draw. The least total area is also the least gate capacitance that the pairs add, so no other split of the
+   same sigma draws less, and the row is reported rather than met by the split.
 
 The kit's coefficients were checked by `tclsh sizing/characterise.tcl`, a Monte Carlo of 1000 fixed seeds of one
 diode-connected pair (W = 1.0 um, L = 0.5 um) of each device at tt. The threshold difference that ngspice reports
@@ -48,54 +58,60 @@ at 0.27 V overdrive, but only 0.751 for the pfet at 0.26 V overdrive, and betwee
 in 40-sample side runs. The procedure uses the kit's threshold coefficient, so it overstates the share of a pfet
 pair by about a third.
 
-The input pair's gain is checked against a hand calculation: a source in series with an input gate adds straight
-to the input difference, so its gain is exactly 1. The test `sizing_gain` measured 0.998 at tt, the bisection's
-61 uV step over 20 mV accounting for the rest.
+Two gains are checked against a hand calculation. A source in series with an input gate adds straight to the
+input difference, so the input pair's gain is exactly 1, and the test `sizing_gain` measures 0.998 at tt, the
+bisection step accounting for the rest. The equaliser is off while SAE is high and joins X and XB alike while it
+is low, so its gain is 0, and the same test requires it to be below 0.01 at tt.
 
-## Result for the double-tail amplifier
+## Result for the StrongARM latch
 
-`tclsh sizing/derive.tcl` settled in its second pass (log of that run):
+The schematic lists the dummies of both pairs, whose gates are on VSS and whose diffusions are on the pair's
+sources, and the procedure sizes each dummy entry with its pair. `tclsh sizing/derive.tcl --jobs 4` started from
+4 x 1.190/0.25 um and 4 x 1.155/0.15 um, sizes derived before the dummies were in the schematic, and settled in its
+third pass. The figures below are from that run.
 
 | Pair | Worst gain | Area per device (um2) | Size |
 | --- | --- | --- | --- |
-| Input, nfet_01v8_lvt | 0.999 | 1.21 | 4 x 0.870/0.35 |
-| NMOS latch, nfet_01v8_lvt | 0.439 (ff_hot) | 0.53 | 4 x 0.875/0.15 |
-| Feed and PMOS latch, pfet_01v8_lvt | 0.522 (root sum of both) | 1.26 | 4 x 0.915/0.35 each |
+| Input, nfet_01v8_lvt | 0.998 | 1.075 | 4 x 1.075/0.25 |
+| NMOS latch, nfet_01v8_lvt | 0.436 (ss_hot) | 0.477 | 4 x 0.795/0.15 |
 
-The sizes before were 4 x 1.0/0.35, 4 x 0.42/0.15 and 4 x 0.84/0.35. The gains per corner were:
+The devices that keep their sizes give 0.734 mV at their worst corner. The gains per corner were:
 
 | Device | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| XMIN1 (input) | 0.998 | 0.998 | 0.998 | 0.999 | 0.998 | 0.998 | 0.998 |
-| XMNL1 (NMOS latch) | 0.192 | 0.107 | 0.281 | 0.026 | 0.165 | 0.250 | 0.439 |
-| XMPD1 (feed) | 0.302 | 0.342 | 0.323 | 0.366 | 0.275 | 0.317 | 0.443 |
-| XMPL1 (PMOS latch) | 0.232 | 0.327 | 0.143 | 0.372 | 0.177 | 0.244 | 0.110 |
+| XMIN1 (input) | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
+| XMNL1 (NMOS latch) | 0.372 | 0.354 | 0.415 | 0.378 | 0.436 | 0.351 | 0.418 |
+| XMPL1 (PMOS latch) | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 |
+| XMRS1 (reset) | 0.012 | 0.015 | 0.009 | 0.015 | 0.012 | 0.009 | 0.009 |
+| XMEQ (equaliser) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| XMKP1 (keeper) | 0.009 | 0.006 | 0.009 | 0.015 | 0.012 | 0.003 | 0.009 |
+| XMB1N (output inverter) | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 |
+| XMB1P (output inverter) | 0.003 | 0.003 | 0.015 | 0.003 | 0.009 | 0.003 | 0.015 |
+
+The dummies' junctions on P and Q lowered the NMOS latch gain from 0.50 to 0.59 without them, so the latch came
+out at 0.69 times the area of the first derivation. On the sized schematic the run printed 63.5 fJ at tt, 58.7 fJ
+at tt_cold and 73.5 fJ at tt_hot.
 
 ## Predicted against measured sigma
 
-The prediction is the root sum of gain times kit pair sigma over every counted device, at the final sizes, as
-`tclsh sizing/derive.tcl --check` printed it. The
-measurement is the sample sigma of 40 fixed-seed samples on the extracted netlist of the rebuilt layout:
-`signoff run -j 7 signoff/sense_amp.toml` for six corners, and `signoff sim signoff/sense_amp.toml offset
---corner tt --samples 40` for tt, which the offset row leaves out.
+The prediction is the root sum of gain times kit sigma over every counted device, at the final sizes, as
+`tclsh sizing/derive.tcl` printed it. The measurement is the sample sigma (with n - 1) of 40 fixed-seed
+samples of `signoff sim signoff/sense_amp.toml offset --schematic --samples 40 --corner CORNER` on the schematic
+netlist, which has no wiring capacitors. Every sample gave a figure.
 
-| Corner | Predicted (mV) | Measured (mV) | Samples with a figure | |mean| + 3 sigma (mV) |
-| --- | --- | --- | --- | --- |
-| tt | 8.95 | 9.15 | 40 | 29.4 |
-| tt_cold | 9.58 | 9.34 | 40 | 29.9 |
-| tt_hot | 9.01 | 9.57 | 40 | 30.7 |
-| ss_cold | 9.99 | no figure | 0 | |
-| ss_hot | 8.47 | 9.10 | 40 | 29.2 |
-| ff_cold | 9.27 | 8.97 | 40 | 28.8 |
-| ff_hot | 10.48 | 10.86 | 40 | 34.6 |
+| Corner | Predicted (mV) | Measured (mV) | Ratio | Mean (mV) | |mean| + 3 sigma (mV) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 8.53 | 7.85 | 0.92 | -1.9 | 25.4 |
+| tt_cold | 8.44 | 7.85 | 0.93 | -1.9 | 25.5 |
+| tt_hot | 8.78 | 7.98 | 0.91 | -1.9 | 25.9 |
+| ss_cold | 8.58 | 7.98 | 0.93 | -1.9 | 25.8 |
+| ss_hot | 8.91 | 8.14 | 0.91 | -1.9 | 26.3 |
+| ff_cold | 8.41 | 7.76 | 0.92 | -1.9 | 25.2 |
+| ff_hot | 8.80 | 7.96 | 0.90 | -1.9 | 25.8 |
 
-The measured sigma is within 8 % of the prediction where there is a figure, and the worst |mean| + 3 sigma is
-34.6 mV at ff_hot, inside the row's 40 mV. The mean is near -1.9 mV at every corner, inside the 3 mV systematic
-budget. At ss_cold every sample's search stops at an undecided step (step 1 in 10 samples, 5 in 11, 6 in 18 and
-7 in 1), because the double-tail latch does not decide near its offset within the 4 ns window, so the offset row
-is still open there. Before the resize, ss_hot gave 1 figure in 40 and tt_cold 37.
+The measured sigma is 7 to 10 % below the prediction at every corner, and the worst |mean| + 3 sigma is 26.3 mV
+at ss_hot against the 33 mV design target. The mean of -1.9 mV comes from the 40 draws, since the same netlist
+without mismatch gives -0.031 mV at tt, ss_hot and ff_hot. Every corner uses the same 40 seeds, so the ratios move
+together. On the extracted netlist the worst |mean| + 3 sigma is 27.9 mV at ss_hot (Topology of the sense
+amplifier, section Layout).
 
-On the sized schematic, `tclsh sizing/derive.tcl --check` printed 149.0 fJ at tt, 132.1 fJ at tt_cold and
-183.5 fJ at tt_hot, over the row's 80 fJ before any wiring. The signoff run on the extracted netlist gave 293.7 fJ at tt_hot, 251.7 at tt and 231.7 at tt_cold, a delay of 1.54 ns at ss_cold, and an
-area of 285.8 um2, none of which the resize could bring within its row. These rows stand in `signoff/pending`,
-and the StrongARM of `doc/topology.md` is to replace the double-tail latch.
