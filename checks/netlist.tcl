@@ -35,6 +35,22 @@ proc tmc_netlist::fresh {cell {root .}} {
     return $path
 }
 
+# Split the words of a card after its name into nodes and a dict of its
+# parameters, with lower-case keys
+proc tmc_netlist::fields {words} {
+    set nodes {}
+    set params {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {
+            lassign [split $word =] key value
+            dict set params [string tolower $key] $value
+        } else {
+            lappend nodes $word
+        }
+    }
+    list $nodes $params
+}
+
 # Read the transistors of a netlist as a list of dicts with the keys name,
 # d, g, s, b, model, w and l (um). A card that can't be read fails.
 proc tmc_netlist::devices {path} {
@@ -50,16 +66,7 @@ proc tmc_netlist::devices {path} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
-        set nodes {}
-        set params {}
-        foreach word [lrange $words 1 end] {
-            if {[string first = $word] >= 0} {
-                lassign [split $word =] key value
-                dict set params [string tolower $key] $value
-            } else {
-                lappend nodes $word
-            }
-        }
+        lassign [tmc_netlist::fields $words] nodes params
         set model [lindex $nodes end]
         if {![string match -nocase *fet* $model]} {
             continue

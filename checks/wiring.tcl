@@ -160,16 +160,7 @@ proc tmc_wiring::read_netlist {path cell} {
 }
 
 proc tmc_wiring::transistor {words card} {
-    set nodes {}
-    set params {}
-    foreach word [lrange $words 1 end] {
-        if {[string first = $word] >= 0} {
-            lassign [split $word =] key value
-            dict set params [string tolower $key] $value
-        } else {
-            lappend nodes $word
-        }
-    }
+    lassign [tmc_netlist::fields $words] nodes params
     set model [lindex $nodes end]
     if {[llength $nodes] != 5 || ![string match -nocase *fet* $model]} {
         error "can't read the transistor card: $card"
