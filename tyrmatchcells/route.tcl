@@ -248,6 +248,37 @@ proc tmc::Join {layer along at from to width} {
     }
 }
 
+# Metal 3 riser at x joining metal 2 tracks of a full-width row, each with a
+# via 2 across the track's height; returns the riser's rectangle
+proc tmc::track_riser {x tracks} {
+    set pad [expr {[tmc::rule via2_size] / 2 + [tmc::rule m3_over_via2]}]
+    set lip [expr {[tmc::rule m3_over_via2] - [tmc::rule m2_over_via2]}]
+    set reach [expr {[tmc::rule via2_size] / 2 + [tmc::rule m2_over_via2_one]}]
+    foreach rect $tracks {
+        lassign $rect x0 y0 x1 y1
+        if {$x - $reach < $x0 - 1e-6 || $x + $reach > $x1 + 1e-6} {
+            error "tmc: via 2 at $x does not fit on the track {$rect}"
+        }
+    }
+    set half [expr {$pad - $lip}]
+    foreach rect $tracks {
+        lassign $rect x0 y0 x1 y1
+        tmc::draw v2 [list [expr {$x - $half}] $y0 [expr {$x + $half}] $y1]
+        tmc::draw met3 [list [expr {$x - $pad}] [expr {$y0 - $lip}] [expr {$x + $pad}] [expr {$y1 + $lip}]]
+    }
+    set y0 [tmc::min {*}[lmap rect $tracks {lindex $rect 1}]]
+    set y1 [tmc::max {*}[lmap rect $tracks {lindex $rect 3}]]
+    tmc::draw met3 [list [expr {$x - $pad}] [expr {$y0 - $lip}] [expr {$x + $pad}] [expr {$y1 + $lip}]]
+}
+
+# Value of a key of an entry of a sizes dict, refusing one that is missing
+proc tmc::size_of {sizes entry key} {
+    if {![dict exists $sizes $entry $key]} {
+        error "the sizes have no $key for $entry"
+    }
+    dict get $sizes $entry $key
+}
+
 # Stretch a terminal rectangle along x to reach x, painting the added part
 proc tmc::reach {layer rect x} {
     lassign $rect x0 y0 x1 y1

@@ -22,11 +22,7 @@ namespace eval bc {
 # Device sizes
 
 proc bc::size {entry key} {
-    global sizes
-    if {![dict exists $sizes $entry $key]} {
-        error "sizes.tcl has no $key for $entry"
-    }
-    dict get $sizes $entry $key
+    tmc::size_of $::sizes $entry $key
 }
 
 # Geometry in micrometres

@@ -9,7 +9,6 @@ set gds_dir [file join $root build gds]
 
 namespace eval cm {
     variable pad [expr {[tmc::rule via2_size] / 2 + [tmc::rule m3_over_via2]}]
-    variable lip [expr {[tmc::rule m3_over_via2] - [tmc::rule m2_over_via2]}]
     variable reach [expr {[tmc::rule via2_size] / 2 + [tmc::rule m2_over_via2_one]}]
     variable pitch [expr {2 * $pad + [tmc::rule m3_space]}]
 }
@@ -17,42 +16,10 @@ namespace eval cm {
 # Device sizes
 
 proc cm::size {entry key} {
-    global sizes
-    if {![dict exists $sizes $entry $key]} {
-        error "sizes.tcl has no $key for $entry"
-    }
-    dict get $sizes $entry $key
+    tmc::size_of $::sizes $entry $key
 }
 
 # Routing
-
-# Via 2 on a track at x with its metal 3 pad; the track must reach past the cut
-proc cm::via2 {x rect} {
-    variable pad
-    variable lip
-    variable reach
-    lassign $rect x0 y0 x1 y1
-    if {$x - $reach < $x0 - 1e-6 || $x + $reach > $x1 + 1e-6} {
-        error "via2 at $x does not fit on the track {$rect}"
-    }
-    set half [expr {$pad - $lip}]
-    tmc::draw v2 [list [expr {$x - $half}] $y0 [expr {$x + $half}] $y1]
-    tmc::draw met3 [list [expr {$x - $pad}] [expr {$y0 - $lip}] \
-        [expr {$x + $pad}] [expr {$y1 + $lip}]]
-}
-
-# Join tracks with one metal 3 riser at x and return the riser's rectangle
-proc cm::riser {x tracks} {
-    variable pad
-    variable lip
-    foreach rect $tracks {
-        cm::via2 $x $rect
-    }
-    set y0 [tmc::min {*}[lmap rect $tracks {lindex $rect 1}]]
-    set y1 [tmc::max {*}[lmap rect $tracks {lindex $rect 3}]]
-    tmc::draw met3 [list [expr {$x - $pad}] [expr {$y0 - $lip}] \
-        [expr {$x + $pad}] [expr {$y1 + $lip}]]
-}
 
 # Start the top cell
 
@@ -157,7 +124,7 @@ foreach {net rows index} {BL {n1 n0 p0 p1} 0 BL0 {n0 p0} 1 BL1 {n1 p1} 2} {
     foreach name [list $net $mirror] sign {-1 1} {
         set x [tmc::on_grid [expr {$sign * ($first_x + $index * $cm::pitch)}]]
         set tracks [lmap row $rows {tmc::term [set $row] $name met2}]
-        dict set risers $name [cm::riser $x $tracks]
+        dict set risers $name [tmc::track_riser $x $tracks]
     }
 }
 
@@ -169,7 +136,7 @@ foreach {net sign rows} {SEL -1 {n1 p0} SEL_B 1 {n0 p1}} {
     set x [expr {$sign * $select_x}]
     set end [expr {$x + $sign * $cm::reach}]
     set tracks [lmap row $rows {tmc::reach met2 [tmc::term [set $row] $net met2] $end}]
-    dict set risers $net [cm::riser $x $tracks]
+    dict set risers $net [tmc::track_riser $x $tracks]
 }
 
 # Label the ports on their risers and the rails on the rings

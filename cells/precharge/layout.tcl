@@ -12,11 +12,7 @@ namespace eval pc {}
 # Device sizes
 
 proc pc::size {entry key} {
-    global sizes
-    if {![dict exists $sizes $entry $key]} {
-        error "sizes.tcl has no $key for $entry"
-    }
-    dict get $sizes $entry $key
+    tmc::size_of $::sizes $entry $key
 }
 
 # Tie a track at x down to the bottom side of a ring with a metal 2 stub and

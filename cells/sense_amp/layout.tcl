@@ -6,11 +6,7 @@ set root [pwd]
 source [file join $root cells sense_amp sizes.tcl]
 
 proc size {entry key} {
-    global sizes
-    if {![dict exists $sizes $entry $key]} {
-        error "sizes.tcl has no $key for $entry"
-    }
-    dict get $sizes $entry $key
+    tmc::size_of $::sizes $entry $key
 }
 
 # Draw a row of one sizes entry

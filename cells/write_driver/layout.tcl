@@ -8,49 +8,16 @@ set layout_dir [file join $root build layout]
 set gds_dir [file join $root build gds]
 
 namespace eval wd {
-    variable pad [expr {[tmc::rule via2_size] / 2 + [tmc::rule m3_over_via2]}]
-    variable lip [expr {[tmc::rule m3_over_via2] - [tmc::rule m2_over_via2]}]
     variable reach [expr {[tmc::rule via2_size] / 2 + [tmc::rule m2_over_via2_one]}]
 }
 
 # Device sizes
 
 proc wd::size {entry key} {
-    global sizes
-    if {![dict exists $sizes $entry $key]} {
-        error "sizes.tcl has no $key for $entry"
-    }
-    dict get $sizes $entry $key
+    tmc::size_of $::sizes $entry $key
 }
 
 # Routing
-
-# Via 2 on a track at x with its metal 3 pad; the track must reach past the cut
-proc wd::via2 {x rect} {
-    variable pad
-    variable lip
-    variable reach
-    lassign $rect x0 y0 x1 y1
-    if {$x - $reach < $x0 - 1e-6 || $x + $reach > $x1 + 1e-6} {
-        error "via2 at $x does not fit on the track {$rect}"
-    }
-    set half [expr {$pad - $lip}]
-    tmc::draw v2 [list [expr {$x - $half}] $y0 [expr {$x + $half}] $y1]
-    tmc::draw met3 [list [expr {$x - $pad}] [expr {$y0 - $lip}] \
-        [expr {$x + $pad}] [expr {$y1 + $lip}]]
-}
-
-# Join two tracks with a metal 3 riser at x
-proc wd::riser {x from to} {
-    variable pad
-    variable lip
-    wd::via2 $x $from
-    wd::via2 $x $to
-    set y0 [tmc::min [lindex $from 1] [lindex $to 1]]
-    set y1 [tmc::max [lindex $from 3] [lindex $to 3]]
-    tmc::draw met3 [list [expr {$x - $pad}] [expr {$y0 - $lip}] \
-        [expr {$x + $pad}] [expr {$y1 + $lip}]]
-}
 
 # Tie a track to the left (-1) or right (1) side of a ring. The track runs on
 # in metal 2 past the via 1 towards the cell edge, as the via's end rule needs.
@@ -131,7 +98,7 @@ foreach {net sign} {MID -1 MIDB 1} {
     } else {
         set x [expr {[tmc::min [lindex $low 2] [lindex $high 2]] - $wd::reach}]
     }
-    wd::riser [tmc::on_grid $x] $low $high
+    tmc::track_riser [tmc::on_grid $x] [list $low $high]
 }
 
 # Label the ports on their tracks and the ring
