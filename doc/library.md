@@ -199,6 +199,11 @@ The routing procedures join placed primitives in the cell you are editing. They 
 | `tmc::runner met3 0.6 [list met1 $left] [list met1 $right]` | Paints a horizontal wire at y between two terminals in the same way |
 | `tmc::reach met1 $bar 5.2` | Stretches a terminal along x to reach x and returns the new rectangle |
 | `tmc::tie $ring [tmc::bar $pair gate VSS 0] left` | Paints a metal 1 strap from a terminal to the side of a ring that it faces |
+| `tmc::track_riser 3.1 [list $low $high]` | Paints a metal 3 riser at x joining metal 2 tracks of full-width rows, with a via 2 across each track's height, and returns the riser |
+| `tmc::bounds [list $input $nlatch] -axis` | Returns the box around placed primitives, made symmetric about x = 0 with `-axis`, for a ring's `-around` |
+| `tmc::ring_margin n` | Returns the margin from a ring's outer box to what it encloses, in um |
+| `tmc::on_grid 1.2345` | Rounds a value in um to the 5 nm grid |
+| `tmc::size_of $sizes input w` | Returns a key of an entry of a sizes dict, refusing one that is missing |
 
 `tmc::shift`, `tmc::place` and `tmc::turn_over` return a new dict, so assign it back to the variable of the primitive before you route to it. After `tmc::turn_over` every rectangle is mirrored about the middle of the box and still has its lower-left corner first, and the box itself stays where it was.
 
