@@ -56,7 +56,7 @@ Every diffusion carries a column of licon with local interconnect, and every gat
 
 ### Compact form
 
-Each net is joined by a metal 1 bar that runs from its first contact to its last. Diffusion bars lie over the strip, on levels counted down from its top, and continue below the strip when the levels over it run out. The top of the first level is 0.08 um above the diffusion. A diffusion column has its mcon at the level of its net's bar and is carried down in local interconnect to a bar below the strip. Gate bars lie above the gate contacts, on levels counted up from the contacts, and each gate contact is carried up in local interconnect to its bar. Every bar is 0.29 um high, the least that lets the pad of a single contact meet the metal 1 area rule, and the levels are 0.43 um apart. Neighbouring gates of one net are joined in poly and share one contact in the middle of the run, also across a break in the diffusion.
+Each net is joined by a metal 1 bar that runs from its first contact to its last. Diffusion bars lie over the strip, on levels counted down from its top, and continue below the strip when the levels over it run out. The top of the first level is 0.08 um above the diffusion. A diffusion column has its mcon at the level of its net's bar and is carried down in local interconnect to a bar below the strip. Gate bars lie above the gate contacts, on levels counted up from the contacts, and each gate contact is carried up in local interconnect to its bar. Every bar is 0.29 um high, the least that lets the pad of a single contact meet the metal 1 area rule, and the levels are 0.43 um apart. Neighbouring gates of one net are joined in poly and share one contact in the middle of the run, also across a break in the diffusion. With `-unit N` a run is cut into units of N gates from its first gate, each with a contact of its own; `tmc::pair` draws with `-unit 2`, so that every two-finger unit keeps its own contact and the layout check's swapped-unit case can move one unit's contacts.
 
 Nets take their levels in the order of `-sdtracks` and `-gatetracks`, which by default is the order in which they first appear. Each bar takes the first level, counted from the strip, on which it keeps the metal 1 space from every bar already there, so nets whose contacts do not overlap share a level. `-sdlevels {NET LEVEL ...}` and `-gatelevels` give a net the lowest level that it may take, as a whole number from 0 to 20. The sense amplifier raises the gate X of its PMOS latch with `-gatelevels {X 2}`, so that the two cross-coupling wires pass each other.
 
