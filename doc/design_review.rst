@@ -116,8 +116,8 @@ part; the part stands in ``signoff/pending`` until it is built.
        bench voided most samples there.
      - Output-fed keepers on the latch nodes. The bench ends the search at the first undecided step and prints
        the bracket.
-     - Row ``offset`` at ss_cold, where every extracted sample gives a figure; the bracket line in the run log of
-       any sample that does not (three samples at ss_hot).
+     - Row ``offset`` at ss_cold and ss_hot, where every extracted sample gives a figure; the bracket line in the run
+       log of any sample that does not.
    * - R13
      - high
      - A charge-limited tail looked cheaper only because its node was still low when the energy window closed.
