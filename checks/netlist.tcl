@@ -2,6 +2,17 @@
 
 namespace eval tmc_netlist {}
 
+# Read a whole file, failing with what it is when it is missing
+proc tmc_netlist::read_text {path what} {
+    if {![file exists $path]} {
+        error "$what $path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Read a netlist with its continuation lines joined to their cards
 proc tmc_netlist::cards {path} {
     set handle [open $path]

@@ -15,19 +15,9 @@ namespace eval tmc_agreement {
     variable benches {offset offset_mv offset_ramp offset_ramp_mv}
 }
 
-proc tmc_agreement::read_text {path what} {
-    if {![file exists $path]} {
-        error "$what $path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Seed that a run deck sets with .option seed=K
 proc tmc_agreement::seed {deck} {
-    set text [tmc_agreement::read_text $deck "run deck"]
+    set text [tmc_netlist::read_text $deck "run deck"]
     set found [regexp -all -inline -line -nocase {^\.option\s+seed\s*=\s*(\S*)} $text]
     if {[llength $found] != 2} {
         error "expected one .option seed line in $deck, found [expr {[llength $found] / 2}]"
@@ -43,7 +33,7 @@ proc tmc_agreement::seed {deck} {
 # A log without the figure is an undecided run, and the error passes on the
 # bench's own line saying why.
 proc tmc_agreement::figure {log name} {
-    set text [tmc_agreement::read_text $log "run log"]
+    set text [tmc_netlist::read_text $log "run log"]
     if {[regexp -line {^Error.*$} $text error_line]} {
         error "ngspice reported an error in $log: $error_line"
     }
@@ -112,7 +102,7 @@ proc tmc_agreement::judge {pairs} {
 # Samples listed as misses in the pending list, as labels "CORNER sample K"
 # A row tyrmatchcells:miss:offset_agreement:CORNER:K names one sample.
 proc tmc_agreement::listed {path} {
-    set text [tmc_agreement::read_text $path "pending list"]
+    set text [tmc_netlist::read_text $path "pending list"]
     set labels {}
     foreach line [split $text \n] {
         if {[regexp {^tyrmatchcells:miss:offset_agreement:(\S+)} $line -> key]} {

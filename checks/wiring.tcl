@@ -11,16 +11,6 @@ namespace eval tmc_wiring {
     variable junctions {}
 }
 
-proc tmc_wiring::slurp {path what} {
-    if {![file exists $path]} {
-        error "$what $path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Split SPICE text into cards
 # Comment lines may sit between a card and its continuation lines, so they
 # are dropped before the continuations are joined.
@@ -45,7 +35,7 @@ proc tmc_wiring::cards {text} {
 
 # Read the node budgets (fF), keyed by lower-case node name
 proc tmc_wiring::budgets {path} {
-    set text [tmc_wiring::slurp $path "budget file"]
+    set text [tmc_netlist::read_text $path "budget file"]
     set table ""
     set budgets {}
     set number 0
@@ -110,7 +100,7 @@ proc tmc_wiring::geometry {word suffix card} {
 # and ps). Any card that is neither a capacitor nor a transistor fails,
 # since its charge could not be counted.
 proc tmc_wiring::read_netlist {path cell} {
-    set cards [tmc_wiring::cards [tmc_wiring::slurp $path "netlist"]]
+    set cards [tmc_wiring::cards [tmc_netlist::read_text $path "netlist"]]
 
     # find the subcircuit
     set start ""
@@ -205,7 +195,7 @@ proc tmc_wiring::model_cards {path model {depth 0}} {
         error "includes nest too deep at $path"
     }
     set found {}
-    foreach card [tmc_wiring::cards [tmc_wiring::slurp $path "model file"]] {
+    foreach card [tmc_wiring::cards [tmc_netlist::read_text $path "model file"]] {
         set words [regexp -all -inline {\S+} $card]
         set keyword [string tolower [lindex $words 0]]
         if {$keyword eq ".model" && [string match -nocase "${model}__model*" [lindex $words 1]]} {
@@ -237,7 +227,7 @@ proc tmc_wiring::junction {folder model} {
     # follow the tt corner file to the device's model file
     set corner [file join $folder corners tt.spice]
     set files {}
-    foreach card [tmc_wiring::cards [tmc_wiring::slurp $corner "corner file"]] {
+    foreach card [tmc_wiring::cards [tmc_netlist::read_text $corner "corner file"]] {
         set words [regexp -all -inline {\S+} $card]
         if {[string equal -nocase [lindex $words 0] .include]} {
             set file [string trim [lindex $words 1] {"'}]
@@ -384,7 +374,7 @@ proc tmc_wiring::judge {nodes budgets} {
 # first word begins with tyrmatchcells:miss:wiring: is garbled and fails.
 proc tmc_wiring::listed {path} {
     set nodes {}
-    foreach line [split [tmc_wiring::slurp $path "pending list"] \n] {
+    foreach line [split [tmc_netlist::read_text $path "pending list"] \n] {
         if {![regexp {^(\S+)} $line -> word]} {
             continue
         }

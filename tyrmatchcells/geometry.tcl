@@ -183,39 +183,42 @@ namespace eval tmc {
     variable list_keys {ring diff gates layers sd_tracks gate_tracks sd_bars gate_bars contacts}
 }
 
-# Apply xcmd to every x coordinate and ycmd to every y coordinate of a result dict
-proc tmc::MapResult {result xcmd ycmd} {
+# Apply a lambda of one rectangle to every rectangle of a result dict
+proc tmc::MapRects {result lambda} {
     variable rect_keys
     variable list_keys
-    set rect {{rect xcmd ycmd} {
-        lassign $rect x0 y0 x1 y1
-        list [{*}$xcmd $x0] [{*}$ycmd $y0] [{*}$xcmd $x1] [{*}$ycmd $y1]
-    }}
-    set items {{items xcmd ycmd rect} {
-        lmap item $items {
-            list [lindex $item 0] [apply $rect [lindex $item 1] $xcmd $ycmd]
-        }
-    }}
     foreach key $rect_keys {
         if {[dict exists $result $key]} {
-            dict set result $key [apply $rect [dict get $result $key] $xcmd $ycmd]
+            dict set result $key [apply $lambda [dict get $result $key]]
         }
-    }
-    if {[dict exists $result origin]} {
-        lassign [dict get $result origin] x y
-        dict set result origin [list [{*}$xcmd $x] [{*}$ycmd $y]]
     }
     foreach key $list_keys {
         if {[dict exists $result $key]} {
-            dict set result $key [apply $items [dict get $result $key] $xcmd $ycmd $rect]
+            dict set result $key [lmap item [dict get $result $key] {
+                list [lindex $item 0] [apply $lambda [lindex $item 1]]
+            }]
         }
     }
     if {[dict exists $result terms]} {
         set terms {}
-        dict for {net list} [dict get $result terms] {
-            dict set terms $net [apply $items $list $xcmd $ycmd $rect]
+        dict for {net items} [dict get $result terms] {
+            dict set terms $net [lmap item $items {list [lindex $item 0] [apply $lambda [lindex $item 1]]}]
         }
         dict set result terms $terms
+    }
+    return $result
+}
+
+# Apply xcmd to every x coordinate and ycmd to every y coordinate of a result dict
+proc tmc::MapResult {result xcmd ycmd} {
+    set arguments [list rect [list xcmd $xcmd] [list ycmd $ycmd]]
+    set result [tmc::MapRects $result [list $arguments {
+        lassign $rect x0 y0 x1 y1
+        list [{*}$xcmd $x0] [{*}$ycmd $y0] [{*}$xcmd $x1] [{*}$ycmd $y1]
+    } ::tmc]]
+    if {[dict exists $result origin]} {
+        lassign [dict get $result origin] x y
+        dict set result origin [list [{*}$xcmd $x] [{*}$ycmd $y]]
     }
     return $result
 }

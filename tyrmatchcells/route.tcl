@@ -7,10 +7,7 @@ namespace eval tmc {
 
 # Paint a rectangle in micrometres into the edit cell
 proc tmc::draw {layer rect} {
-    variable paint_name
-    if {[dict exists $paint_name $layer]} {
-        set layer [dict get $paint_name $layer]
-    }
+    set layer [tmc::PaintName $layer]
     set units [tmc::du_rect [lmap value $rect {tmc::on_grid $value}]]
     tmc::InternalUnits {
         box values {*}$units
@@ -135,31 +132,6 @@ proc tmc::Normalise {result} {
         lassign $rect x0 y0 x1 y1
         list [tmc::min $x0 $x1] [tmc::min $y0 $y1] [tmc::max $x0 $x1] [tmc::max $y0 $y1]
     }}
-}
-
-proc tmc::MapRects {result lambda} {
-    variable rect_keys
-    variable list_keys
-    foreach key $rect_keys {
-        if {[dict exists $result $key]} {
-            dict set result $key [apply $lambda [dict get $result $key]]
-        }
-    }
-    foreach key $list_keys {
-        if {[dict exists $result $key]} {
-            dict set result $key [lmap item [dict get $result $key] {
-                list [lindex $item 0] [apply $lambda [lindex $item 1]]
-            }]
-        }
-    }
-    if {[dict exists $result terms]} {
-        set terms {}
-        dict for {net items} [dict get $result terms] {
-            dict set terms $net [lmap item $items {list [lindex $item 0] [apply $lambda [lindex $item 1]]}]
-        }
-        dict set result terms $terms
-    }
-    return $result
 }
 
 # Box of a via stack centred on a point, large enough for one cut of every
