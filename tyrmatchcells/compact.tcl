@@ -12,8 +12,9 @@ proc tmc::CompactWires {o size strip} {
 
     set result [dict create terms {} sd_bars {} gate_bars {} contacts {}]
     set bars {}
+    set short [expr {[dict get $o -columns] eq "short"}]
     foreach item $sd_items {
-        lappend bars [dict get $item net] [tmc::CompactSdBar $size $item result]
+        lappend bars [dict get $item net] [tmc::CompactSdBar $size $item result $short]
     }
     foreach item $gate_items {
         lappend bars [dict get $item net] [tmc::CompactGateBar $size $item result]
@@ -148,7 +149,7 @@ proc tmc::CompactLevels {items order lowest space} {
 
 # Diffusion bars run down from the top of the strip. A column reaches a bar
 # below its own contact with local interconnect.
-proc tmc::CompactSdBar {size item var} {
+proc tmc::CompactSdBar {size item var short} {
     upvar 1 $var result
     dict with size {}
     set top [expr {$W + $li_past + $bar_past - [dict get $item level] * $level_pitch}]
@@ -157,6 +158,11 @@ proc tmc::CompactSdBar {size item var} {
     foreach x [dict get $item xs] {
         set cx0 [expr {$x - $half_licon}]
         tmc::Rect mcon $cx0 $cut_y0 [expr {$cx0 + $licon}] $cut_y1
+        if {$short} {
+            dict lappend result contacts [list [dict get $item net] \
+                [tmc::ShortColumn $size $cx0 $cut_y0 $cut_y1]]
+            continue
+        }
         if {$cut_y0 < -$li_past} {
             tmc::Rect li $cx0 $cut_y0 [expr {$cx0 + $licon}] [expr {-$li_past}]
         }
@@ -164,6 +170,29 @@ proc tmc::CompactSdBar {size item var} {
             [list $cx0 [tmc::min $cut_y0 -$li_past] [expr {$cx0 + $licon}] [expr {$W + $li_past}]]]
     }
     return [tmc::CompactBar $item [list [dict get $item x0] [expr {$top - $bar}] [dict get $item x1] $top] sd_bars]
+}
+
+# Contact a diffusion column only where its bar's mcon lies: one licon as
+# near the mcon as the diffusion allows, and local interconnect that covers
+# both and meets the area rule. Returns the local interconnect.
+proc tmc::ShortColumn {size cx0 cut_y0 cut_y1} {
+    dict with size {}
+    set contact_type [expr {$type eq "p" ? "pdc" : "ndc"}]
+    set low $contact_inset
+    set high [expr {$W - $contact_inset - $licon}]
+    set lic_y0 [tmc::min [tmc::max $cut_y0 $low] $high]
+    set lic_y1 [expr {$lic_y0 + $licon}]
+    tmc::Rect $contact_type $cx0 $lic_y0 [expr {$cx0 + $licon}] $lic_y1
+    set enclose [expr {$li_past + $contact_inset}]
+    set y0 [tmc::min $cut_y0 [expr {$lic_y0 - $enclose}]]
+    set y1 [tmc::max $cut_y1 [expr {$lic_y1 + $enclose}]]
+    if {$y1 - $y0 < $li_pad} {
+        set grow [expr {$li_pad - ($y1 - $y0)}]
+        set y0 [expr {$y0 - $grow / 2}]
+        set y1 [expr {$y0 + $li_pad}]
+    }
+    tmc::Rect li $cx0 $y0 [expr {$cx0 + $licon}] $y1
+    list $cx0 $y0 [expr {$cx0 + $licon}] $y1
 }
 
 # Gate bars run up from the gate contacts, which reach them with local interconnect

@@ -258,16 +258,16 @@ proc tmc::reach {layer rect x} {
     tmc::draw $layer $rect
 }
 
-# Tie a metal 1 terminal to the side of a ring that it faces (left or right)
-# with a metal 1 strap at the terminal's height
+# Tie a metal 1 terminal to one side of a ring with a metal 1 strap over the
+# terminal's height (left, right) or width (bottom, top). The strap spans the
+# terminal and the ring's side, so the terminal may lie inside or outside.
 proc tmc::tie {ring rect side} {
     set index [dict get {bottom 0 top 1 left 2 right 3} $side]
     lassign [lindex [dict get $ring ring] $index 1] rx0 ry0 rx1 ry1
     lassign $rect x0 y0 x1 y1
-    switch -- $side {
-        left {tmc::draw met1 [list $rx0 $y0 $x1 $y1]}
-        right {tmc::draw met1 [list $x0 $y0 $rx1 $y1]}
-        bottom {tmc::draw met1 [list $x0 $ry0 $x1 $y1]}
-        top {tmc::draw met1 [list $x0 $y0 $x1 $ry1]}
+    if {$side in {left right}} {
+        tmc::draw met1 [list [tmc::min $x0 $rx0] $y0 [tmc::max $x1 $rx1] $y1]
+    } else {
+        tmc::draw met1 [list $x0 [tmc::min $y0 $ry0] $x1 [tmc::max $y1 $ry1]]
     }
 }

@@ -72,20 +72,23 @@ proc tmc::RowOptions {arguments} {
     set o [tmc::Options $arguments {
         -type n -w {} -l {} -pattern {} -gates {} -sd {} -form compact
         -gatetracks {} -sdtracks {} -straps {} -stubs full -alike {} -shields {} -trim {}
-        -pads {} -segments {} -sdlevels {} -gatelevels {} -unit 0 -at {0 0}
+        -pads {} -segments {} -sdlevels {} -gatelevels {} -unit 0 -columns full -at {0 0}
     } {-w -l -pattern -gates -sd} {-gates -sd -gatetracks -sdtracks -straps -alike -shields -trim
         -pads -segments}]
     if {[dict get $o -form] ni {compact full}} {
         error "tmc: -form must be compact or full, got [dict get $o -form]"
     }
+    if {[dict get $o -columns] ni {full short}} {
+        error "tmc: -columns must be full or short, got [dict get $o -columns]"
+    }
     if {[dict get $o -stubs] ni {full own}} {
         error "tmc: -stubs must be full or own, got [dict get $o -stubs]"
     }
     set full_only {-straps -shields -trim}
-    set compact_only {-pads -segments -sdlevels -gatelevels -unit}
+    set compact_only {-pads -segments -sdlevels -gatelevels -unit -columns}
     set other [expr {[dict get $o -form] eq "compact" ? $full_only : $compact_only}]
     foreach option $other {
-        if {[dict get $o $option] ni {{} 0}} {
+        if {[dict get $o $option] ni {{} 0} && !($option eq "-columns" && [dict get $o $option] eq "full")} {
             error "tmc: $option does not apply to the [dict get $o -form] form"
         }
     }
@@ -283,8 +286,14 @@ proc tmc::RowStrip {o size} {
         set x [expr {$x1 + [tmc::r diff_space]}]
     }
 
-    # Contact every diffusion
-    foreach item $columns {
+    # Contact every diffusion over its whole width, unless the compact form
+    # contacts each column only at its bar
+    if {[dict get $o -columns] eq "short"} {
+        set columns_drawn {}
+    } else {
+        set columns_drawn $columns
+    }
+    foreach item $columns_drawn {
         set cx0 [expr {[lindex $item 1] - $half_licon}]
         set cx1 [expr {$cx0 + $licon}]
         tmc::Rect $contact_type $cx0 $contact_inset $cx1 [expr {$W - $contact_inset}]
@@ -321,7 +330,7 @@ proc tmc::pair {name args} {
     set o [tmc::Options $args {
         -type n -w {} -l {} -gates {} -drains {} -source {} -off {} -split 0 -form compact
         -gatetracks {} -sdtracks {} -straps {} -stubs full -alike {} -shields {} -trim {}
-        -pads {} -segments {} -sdlevels {} -gatelevels {} -at {0 0}
+        -pads {} -segments {} -sdlevels {} -gatelevels {} -columns full -at {0 0}
     } {-w -l -gates -drains -source -off} {-gates -drains -source -off -gatetracks -sdtracks
         -straps -alike -shields -trim -pads -segments}]
     lassign [dict get $o -gates] gate_a gate_b

@@ -11,7 +11,7 @@ proc size {entry key} {
 
 # Draw a row of one sizes entry
 proc device {name entry args} {
-    tmc::row $name -type [size $entry type] -w [size $entry w] -l [size $entry l] {*}$args
+    tmc::row $name -type [size $entry type] -w [size $entry w] -l [size $entry l] -columns short {*}$args
 }
 
 proc fingers {entry count} {
@@ -36,9 +36,9 @@ set gap 0.3
 # Q carry the same diffusions and dummies.
 puts "layout: drawing the rows"
 set input [tmc::pair sa_input -type n -w [size input w] -l [size input l] -gates {BL BLB} \
-    -drains {P Q} -source TAIL -off VSS]
+    -drains {P Q} -source TAIL -off VSS -columns short]
 set nlatch [tmc::pair sa_nlatch -type n -w [size nlatch w] -l [size nlatch l] -gates {XB X} \
-    -drains {X XB} -source {P Q} -off VSS -split 2 -sdtracks {XB X P Q}]
+    -drains {X XB} -source {P Q} -off VSS -split 2 -sdtracks {XB X P Q} -columns short]
 set footer [device sa_footer footer -pattern FF -gates {F SAE} -sd {VSS TAIL VSS} -sdtracks {TAIL VSS}]
 set inv_x [device sa_inv_n_x inverter_n -pattern I -gates {I X} -sd {VSS OUT}]
 set inv_xb [device sa_inv_n_xb inverter_n -pattern I -gates {I XB} -sd {OUTB VSS}]
@@ -64,13 +64,10 @@ puts "layout: placing the rows"
 set footer [tmc::place $footer 0 0]
 set input [tmc::place $input 0 [expr {[lindex [dict get $footer bbox] 3] + $gap}]]
 lassign [dict get $input bbox] - y - top
-set side [expr {[tmc::span_x [dict get $input bbox]] / 2 + 0.4}]
-set inv_x [tmc::place $inv_x [expr {-$side - [tmc::span_x [dict get $inv_x bbox]] / 2}] $y]
-set inv_xb [tmc::place $inv_xb [expr {$side + [tmc::span_x [dict get $inv_xb bbox]] / 2}] $y]
 set nlatch [tmc::place $nlatch 0 [expr {$top + $gap}]]
 
 # Close the p-tap ring around them, symmetric about the axis
-set pring [tmc::guard_ring sa_pring -type p -around [tmc::bounds [list $footer $inv_x $inv_xb $input $nlatch] -axis] \
+set pring [tmc::guard_ring sa_pring -type p -around [tmc::bounds [list $footer $input $nlatch] -axis] \
     -net VSS]
 
 # Place the PMOS tiers above it in an n-tap ring
@@ -84,11 +81,21 @@ set buf_xb [tmc::place $buf_xb [expr {$side + [tmc::span_x [dict get $buf_xb bbo
 set nring [tmc::guard_ring sa_nring -type n -around [tmc::bounds [list $strip $keepers $buf_x $buf_xb] -axis] \
     -net VDD]
 
+# Place the NMOS output inverters outside the n-well beside the PMOS ones, with
+# their gate bars at the height of the PMOS inverters' gate bars
+set side [expr {[lindex [dict get $nring bbox] 2] + [tmc::rule ndiff_nwell_space]}]
+foreach var {inv_x inv_xb} sign {-1 1} row_p [list $buf_x $buf_xb] net {X XB} {
+    set row [set $var]
+    set row [tmc::place $row [expr {$sign * ($side + [tmc::span_x [dict get $row bbox]] / 2)}] $tier]
+    set dy [expr {[lindex [tmc::centre [tmc::bar $row_p gate $net]] 1] - [lindex [tmc::centre [tmc::bar $row gate $net]] 1]}]
+    set $var [tmc::shift $row 0 $dy]
+}
+
 # Tie the rails to the rings
 puts "layout: routing"
 tmc::tie $pring [tmc::bar $footer sd VSS] bottom
-tmc::tie $pring [tmc::bar $inv_x sd VSS] left
-tmc::tie $pring [tmc::bar $inv_xb sd VSS] right
+tmc::tie $pring [tmc::bar $inv_x sd VSS] top
+tmc::tie $pring [tmc::bar $inv_xb sd VSS] top
 foreach row [list $input $nlatch] {
     tmc::tie $pring [tmc::bar $row gate VSS 0] left
     tmc::tie $pring [tmc::bar $row gate VSS end] right
@@ -137,8 +144,8 @@ foreach {net sign side row_n row_p} [list X -1 sd $inv_x $buf_x XB 1 gate $inv_x
     foreach bar [list [tmc::bar $strip sd $net] [tmc::reach met1 [tmc::bar $keepers sd $net] $x]] {
         tmc::via $x [lindex [tmc::centre $bar] 1] met1 met2
     }
-    set x [expr {$sign * $x_down}]
-    tmc::riser met2 $x [list met1 $across] [list met1 [tmc::reach met1 [tmc::bar $row_n gate $net] $x]]
+    lassign [tmc::centre [tmc::bar $row_p gate $net]] - y
+    tmc::runner met2 $y [list met1 [tmc::bar $row_p gate $net]] [list met1 [tmc::bar $row_n gate $net]]
 }
 
 # Cross-couple the PMOS latch in the strip on metal 2

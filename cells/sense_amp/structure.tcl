@@ -17,5 +17,5 @@ row sa_inv_p_x -pattern I -gates {I X} -sd {VDD OUT}
 row sa_inv_p_xb -pattern I -gates {I XB} -sd {OUTB VDD}
 
 # Rings
-ring sa_pring -tap ptap -net VSS -encloses {sa_footer sa_inv_n_x sa_inv_n_xb sa_input sa_nlatch}
+ring sa_pring -tap ptap -net VSS -encloses {sa_footer sa_input sa_nlatch}
 ring sa_nring -tap ntap -net VDD -encloses {sa_strip sa_keepers sa_inv_p_x sa_inv_p_xb}

@@ -989,6 +989,52 @@ draws "-gatelevels {G 20} draws" cmp_top_level {
     tmc::row cmp_top_level -type n -w 0.6 -l 0.15 -pattern A -gates {A G} -sd {S D} -gatelevels {G 20} -at {0 40}
 }
 
+puts "test: short contact columns"
+# Pairs of a diffusion bar and the local interconnect of another net's column
+# that overlap
+proc column_crossings {result} {
+    set top [lindex [dict get $result diff] 0 1 3]
+    set found {}
+    foreach bar [dict get $result sd_bars] {
+        lassign $bar net rect
+        lassign $rect bx0 by0 bx1 by1
+        foreach contact [dict get $result contacts] {
+            lassign $contact other crect
+            lassign $crect cx0 cy0 cx1 cy1
+            if {$cy0 >= $top - 1e-6} {
+                continue
+            }
+            if {$other ne $net && $cx0 < $bx1 && $bx0 < $cx1 && $cy0 < $by1 && $by0 < $cy1} {
+                lappend found $net/$other
+            }
+        }
+    }
+    return $found
+}
+set options {-type n -w 0.84 -l 0.15 -pattern ABAB -gates {A G B H} -sd {S D S D S}}
+set full_columns [tmc::row cmp_full_columns {*}$options -at {0 60}]
+set short_columns [tmc::row cmp_short_columns {*}$options -columns short -at {0 65}]
+check "with full columns a bar crosses the column of another net" \
+    [expr {[column_crossings $full_columns] ne ""}] [column_crossings $full_columns]
+check "with -columns short no diffusion bar crosses the column of another net" \
+    [expr {[column_crossings $short_columns] eq ""}] [column_crossings $short_columns]
+set counts [lmap net {S D} {llength [side_contacts $short_columns $net sd]}]
+check "-columns short keeps one contact on each of the 3 S and 2 D diffusions" \
+    [expr {$counts eq {3 2}}] $counts
+set faults {}
+foreach item [lsearch -all -inline -regexp -index 0 [dict get $short_columns contacts] {^[SD]$}] {
+    lassign $item net rect
+    set bar [tmc::bar $short_columns sd $net]
+    if {[lindex $rect 1] >= [lindex $bar 3] || [lindex $rect 3] <= [lindex $bar 1]} {
+        lappend faults $net
+    }
+}
+check "each short column reaches its own bar" [expr {$faults eq ""}] $faults
+lassign [tmc::bar $full_columns sd D] fx0 fy0 fx1 fy1
+set moved [list $fx0 [expr {$fy0 + 5}] $fx1 [expr {$fy1 + 5}]]
+check "-columns short keeps the bars of the full columns" [same_rect [tmc::bar $short_columns sd D] $moved] \
+    "(short [tmc::bar $short_columns sd D], full moved $moved)"
+
 puts "test: compact refusals"
 set row_options {-type n -w 0.6 -l 0.15 -pattern A -gates {A G} -sd {S D}}
 refuses "row of -form half is refused" "*-form must be compact or full, got half*" {
@@ -1005,7 +1051,10 @@ foreach {option value} {-straps S -shields S -trim S} {
 refuses "-stubs own in the compact form is refused" "*-stubs does not apply to the compact form*" {
     tmc::row bad_option {*}$row_options -stubs own
 }
-foreach {option value} {-pads S -segments S -sdlevels {S 1} -gatelevels {G 1}} {
+refuses "-columns half is refused" "*-columns must be full or short, got half*" {
+    tmc::row bad_option {*}$row_options -columns half
+}
+foreach {option value} {-pads S -segments S -sdlevels {S 1} -gatelevels {G 1} -columns short} {
     refuses "$option in the full form is refused" "*$option does not apply to the full form*" {
         tmc::row bad_option {*}$row_options -form full $option $value
     }
@@ -1159,6 +1208,14 @@ lassign [lindex [dict get $tie_ring ring] 1 1] - - - ry1
 set strap [tmc::tie $tie_ring {55 6 55.29 6.29} top]
 check "a tie to the top side runs from the terminal to the ring's outer edge" \
     [same_rect $strap [list 55.000 6.000 55.290 $ry1]] $strap
+lassign [lindex [dict get $tie_ring ring] 1 1] - ry0
+set strap [tmc::tie $tie_ring {55 12 55.29 12.29} top]
+check "a tie from above the ring to its top side runs from the side's inner edge to the terminal" \
+    [same_rect $strap [list 55.000 $ry0 55.290 12.290]] $strap
+lassign [lindex [dict get $tie_ring ring] 2 1] - - rx1
+set strap [tmc::tie $tie_ring {47 4 47.29 4.29} left]
+check "a tie from the left of the ring to its left side runs from the terminal to the side's inner edge" \
+    [same_rect $strap [list 47.000 4.000 $rx1 4.290]] $strap
 refuses_paint "a tie to a side named middle is refused" "*middle*" {
     tmc::tie $tie_ring {53 4 53.29 4.29} middle
 }

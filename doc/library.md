@@ -58,6 +58,8 @@ Every diffusion carries a column of licon with local interconnect, and every gat
 
 Each net is joined by a metal 1 bar that runs from its first contact to its last. Diffusion bars lie over the strip, on levels counted down from its top, and continue below the strip when the levels over it run out. The top of the first level is 0.08 um above the diffusion. A diffusion column has its mcon at the level of its net's bar and is carried down in local interconnect to a bar below the strip. Gate bars lie above the gate contacts, on levels counted up from the contacts, and each gate contact is carried up in local interconnect to its bar. Every bar is 0.29 um high, the least that lets the pad of a single contact meet the metal 1 area rule, and the levels are 0.43 um apart. Neighbouring gates of one net are joined in poly and share one contact in the middle of the run, also across a break in the diffusion. With `-unit N` a run is cut into units of N gates from its first gate, each with a contact of its own; `tmc::pair` draws with `-unit 2`, so that every two-finger unit keeps its own contact and the layout check's swapped-unit case can move one unit's contacts.
 
+With `-columns short`, a diffusion is contacted only where its bar's mcon lies: one licon as near the mcon as the diffusion allows, and local interconnect just long enough to cover both and meet the area rule. A bar then crosses the diffusion of other nets but not their local interconnect. In the sense amplifier it took the NMOS latch row, extracted alone with its ring, from 6.72 to 5.90 fF, and the whole cell from 30.8 to 28.7 fF (`signoff extract`, `checks/wiring.tcl`, 2026-12-25). Each diffusion then has one licon instead of a column of them, so its contact resistance is higher; the extraction here takes no resistance, so that cost is not in those figures. `-columns full` is the default, and `-columns` is refused in the full form.
+
 Nets take their levels in the order of `-sdtracks` and `-gatetracks`, which by default is the order in which they first appear. Each bar takes the first level, counted from the strip, on which it keeps the metal 1 space from every bar already there, so nets whose contacts do not overlap share a level. `-sdlevels {NET LEVEL ...}` and `-gatelevels` give a net the lowest level that it may take, as a whole number from 0 to 20. The sense amplifier raises the gate X of its PMOS latch with `-gatelevels {X 2}`, so that the two cross-coupling wires pass each other.
 
 Three options group the contacts into bars in other ways:
@@ -198,7 +200,7 @@ The routing procedures join placed primitives in the cell you are editing. They 
 | `tmc::riser met2 4.6 [list met1 $drain] [list met1 $gate]` | Paints a vertical wire at x between two terminals, with a via stack onto each terminal on a lower layer |
 | `tmc::runner met3 0.6 [list met1 $left] [list met1 $right]` | Paints a horizontal wire at y between two terminals in the same way |
 | `tmc::reach met1 $bar 5.2` | Stretches a terminal along x to reach x and returns the new rectangle |
-| `tmc::tie $ring [tmc::bar $pair gate VSS 0] left` | Paints a metal 1 strap from a terminal to the side of a ring that it faces |
+| `tmc::tie $ring [tmc::bar $pair gate VSS 0] left` | Paints a metal 1 strap from a terminal, inside or outside the ring, to one side of the ring |
 | `tmc::track_riser 3.1 [list $low $high]` | Paints a metal 3 riser at x joining metal 2 tracks of full-width rows, with a via 2 across each track's height, and returns the riser |
 | `tmc::bounds [list $input $nlatch] -axis` | Returns the box around placed primitives, made symmetric about x = 0 with `-axis`, for a ring's `-around` |
 | `tmc::ring_margin n` | Returns the margin from a ring's outer box to what it encloses, in um |
@@ -209,7 +211,7 @@ The routing procedures join placed primitives in the cell you are editing. They 
 
 `tmc::bar` and `tmc::term` refuse a bar or terminal that the dict does not hold. A riser must lie within the x range of both of its terminals, a runner within the y range of both, and a line along one axis, or the wire is refused. Each via stack of a riser stands at the middle height of its terminal, and that of a runner at the middle of its terminal along x. The box of a stack from `tmc::via` is the smallest that holds one cut of every via between the two layers, and it lies along x. A last argument of 1 stands it upright for a vertical wire, and a riser or runner does so itself on a terminal that is taller than it is wide.
 
-`tmc::tie` takes the side as `left`, `right`, `bottom` or `top`. The strap runs at the height of the terminal to a side ring, or over its width to the bottom or top ring, and crosses anything in between. Tie a pad only where no metal 1 of another net lies between it and the ring, as on the end dummies of a pair and, going up, on the inner dummies of a split pair.
+`tmc::tie` takes the side as `left`, `right`, `bottom` or `top`. The strap runs at the height of the terminal to a side ring, or over its width to the bottom or top ring, and crosses anything in between. It spans the terminal and the side, so a terminal outside the ring can be tied too, as the sense amplifier ties its NMOS output inverters above the p-tap ring down to the ring's top side. Tie a pad only where no metal 1 of another net lies between it and the ring, as on the end dummies of a pair and, going up, on the inner dummies of a split pair.
 
 ## Placing cells together
 
