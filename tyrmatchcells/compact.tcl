@@ -3,12 +3,57 @@
 namespace eval tmc {}
 
 proc tmc::CompactWires {o size strip} {
-    set sd_items [tmc::CompactItems $o $size [dict get $strip columns]]
-    set gate_items [tmc::CompactItems $o $size \
-        [tmc::CompactGroups $size [dict get $strip stubs] [dict get $o -unit]]]
+    set join [dict get $o -join]
+    set below [dict get $o -below]
+    set sd_columns {}
+    set joined {}
+    foreach column [dict get $strip columns] {
+        if {[lindex $column 0] in $join} {
+            dict lappend joined [lindex $column 0] [lindex $column 1]
+        } else {
+            lappend sd_columns $column
+        }
+    }
+    set sd_items [tmc::CompactItems $o $size $sd_columns]
     set space [dict get $size space]
     set sd_items [tmc::CompactLevels $sd_items [dict get $o -sdtracks] [dict get $o -sdlevels] $space]
-    set gate_items [tmc::CompactLevels $gate_items [dict get $o -gatetracks] [dict get $o -gatelevels] $space]
+    if {$below ne ""} {
+        foreach item $sd_items {
+            if {[tmc::CompactSdTop $size $item] - [dict get $size bar] < 0} {
+                error "tmc: -below needs every diffusion bar over the strip, and [dict get $item net] falls below it"
+            }
+        }
+    }
+
+    # Gate items above the strip, and below it for the nets in -below. A
+    # joined net's diffusion columns join its gate bar.
+    set groups [tmc::CompactGroups $size [dict get $strip stubs] [dict get $o -unit] $below]
+    tmc::CompactJoinSpace $size $groups $joined $below
+    set gate_items {}
+    foreach side {0 1} {
+        set side_groups [lmap group $groups {
+            if {([lindex $group 0] in $below) != $side} continue
+            set group
+        }]
+        if {$side_groups eq ""} {
+            continue
+        }
+        set items [tmc::CompactItems $o $size $side_groups]
+        set items [lmap item $items {
+            set net [dict get $item net]
+            dict set item below $side
+            dict set item columns {}
+            if {[dict exists $joined $net]} {
+                set columns [dict get $joined $net]
+                dict set item columns $columns
+                set reach [expr {[dict get $size half_licon] + [dict get $size bar_past]}]
+                dict set item x0 [tmc::min [dict get $item x0] [expr {[tmc::min {*}$columns] - $reach}]]
+                dict set item x1 [tmc::max [dict get $item x1] [expr {[tmc::max {*}$columns] + $reach}]]
+            }
+            set item
+        }]
+        lappend gate_items {*}[tmc::CompactLevels $items [dict get $o -gatetracks] [dict get $o -gatelevels] $space]
+    }
 
     set result [dict create terms {} sd_bars {} gate_bars {} contacts {}]
     set bars {}
@@ -17,7 +62,7 @@ proc tmc::CompactWires {o size strip} {
         lappend bars [dict get $item net] [tmc::CompactSdBar $size $item result $short]
     }
     foreach item $gate_items {
-        lappend bars [dict get $item net] [tmc::CompactGateBar $size $item result]
+        lappend bars [dict get $item net] [tmc::CompactGateBar $size $item result $short]
     }
 
     # Label every bar, since the bars of one net need not meet in the row.
@@ -30,11 +75,32 @@ proc tmc::CompactWires {o size strip} {
     return $result
 }
 
+# Refuse a joined column that passes a gate contact of another net on its
+# side of the strip closer than the local interconnect space
+proc tmc::CompactJoinSpace {size groups joined below} {
+    set least [expr {[dict get $size licon] + [tmc::r li_space]}]
+    dict for {net columns} $joined {
+        set side [expr {$net in $below}]
+        foreach group $groups {
+            lassign $group other centre
+            if {$other eq $net || ($other in $below) != $side} {
+                continue
+            }
+            foreach x $columns {
+                if {abs($x - $centre) < $least} {
+                    error "tmc: -join takes the diffusion of $net at x = [tmc::um $x] um past the gate\
+                        contact of $other at x = [tmc::um $centre] um, closer than the local interconnect space"
+                }
+            }
+        }
+    }
+}
+
 # Join runs of neighbouring gates on one net in poly, with one contact in the
 # middle of each run. A run may cross a diffusion break. With a unit of N
 # gates, a run is cut into units of N from its first gate, so that each unit
 # keeps a contact of its own.
-proc tmc::CompactGroups {size stubs unit} {
+proc tmc::CompactGroups {size stubs unit {below {}}} {
     dict with size {}
     set runs {}
     set run {}
@@ -55,7 +121,8 @@ proc tmc::CompactGroups {size stubs unit} {
         set first [lindex $run 0 1]
         set last [lindex $run end 1]
         set centre [expr {($first + $last) / 2}]
-        tmc::GateContact $size $centre [expr {$first - $pad / 2}] [expr {$last - $pad / 2 + $pad}]
+        tmc::GateContact $size $centre [expr {$first - $pad / 2}] [expr {$last - $pad / 2 + $pad}] \
+            [expr {[lindex $run 0 0] in $below}]
         lappend groups [list [lindex $run 0 0] $centre [lindex $run 0 2]]
     }
     return $groups
@@ -149,10 +216,15 @@ proc tmc::CompactLevels {items order lowest space} {
 
 # Diffusion bars run down from the top of the strip. A column reaches a bar
 # below its own contact with local interconnect.
+proc tmc::CompactSdTop {size item} {
+    dict with size {}
+    expr {$W + $li_past + $bar_past - [dict get $item level] * $level_pitch}
+}
+
 proc tmc::CompactSdBar {size item var short} {
     upvar 1 $var result
     dict with size {}
-    set top [expr {$W + $li_past + $bar_past - [dict get $item level] * $level_pitch}]
+    set top [tmc::CompactSdTop $size $item]
     set cut_y1 [expr {$top - $bar_past}]
     set cut_y0 [expr {$cut_y1 - $licon}]
     foreach x [dict get $item xs] {
@@ -195,21 +267,44 @@ proc tmc::ShortColumn {size cx0 cut_y0 cut_y1} {
     list $cx0 $y0 [expr {$cx0 + $licon}] $y1
 }
 
-# Gate bars run up from the gate contacts, which reach them with local interconnect
-proc tmc::CompactGateBar {size item var} {
+# Gate bars run up from the gate contacts, which reach them with local
+# interconnect. A bar of a net in -below is drawn the same way and mirrored
+# below the strip. The diffusion columns of a joined net reach its gate bar in
+# local interconnect from the edge of the strip that faces the bar.
+proc tmc::CompactGateBar {size item var short} {
     upvar 1 $var result
     dict with size {}
+    set side [dict get $item below]
+    set net [dict get $item net]
     set cut_y0 [expr {$contact_y + [dict get $item level] * $level_pitch}]
     set cut_y1 [expr {$cut_y0 + $licon}]
     foreach x [dict get $item xs] {
         set cx0 [expr {$x - $half_licon}]
-        tmc::Rect mcon $cx0 $cut_y0 [expr {$cx0 + $licon}] $cut_y1
+        tmc::Rect mcon {*}[tmc::RowSide $size [list $cx0 $cut_y0 [expr {$cx0 + $licon}] $cut_y1] $side]
         set li_top [tmc::max $cut_y1 [expr {$li_pad_y0 + $li_pad}]]
-        tmc::Rect li $cx0 $li_pad_y0 [expr {$cx0 + $licon}] $li_top
-        dict lappend result contacts [list [dict get $item net] [list $cx0 $li_pad_y0 [expr {$cx0 + $licon}] $li_top]]
+        set li [tmc::RowSide $size [list $cx0 $li_pad_y0 [expr {$cx0 + $licon}] $li_top] $side]
+        tmc::Rect li {*}$li
+        dict lappend result contacts [list $net $li]
+    }
+    set contact_type [expr {$type eq "p" ? "pdc" : "ndc"}]
+    foreach x [dict get $item columns] {
+        set cx0 [expr {$x - $half_licon}]
+        tmc::Rect mcon {*}[tmc::RowSide $size [list $cx0 $cut_y0 [expr {$cx0 + $licon}] $cut_y1] $side]
+        if {$short} {
+            set lic_y1 [expr {$W - $contact_inset}]
+            set lic_y0 [expr {$lic_y1 - $licon}]
+            tmc::Rect $contact_type {*}[tmc::RowSide $size [list $cx0 $lic_y0 [expr {$cx0 + $licon}] $lic_y1] $side]
+            set li_y0 [expr {$lic_y0 - $li_past - $contact_inset}]
+        } else {
+            set li_y0 [expr {$W + $li_past - $licon}]
+        }
+        set li [tmc::RowSide $size [list $cx0 $li_y0 [expr {$cx0 + $licon}] $cut_y1] $side]
+        tmc::Rect li {*}$li
+        dict lappend result contacts [list $net $li]
     }
     set y0 [expr {$cut_y0 - $bar_past}]
-    return [tmc::CompactBar $item [list [dict get $item x0] $y0 [dict get $item x1] [expr {$y0 + $bar}]] gate_bars]
+    set rect [tmc::RowSide $size [list [dict get $item x0] $y0 [dict get $item x1] [expr {$y0 + $bar}]] $side]
+    return [tmc::CompactBar $item $rect gate_bars]
 }
 
 # Paint a bar and list it as a terminal of its net

@@ -72,9 +72,10 @@ proc tmc::RowOptions {arguments} {
     set o [tmc::Options $arguments {
         -type n -w {} -l {} -pattern {} -gates {} -sd {} -form compact
         -gatetracks {} -sdtracks {} -straps {} -stubs full -alike {} -shields {} -trim {}
-        -pads {} -segments {} -sdlevels {} -gatelevels {} -unit 0 -columns full -at {0 0}
+        -pads {} -segments {} -sdlevels {} -gatelevels {} -unit 0 -columns full -below {} -join {}
+        -at {0 0}
     } {-w -l -pattern -gates -sd} {-gates -sd -gatetracks -sdtracks -straps -alike -shields -trim
-        -pads -segments}]
+        -pads -segments -below -join}]
     if {[dict get $o -form] ni {compact full}} {
         error "tmc: -form must be compact or full, got [dict get $o -form]"
     }
@@ -85,7 +86,7 @@ proc tmc::RowOptions {arguments} {
         error "tmc: -stubs must be full or own, got [dict get $o -stubs]"
     }
     set full_only {-straps -shields -trim}
-    set compact_only {-pads -segments -sdlevels -gatelevels -unit -columns}
+    set compact_only {-pads -segments -sdlevels -gatelevels -unit -columns -below -join}
     set other [expr {[dict get $o -form] eq "compact" ? $full_only : $compact_only}]
     foreach option $other {
         if {[dict get $o $option] ni {{} 0} && !($option eq "-columns" && [dict get $o $option] eq "full")} {
@@ -137,6 +138,19 @@ proc tmc::RowOptions {arguments} {
             }
         }
     }
+    foreach net [dict get $o -below] {
+        if {$net ni $gate_list} {
+            error "tmc: -below names $net, which is on no gate"
+        }
+    }
+    foreach net [dict get $o -join] {
+        if {$net ni $gate_list || $net ni $sd_nets} {
+            error "tmc: -join names $net, which is not on both a gate and a diffusion"
+        }
+        if {$net in [dict get $o -pads] || $net in [dict get $o -segments]} {
+            error "tmc: -join names $net, which -pads or -segments also names"
+        }
+    }
     foreach option {-alike -shields -straps -trim -pads -segments -sdlevels -gatelevels} {
         set nets [concat {*}[dict get $o $option]]
         if {$option in {-sdlevels -gatelevels}} {
@@ -160,7 +174,7 @@ proc tmc::RowOptions {arguments} {
     }
     foreach {used tracks what} [list $gate_list $gate_tracks gate $sd_nets $sd_tracks diffusion] {
         foreach net [tmc::Unique $used] {
-            if {$net ni $tracks} {
+            if {$net ni $tracks && !($what eq "diffusion" && $net in [dict get $o -join])} {
                 error "tmc: $what net $net has no track in {$tracks}"
             }
         }
@@ -265,8 +279,13 @@ proc tmc::RowStrip {o size} {
             lappend gates [list $letter [list $gx 0 [expr {$gx + $L}] $W]]
             incr gate_index
             tmc::Rect $fet_type $gx 0 [expr {$gx + $L}] $W
-            tmc::Rect poly $gx -[tmc::r poly_past_diff] [expr {$gx + $L}] 0
-            tmc::Rect poly $gx $W [expr {$gx + $L}] $contact_y
+            if {[lindex $gate_list $gate_index-1] in [dict get $o -below]} {
+                tmc::Rect poly $gx [expr {$W - $contact_y}] [expr {$gx + $L}] 0
+                tmc::Rect poly $gx $W [expr {$gx + $L}] [expr {$W + [tmc::r poly_past_diff]}]
+            } else {
+                tmc::Rect poly $gx -[tmc::r poly_past_diff] [expr {$gx + $L}] 0
+                tmc::Rect poly $gx $W [expr {$gx + $L}] $contact_y
+            }
         }
 
         # Find the contact column of every diffusion of the piece
@@ -316,13 +335,27 @@ proc tmc::RowWell {size x1} {
 
 # Poly contact with its pad of local interconnect at x, and the poly pad from
 # x0 to x1 under it
-proc tmc::GateContact {size x x0 x1} {
+proc tmc::GateContact {size x x0 x1 {below 0}} {
     dict with size {}
-    tmc::Rect poly $x0 [expr {$contact_y - [tmc::r poly_over_licon_one]}] \
-        $x1 [expr {$contact_y + $licon + [tmc::r poly_over_licon_one]}]
     set cx0 [expr {$x - $half_licon}]
-    tmc::Rect pc $cx0 $contact_y [expr {$cx0 + $licon}] [expr {$contact_y + $licon}]
-    tmc::Rect li $cx0 $li_pad_y0 [expr {$cx0 + $licon}] [expr {$li_pad_y0 + $li_pad}]
+    foreach {layer rect} [list \
+        poly [list $x0 [expr {$contact_y - [tmc::r poly_over_licon_one]}] \
+            $x1 [expr {$contact_y + $licon + [tmc::r poly_over_licon_one]}]] \
+        pc [list $cx0 $contact_y [expr {$cx0 + $licon}] [expr {$contact_y + $licon}]] \
+        li [list $cx0 $li_pad_y0 [expr {$cx0 + $licon}] [expr {$li_pad_y0 + $li_pad}]]] {
+        tmc::Rect $layer {*}[tmc::RowSide $size $rect $below]
+    }
+}
+
+# A rectangle drawn above the strip, or mirrored below it about the strip's
+# middle when below is 1
+proc tmc::RowSide {size rect below} {
+    if {!$below} {
+        return $rect
+    }
+    set W [dict get $size W]
+    lassign $rect x0 y0 x1 y1
+    list $x0 [expr {$W - $y1}] $x1 [expr {$W - $y0}]
 }
 
 # Common-centroid pair of two-finger units, D AA BBBB AA D
@@ -330,9 +363,9 @@ proc tmc::pair {name args} {
     set o [tmc::Options $args {
         -type n -w {} -l {} -gates {} -drains {} -source {} -off {} -split 0 -form compact
         -gatetracks {} -sdtracks {} -straps {} -stubs full -alike {} -shields {} -trim {}
-        -pads {} -segments {} -sdlevels {} -gatelevels {} -columns full -at {0 0}
+        -pads {} -segments {} -sdlevels {} -gatelevels {} -columns full -below {} -join {} -at {0 0}
     } {-w -l -gates -drains -source -off} {-gates -drains -source -off -gatetracks -sdtracks
-        -straps -alike -shields -trim -pads -segments}]
+        -straps -alike -shields -trim -pads -segments -below -join}]
     lassign [dict get $o -gates] gate_a gate_b
     lassign [dict get $o -drains] drain_a drain_b
     set source [dict get $o -source]

@@ -38,7 +38,7 @@ puts "layout: drawing the rows"
 set input [tmc::pair sa_input -type n -w [size input w] -l [size input l] -gates {BL BLB} \
     -drains {P Q} -source TAIL -off VSS -columns short]
 set nlatch [tmc::pair sa_nlatch -type n -w [size nlatch w] -l [size nlatch l] -gates {XB X} \
-    -drains {X XB} -source {P Q} -off VSS -split 2 -sdtracks {XB X P Q} -columns short]
+    -drains {X XB} -source {P Q} -off VSS -split 2 -sdtracks {P Q} -columns short -below XB -join {X XB}]
 set footer [device sa_footer footer -pattern FF -gates {F SAE} -sd {VSS TAIL VSS} -sdtracks {TAIL VSS}]
 set inv_x [device sa_inv_n_x inverter_n -pattern I -gates {I X} -sd {VSS OUT}]
 set inv_xb [device sa_inv_n_xb inverter_n -pattern I -gates {I XB} -sd {OUTB VSS}]
@@ -56,8 +56,8 @@ foreach entry {reset equaliser} {
 set strip [device sa_strip platch -pattern RAEBS -gates {R SAE A XB E SAE B X S SAE} \
     -sd {X VDD X XB VDD XB} -sdtracks {X XB VDD} -gatetracks {XB SAE X} -gatelevels {X 2}]
 set keepers [device sa_keepers keeper -pattern KL -gates {K OUT L OUTB} -sd {X VDD XB}]
-set buf_x [device sa_inv_p_x inverter_p -pattern I -gates {I X} -sd {VDD OUT}]
-set buf_xb [device sa_inv_p_xb inverter_p -pattern I -gates {I XB} -sd {OUTB VDD}]
+set buf_x [device sa_inv_p_x inverter_p -pattern I -gates {I X} -sd {OUT VDD}]
+set buf_xb [device sa_inv_p_xb inverter_p -pattern I -gates {I XB} -sd {VDD OUTB}]
 
 # Stack the NMOS rows on the axis, the output inverters beside the input pair
 puts "layout: placing the rows"
@@ -73,11 +73,11 @@ set pring [tmc::guard_ring sa_pring -type p -around [tmc::bounds [list $footer $
 # Place the PMOS tiers above it in an n-tap ring
 set bottom [expr {[lindex [dict get $pring bbox] 3] + [tmc::rule ptap_nwell_space] + [tmc::ring_margin n]}]
 set strip [tmc::place $strip 0 $bottom]
-set tier [expr {[lindex [dict get $strip bbox] 3] + $gap}]
+set side [expr {[tmc::span_x [dict get $strip bbox]] / 2 + $gap}]
+set buf_x [tmc::place $buf_x [expr {-$side - [tmc::span_x [dict get $buf_x bbox]] / 2}] $bottom]
+set buf_xb [tmc::place $buf_xb [expr {$side + [tmc::span_x [dict get $buf_xb bbox]] / 2}] $bottom]
+set tier [expr {[lindex [tmc::bounds [list $strip $buf_x $buf_xb]] 3] + $gap}]
 set keepers [tmc::place $keepers 0 $tier]
-set side [expr {[tmc::span_x [dict get $keepers bbox]] / 2 + $gap}]
-set buf_x [tmc::place $buf_x [expr {-$side - [tmc::span_x [dict get $buf_x bbox]] / 2}] $tier]
-set buf_xb [tmc::place $buf_xb [expr {$side + [tmc::span_x [dict get $buf_xb bbox]] / 2}] $tier]
 set nring [tmc::guard_ring sa_nring -type n -around [tmc::bounds [list $strip $keepers $buf_x $buf_xb] -axis] \
     -net VDD]
 
@@ -105,8 +105,8 @@ foreach index {1 2 3} {
 }
 tmc::tie $nring [tmc::bar $strip sd VDD] bottom
 tmc::tie $nring [tmc::bar $keepers sd VDD] top
-tmc::tie $nring [tmc::bar $buf_x sd VDD] left
-tmc::tie $nring [tmc::bar $buf_xb sd VDD] right
+tmc::tie $nring [tmc::bar $buf_x sd VDD] bottom
+tmc::tie $nring [tmc::bar $buf_xb sd VDD] bottom
 
 # Join the footer to the tail beside the axis, which SAE takes
 set x_tail 0.45
@@ -126,26 +126,22 @@ foreach sign {-1 1} index {0 1} {
         [list met1 [tmc::bar $nlatch sd Q $index]]
 }
 
-# Cross-couple the NMOS latch. X has its drains on the outer pieces and its
-# gates on the inner ones, XB the other way round, so each node has one bar
-# the length of the pair, which its spine and its NMOS buffer feed take.
-tmc::riser met2 0 [list met1 [tmc::bar $nlatch sd X]] [list met1 [tmc::bar $nlatch gate X]]
-tmc::riser met2 -0.45 [list met1 [tmc::bar $nlatch sd XB]] [list met1 [tmc::bar $nlatch gate XB]]
 
 # Run each latch node up a spine from the NMOS latch to the PMOS buffer,
 # joining the strip's drains and the keeper, and down to the NMOS buffer
 set x_spine 1.1
 set x_down [tmc::on_grid [expr {$x_p + 0.55}]]
-foreach {net sign side row_n row_p} [list X -1 sd $inv_x $buf_x XB 1 gate $inv_xb $buf_xb] {
+foreach {net sign side row_n row_p} [list X -1 gate $inv_x $buf_x XB 1 gate $inv_xb $buf_xb] {
     set x [expr {$sign * $x_spine}]
     set across [tmc::bar $nlatch $side $net]
-    set gate [tmc::reach met1 [tmc::bar $row_p gate $net] $x]
-    tmc::riser met2 $x [list met1 $across] [list met1 $gate]
-    foreach bar [list [tmc::bar $strip sd $net] [tmc::reach met1 [tmc::bar $keepers sd $net] $x]] {
-        tmc::via $x [lindex [tmc::centre $bar] 1] met1 met2
-    }
-    lassign [tmc::centre [tmc::bar $row_p gate $net]] - y
-    tmc::runner met2 $y [list met1 [tmc::bar $row_p gate $net]] [list met1 [tmc::bar $row_n gate $net]]
+    set keeper [tmc::reach met1 [tmc::bar $keepers sd $net] $x]
+    tmc::riser met2 $x [list met1 $across] [list met1 $keeper]
+    set drains [tmc::bar $strip sd $net]
+    tmc::via $x [lindex [tmc::centre $drains] 1] met1 met2
+    set gate_p [tmc::bar $row_p gate $net]
+    lassign [tmc::centre $gate_p] x_gate y
+    tmc::runner met2 $y [list met1 $gate_p] [list met1 [tmc::bar $row_n gate $net]]
+    tmc::line met2 $x $y $x_gate $y
 }
 
 # Cross-couple the PMOS latch in the strip on metal 2
@@ -173,11 +169,12 @@ foreach {net sign row_n row_p} [list OUT -1 $inv_x $buf_x OUTB 1 $inv_xb $buf_xb
     foreach {x_via y_via} [list $x $y_low $x_high $y_high $x_gate $y_gate] {
         tmc::via $x_via $y_via met1 met3
     }
-    tmc::line met3 $x $y_low $x $y_gate
-    tmc::line met3 $x $y_gate $x_gate $y_gate
+    tmc::line met3 $x $y_low $x $y_high
+    tmc::line met3 $x $y_high $x_high $y_high
     tmc::line met3 $x_high $y_high $x_high $y_gate
-    set y [tmc::on_grid [expr {($y_low + $y_gate) / 2}]]
-    dict set out_pins $net [list [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.3}]]
+    tmc::line met3 $x_high $y_gate $x_gate $y_gate
+    set y [tmc::on_grid [expr {($y_high + $y_gate) / 2}]]
+    dict set out_pins $net [list [expr {$x_high - 0.15}] $y [expr {$x_high + 0.15}] [expr {$y + 0.3}]]
 }
 
 # Label the ports

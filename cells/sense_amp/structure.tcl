@@ -13,8 +13,8 @@ row sa_inv_n_x -pattern I -gates {I X} -sd {VSS OUT}
 row sa_inv_n_xb -pattern I -gates {I XB} -sd {OUTB VSS}
 row sa_strip -pattern RAEBS -gates {R SAE A XB E SAE B X S SAE} -sd {X VDD X XB VDD XB}
 row sa_keepers -pattern KL -gates {K OUT L OUTB} -sd {X VDD XB}
-row sa_inv_p_x -pattern I -gates {I X} -sd {VDD OUT}
-row sa_inv_p_xb -pattern I -gates {I XB} -sd {OUTB VDD}
+row sa_inv_p_x -pattern I -gates {I X} -sd {OUT VDD}
+row sa_inv_p_xb -pattern I -gates {I XB} -sd {VDD OUTB}
 
 # Rings
 ring sa_pring -tap ptap -net VSS -encloses {sa_footer sa_input sa_nlatch}

@@ -1035,6 +1035,56 @@ set moved [list $fx0 [expr {$fy0 + 5}] $fx1 [expr {$fy1 + 5}]]
 check "-columns short keeps the bars of the full columns" [same_rect [tmc::bar $short_columns sd D] $moved] \
     "(short [tmc::bar $short_columns sd D], full moved $moved)"
 
+puts "test: gates below the strip and joined nets"
+set joined [tmc::pair cmp_joined -type n -w 0.8 -l 0.15 -gates {XB X} -drains {X XB} -source {P Q} \
+    -off VSS -split 2 -sdtracks {P Q} -below XB -join {X XB} -columns short -at {0 70}]
+lassign [lindex [dict get $joined diff] 0 1] - strip_y0 - strip_y1
+set counts [lmap {side net} {sd X sd XB gate X gate XB} {bar_count $joined $side $net}]
+check "-join {X XB} gives each of X and XB one bar on its gate side and none on the diffusion side" \
+    [expr {$counts eq {0 0 1 1}}] $counts
+set x_bar [tmc::bar $joined gate X]
+set xb_bar [tmc::bar $joined gate XB]
+check "-below XB puts the XB bar below the strip and leaves X above it" \
+    [expr {[lindex $xb_bar 3] < $strip_y0 && [lindex $x_bar 1] > $strip_y1}] "(X $x_bar, XB $xb_bar)"
+set faults {}
+foreach net {X XB} bar [list $x_bar $xb_bar] {
+    set count 0
+    foreach item [lsearch -all -inline -index 0 [dict get $joined contacts] $net] {
+        lassign [lindex $item 1] cx0 cy0 cx1 cy1
+        incr count
+        if {$cx0 < [lindex $bar 0] - 1e-6 || $cx1 > [lindex $bar 2] + 1e-6
+                || $cy1 < [lindex $bar 1] - 1e-6 || $cy0 > [lindex $bar 3] + 1e-6} {
+            lappend faults "$net [lindex $item 1]"
+        }
+    }
+    if {$count != 4} {
+        lappend faults "$net has $count contacts, 2 gate contacts and 2 drains expected"
+    }
+}
+check "each joined bar reaches the 2 gate contacts and the 2 drain columns of its net" [expr {$faults eq ""}] $faults
+lassign [list [lindex $x_bar 0] [lindex $x_bar 2] [lindex $xb_bar 0] [lindex $xb_bar 2]] x0 x1 xb0 xb1
+check "the X and XB bars of the split pair have one extent" \
+    [expr {abs($x0 - $xb0) < 0.5 && abs($x1 - $xb1) < 0.5}] "(X $x0 to $x1, XB $xb0 to $xb1)"
+refuses "-below naming a diffusion net is refused" "*-below names P, which is on no gate*" {
+    tmc::pair bad_below -type n -w 0.8 -l 0.15 -gates {XB X} -drains {X XB} -source {P Q} -off VSS -split 2 \
+        -below P
+}
+refuses "-join naming a net on gates only is refused" "*-join names G, which is not on both a gate and a diffusion*" {
+    tmc::row bad_join -type n -w 0.6 -l 0.15 -pattern A -gates {A G} -sd {S D} -join G
+}
+refuses "-join past a neighbouring gate contact is refused" "*-join takes the diffusion of X*closer than the local interconnect space*" {
+    tmc::row bad_join -type p -w 0.42 -l 0.35 -pattern RAB -gates {R SAE A XB B X} -sd {X VDD X XB} \
+        -below XB -join {X XB}
+}
+refuses "-below with a diffusion bar under the strip is refused" "*-below needs every diffusion bar over the strip*" {
+    tmc::row bad_below -type n -w 0.42 -l 0.15 -pattern ABAB -gates {A G B H} -sd {S D E F S} -below H
+}
+foreach {option value} {-below G -join S} {
+    refuses "$option in the full form is refused" "*$option does not apply to the full form*" {
+        tmc::row bad_option -type n -w 0.6 -l 0.15 -pattern A -gates {A G} -sd {S D} -form full $option $value
+    }
+}
+
 puts "test: compact refusals"
 set row_options {-type n -w 0.6 -l 0.15 -pattern A -gates {A G} -sd {S D}}
 refuses "row of -form half is refused" "*-form must be compact or full, got half*" {

@@ -60,6 +60,8 @@ Each net is joined by a metal 1 bar that runs from its first contact to its last
 
 With `-columns short`, a diffusion is contacted only where its bar's mcon lies: one licon as near the mcon as the diffusion allows, and local interconnect just long enough to cover both and meet the area rule. A bar then crosses the diffusion of other nets but not their local interconnect. In the sense amplifier it took the NMOS latch row, extracted alone with its ring, from 6.72 to 5.90 fF, and the whole cell from 30.8 to 28.7 fF (`signoff extract`, `checks/wiring.tcl`, 2026-12-25). Each diffusion then has one licon instead of a column of them, so its contact resistance is higher; the extraction here takes no resistance, so that cost is not in those figures. `-columns full` is the default, and `-columns` is refused in the full form.
 
+`-below NETS` contacts the gates of these nets below the strip instead of above it, with their bars on levels counted down from the contacts, as a mirror image of the gate side above. It is refused while any diffusion bar falls below the strip. `-join NETS` names nets that are both on gates and on diffusions, as the two nodes of a cross-coupled pair are, and draws each of them as one bar on its gate side: its diffusions reach that bar in local interconnect from the edge of the strip that faces it, and it gets no diffusion bar. A joined diffusion must keep the local interconnect space from every gate contact of another net on its side, which two-finger units give, since their contact sits over their own drain; single gates beside a joined diffusion are refused. The NMOS latch pair of the sense amplifier is drawn with `-below XB -join {X XB}`: X is one bar above the row and XB one bar below it, each the length of the pair, where each had a diffusion bar over the strip, a gate bar and a metal 2 riser between them. Extracted alone with its ring the row fell from 5.90 to 5.13 fF with the risers left out of both figures, and the whole cell from 29.0 to 28.1 fF (`signoff extract`, `checks/wiring.tcl`, 2026-12-25).
+
 Nets take their levels in the order of `-sdtracks` and `-gatetracks`, which by default is the order in which they first appear. Each bar takes the first level, counted from the strip, on which it keeps the metal 1 space from every bar already there, so nets whose contacts do not overlap share a level. `-sdlevels {NET LEVEL ...}` and `-gatelevels` give a net the lowest level that it may take, as a whole number from 0 to 20. The sense amplifier raises the gate X of its PMOS latch with `-gatelevels {X 2}`, so that the two cross-coupling wires pass each other.
 
 Three options group the contacts into bars in other ways:
@@ -108,9 +110,9 @@ In the full form the diffusion tracks are ordered source, A drain, B drain, sour
 
 With `-split 1` and two sources (`-source {SA SB}`), the strip is broken at each A/B boundary and every piece gets its own end dummies. The pattern becomes `DAAD|DBBBBD|DAAD`, the A pieces and their dummies sit on SA, and the B piece and its dummies on SB. In the compact form each source has one bar on each of its pieces, which you join above the row, and in the full form the diffusion tracks are SA, DA, DB, SB. Note that SA then carries two pieces' worth of end diffusions and dummies against one for SB. With `-split 2` every unit is a piece of its own, `DAAD|DBBD|DBBD|DAAD`, so both sources carry the same diffusions and dummies, at the cost of one more break. Two off nets, as in `-off {SA SB}`, put the dummies of each piece on that piece's own source, and the B pieces' dummies then take the letter E.
 
-A cross-coupled pair is drawn by naming each drain as the other device's gate, as in `-gates {OUTB OUT} -drains {OUT OUTB}`. In the compact form its bars keep the extent of their own contacts, because each net already has one bar over the outer units and one over the inner ones, and you join each drain bar to its gate bar, for example with a riser of metal 2 (see `example_compact_split`). In the full form the row straps each gate track to its drain track on metal 3, at mirrored places about the middle of the row.
+A cross-coupled pair is drawn by naming each drain as the other device's gate, as in `-gates {OUTB OUT} -drains {OUT OUTB}`. In the compact form its bars keep the extent of their own contacts, because each net already has one bar over the outer units and one over the inner ones, and you join each drain bar to its gate bar, for example with a riser of metal 2 (see `example_compact_split`), or you give the pair `-below` one gate net and `-join` both nets, which draws each net as one bar (see Compact form). In the full form the row straps each gate track to its drain track on metal 3, at mirrored places about the middle of the row.
 
-`-form`, `-gatetracks` and `-sdtracks` are passed to the row and replace the orders above. So are `-pads`, `-segments`, `-alike`, `-sdlevels` and `-gatelevels` in the compact form, and `-straps`, `-stubs`, `-alike`, `-shields` and `-trim` in the full form. Note that the A gates sit beside the end dummies, so the A gate net couples more to the off net than the B gate net does. Where that matters in the full form, give the B gate track one more off-net neighbour than the A gate track, as in `-gatetracks {DI VDD DIB VDD}`.
+`-form`, `-gatetracks` and `-sdtracks` are passed to the row and replace the orders above. So are `-pads`, `-segments`, `-alike`, `-sdlevels`, `-gatelevels`, `-columns`, `-below` and `-join` in the compact form, and `-straps`, `-stubs`, `-alike`, `-shields` and `-trim` in the full form. Note that the A gates sit beside the end dummies, so the A gate net couples more to the off net than the B gate net does. Where that matters in the full form, give the B gate track one more off-net neighbour than the A gate track, as in `-gatetracks {DI VDD DIB VDD}`.
 
 ## Current mirrors
 
