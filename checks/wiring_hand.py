@@ -132,7 +132,7 @@ def capacitance_table(lines, path):
     default = "(" + variants[0] + ")"
     layer_of = {wire[3]: wire[0] for wire in WIRES}
     current = ["*"]
-    table = {"area": {}, "fringe": {}, "sidewall": {}, "overlap": {}}
+    table = {"area": {}, "fringe": {}, "sidewall": {}, "overlap": {}, "sideoverlap": {}}
     keywords = {"defaultareacap": "area", "defaultperimeter": "fringe", "defaultsidewall": "sidewall"}
     for line in style[1:]:
         words = line.split()
@@ -143,19 +143,23 @@ def capacitance_table(lines, path):
             continue
         if "*" not in current and default not in current:
             continue
-        if words[0] not in keywords and words[0] != "defaultoverlap":
+        if words[0] not in keywords and words[0] not in ("defaultoverlap", "defaultsideoverlap"):
             continue
         if len(words) < 2 or words[1] not in layer_of:
             continue
         layer = layer_of[words[1]]
 
         # read the line of a wiring layer
-        if words[0] == "defaultoverlap":
+        if words[0] in ("defaultoverlap", "defaultsideoverlap"):
             if len(words) != 6:
                 fail("can't read '" + line.strip() + "' in " + path)
             if words[3] not in LOWER_TYPES:
                 continue
-            kind, key, value = "overlap", (layer, LOWER_TYPES[words[3]]), number(words[5], line, path)
+            lower = LOWER_TYPES[words[3]]
+            if CONDUCTORS.index(lower) >= CONDUCTORS.index(layer):
+                continue
+            kind = "overlap" if words[0] == "defaultoverlap" else "sideoverlap"
+            key, value = (layer, lower), number(words[5], line, path)
         elif words[0] == "defaultsidewall":
             if len(words) not in (4, 5):
                 fail("can't read '" + line.strip() + "' in " + path)
@@ -177,9 +181,10 @@ def capacitance_table(lines, path):
             if name not in table[kind]:
                 fail("the extract style of " + path + " has no " + keyword + " for " + type_of[name])
         for lower in CONDUCTORS[:CONDUCTORS.index(name)]:
-            if (name, lower) not in SAME_PLANE and (name, lower) not in table["overlap"]:
-                fail("the extract style of " + path + " has no defaultoverlap for " + type_of[name]
-                     + " over " + ("allpolynonres" if lower == "poly" else type_of[lower]))
+            for kind in ("overlap", "sideoverlap"):
+                if (name, lower) not in SAME_PLANE and (name, lower) not in table[kind]:
+                    fail("the extract style of " + path + " has no default" + kind + " for " + type_of[name]
+                         + " over " + ("allpolynonres" if lower == "poly" else type_of[lower]))
     return table
 
 
@@ -312,7 +317,9 @@ def edge_parts(name, wiring, own, every, table, dbu):
     side wall as value x length / (spacing + offset), the sidewall edge
     (spacing) enlargement of the tech file. The net's own shape there takes
     nothing. An edge part with no shape within REACH fringes to substrate
-    where no conductor lies below the strip just outside it.
+    where no conductor lies below the strip just outside it, and to the
+    nearest conductor below where one does, as the side overlap value of the
+    tech file times the length; over the net's own conductor it takes nothing.
     """
     reach = int(round(REACH / dbu))
     strip = int(round(STRIP / dbu))
@@ -320,10 +327,13 @@ def edge_parts(name, wiring, own, every, table, dbu):
     below = union(every[layer] for layer in CONDUCTORS[:CONDUCTORS.index(name)]
                   if (name, layer) not in SAME_PLANE)
     others = every[name] - own[name]
+    lowers = [layer for layer in reversed(CONDUCTORS[:CONDUCTORS.index(name)]) if (name, layer) not in SAME_PLANE]
     fringe = 0.0
     left_out = 0.0
     side_length = 0.0
     side_cap = 0.0
+    over_length = 0.0
+    over_cap = 0.0
     for polygon in wiring.each():
         for edge in polygon.each_edge():
             if edge.dx() != 0 and edge.dy() != 0:
@@ -363,9 +373,17 @@ def edge_parts(name, wiring, own, every, table, dbu):
                             if first <= start and last >= end]
                 length = (end - start) * dbu
                 if not covering:
-                    free = (band(start, end, strip) - below).area() / float(strip) * dbu
+                    strip_region = band(start, end, strip)
+                    free = (strip_region - below).area() / float(strip) * dbu
                     fringe += free
-                    left_out += length - free
+                    covered = strip_region & below
+                    for lower in lowers:
+                        part = covered & every[lower]
+                        other = (part - own[lower]).area() / float(strip) * dbu
+                        over_length += other
+                        over_cap += other * table["sideoverlap"][(name, lower)]
+                        left_out += (part & own[lower]).area() / float(strip) * dbu
+                        covered -= every[lower]
                     continue
                 spacing, other = min(covering)
                 if not other:
@@ -374,7 +392,7 @@ def edge_parts(name, wiring, own, every, table, dbu):
                     fail("%s on %s touches a shape of another net" % (edge, name))
                 side_length += length
                 side_cap += value * length / (spacing * dbu + offset)
-    return fringe, fringe * table["fringe"][name], side_length, side_cap, left_out
+    return fringe, fringe * table["fringe"][name], side_length, side_cap, left_out, over_length, over_cap
 
 
 def hand_figure(shapes, every, table, dbu):
@@ -387,14 +405,15 @@ def hand_figure(shapes, every, table, dbu):
     rows = []
     for name in CONDUCTORS:
         row = dict.fromkeys(["substrate_um2", "substrate", "fringe_um", "fringe", "below_um2", "below",
-                             "above_um2", "above", "sidewall_um", "sidewall", "left_out_um"], 0.0)
+                             "edge_below_um", "edge_below", "above_um2", "above", "sidewall_um", "sidewall",
+                             "left_out_um"], 0.0)
         row["name"] = name
         if name != "diff":
             wiring = shapes[name] - every["gate"] if name == "poly" else shapes[name]
             (row["substrate_um2"], row["substrate"],
              row["below_um2"], row["below"]) = area_parts(name, wiring, shapes, every, table, dbu)
-            (row["fringe_um"], row["fringe"],
-             row["sidewall_um"], row["sidewall"], row["left_out_um"]) = edge_parts(name, wiring, shapes, every, table, dbu)
+            (row["fringe_um"], row["fringe"], row["sidewall_um"], row["sidewall"], row["left_out_um"],
+             row["edge_below_um"], row["edge_below"]) = edge_parts(name, wiring, shapes, every, table, dbu)
         row["above_um2"], row["above"] = above_parts(name, shapes[name], shapes, every, table, dbu)
         rows.append(row)
     return rows
@@ -465,8 +484,8 @@ def main():
     print("side-wall coupling to neighbours within %.2f um" % REACH)
     rows = hand_figure(shapes, every, table, layout.dbu)
     columns = [("substrate", "substrate_um2", "um2"), ("fringe", "fringe_um", "um"),
-               ("below", "below_um2", "um2"), ("above", "above_um2", "um2"),
-               ("sidewall", "sidewall_um", "um")]
+               ("below", "below_um2", "um2"), ("edge_below", "edge_below_um", "um"),
+               ("above", "above_um2", "um2"), ("sidewall", "sidewall_um", "um")]
     print("%-6s" % "layer" + "".join("%20s" % ("%s %s, fF" % (part, unit)) for part, size, unit in columns)
           + "%9s" % "fF")
     totals = dict.fromkeys([part for part, size, unit in columns], 0.0)
@@ -478,7 +497,7 @@ def main():
             totals[part] += row[part] / 1000.0
     hand = sum(totals.values())
     left_out = ["%s %.3f um" % (row["name"], row["left_out_um"]) for row in rows if row["left_out_um"] > 0]
-    print("edges over a conductor below, whose fringe to it is left out: " + (", ".join(left_out) or "none"))
+    print("edges over the net's own conductor below, which take nothing: " + (", ".join(left_out) or "none"))
     print("parts: " + ", ".join("%s %.5f fF" % (part, totals[part]) for part, size, unit in columns))
     print("hand figure %s = %.5f fF" % (options.net, hand))
 

@@ -75,22 +75,28 @@ set complete [tech_variant complete {^ variants \(\),\(orig\),\(si\)$} " variant
 # Hand figure of net A from the kit's values (aF/um2, aF/um), with B 0.5 um
 # beside its met1:
 #   poly outside the diffusion  2 um2 x 106.13 +  6 um x 55.27      =  543.88 aF
-#   li1                         1 um2 x  36.99 +  4 um x 40.70      =  199.79 aF
+#   li1                         1 um2 x  36.99 +  4 um x 40.70
+#                             + 1 um x 44.27 over the diffusion      =  244.06 aF
 #   met1                        8 um2 x  25.78 + 10 um x 40.57
 #                             + 1 um2 x 114.20 over the li1 strip
-#                             + 9 um x 44 / (0.5 + 0.25) to B       = 1254.14 aF
+#                             + 1 um x 59.50 over the li1 strip
+#                             + 1 um x 43.10 over the diffusion
+#                             + 9 um x 44 / (0.5 + 0.25) to B       = 1356.74 aF
 #   met2                        3 um x 37.76 + 1 um2 x 86.19 to C    =  199.47 aF
-# 2.19728 fF in all. The li1 over the poly of A, the met1 over the li1 of A
+# 2.34415 fF in all. The li1 over the poly of A, the met1 over the li1 of A
 # and the met2 over the met1 of A take nothing. The edges of the poly at the
-# gate face A itself. The edges that lie over the diffusion, the gate, the
-# li1 strip or the met1 of A (2 um of li1, 3 um of met1, 1 um of met2) have
-# no fringe to substrate.
+# gate face A itself. The lower edges of the li1 and the met1 of A lie over
+# the diffusion beside the gate, 1 um each, and the lower edge of the met1 over
+# the li1 strip, 1 um, and these fringe to them by the side overlap values.
+# The edges that lie over the gate or over the li1 or met1 of A (1 um of li1,
+# 1 um of met1, 1 um of met2) take nothing.
 passes "hand figure of the stand-in net A" {
     set output [compare A {*}$stand_in --netlist $cases/wiring_hand_high_inside.spice]
-    near [hand_figure $output] 2.19728 1e-6
+    near [hand_figure $output] 2.34415 1e-6
     near [part $output substrate] 0.45549 1e-6
     near [part $output fringe] 1.01340 1e-6
     near [part $output below] 0.11420 1e-6
+    near [part $output edge_below] 0.14687 1e-6
     near [part $output above] 0.08619 1e-6
     near [part $output sidewall] 0.52800 1e-6
 }
@@ -100,7 +106,7 @@ passes "hand figure of net B, whatever the comparison" {
     near [hand_figure $output] 1.31321 1e-6
 }
 passes "the tech file of the failure cases gives the kit's figure once the metal 4 perimeter is in" {
-    near [hand_figure [compare A {*}$stand_in --netlist $cases/wiring_hand_high_inside.spice --tech $complete]] 2.19728 1e-6
+    near [hand_figure [compare A {*}$stand_in --netlist $cases/wiring_hand_high_inside.spice --tech $complete]] 2.34415 1e-6
 }
 
 # nearest neighbour only
@@ -160,6 +166,10 @@ fails "tech file without the side-wall value of li1" "*has no defaultsidewall fo
 fails "tech file without the overlap of met2 over li1" "*has no defaultoverlap for allm2 over allli" {
     compare A {*}$stand_in --netlist $cases/wiring_hand_high_inside.spice \
         --tech [tech_variant no_m2_li {^ defaultoverlap +allm2 metal2 allli .*$} ""]
+}
+fails "tech file without the side overlap of met2 over met1" "*has no defaultsideoverlap for allm2 over allm1" {
+    compare A {*}$stand_in --netlist $cases/wiring_hand_high_inside.spice \
+        --tech [tech_variant no_m2_m1_side {^ defaultsideoverlap +allm2 metal2 allm1 .*$} ""]
 }
 fails "tech file with a garbled side-wall offset" "*can't read 'defaultsidewall*allm1 metal1 44 0.2.5'*" {
     compare A {*}$stand_in --netlist $cases/wiring_hand_high_inside.spice \

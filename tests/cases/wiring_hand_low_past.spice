@@ -1,4 +1,4 @@
-* Net A of the stand-in layout at 1/1.51 of its hand figure of 2.19728 fF
+* Net A of the stand-in layout at 1/1.51 of its hand figure of 2.34415 fF
 .subckt wiring_case VSS
-C0 a VSS 1.4552f
+C0 a VSS 1.5524f
 .ends
