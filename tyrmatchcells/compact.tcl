@@ -14,9 +14,20 @@ proc tmc::CompactWires {o size strip} {
             lappend sd_columns $column
         }
     }
-    set sd_items [tmc::CompactItems $o $size $sd_columns]
     set space [dict get $size space]
-    set sd_items [tmc::CompactLevels $sd_items [dict get $o -sdtracks] [dict get $o -sdlevels] $space]
+    set bottom [dict get $o -sdbottom]
+    set all_items [lmap item [tmc::CompactItems $o $size $sd_columns] {
+        dict set item bottom [expr {[dict get $item net] in $bottom}]
+    }]
+    set sd_items {}
+    foreach side {0 1} {
+        set items [lmap item $all_items {
+            if {[dict get $item bottom] != $side} continue
+            set item
+        }]
+        lappend sd_items {*}[tmc::CompactLevels $items [dict get $o -sdtracks] [dict get $o -sdlevels] $space]
+    }
+    tmc::CompactSdClash $size $sd_items
     if {$below ne ""} {
         foreach item $sd_items {
             if {[tmc::CompactSdTop $size $item] - [dict get $size bar] < 0} {
@@ -29,16 +40,13 @@ proc tmc::CompactWires {o size strip} {
     # joined net's diffusion columns join its gate bar.
     set groups [tmc::CompactGroups $size [dict get $strip stubs] [dict get $o -unit] $below]
     tmc::CompactJoinSpace $size $groups $joined $below
+    set all_items [tmc::CompactItems $o $size $groups]
     set gate_items {}
     foreach side {0 1} {
-        set side_groups [lmap group $groups {
-            if {([lindex $group 0] in $below) != $side} continue
-            set group
+        set items [lmap item $all_items {
+            if {([dict get $item net] in $below) != $side} continue
+            set item
         }]
-        if {$side_groups eq ""} {
-            continue
-        }
-        set items [tmc::CompactItems $o $size $side_groups]
         set items [lmap item $items {
             set net [dict get $item net]
             dict set item below $side
@@ -221,12 +229,43 @@ proc tmc::CompactSdTop {size item} {
     expr {$W + $li_past + $bar_past - [dict get $item level] * $level_pitch}
 }
 
+# The rectangle of a diffusion bar, mirrored about the middle of the strip
+# for a net in -sdbottom
+proc tmc::CompactSdRect {size item} {
+    set top [tmc::CompactSdTop $size $item]
+    set rect [list [dict get $item x0] [expr {$top - [dict get $size bar]}] [dict get $item x1] $top]
+    tmc::RowSide $size $rect [dict get $item bottom]
+}
+
+# Refuse a bar counted from the top that comes within the metal 1 space of a
+# bar counted from the bottom
+proc tmc::CompactSdClash {size items} {
+    set space [dict get $size space]
+    foreach a $items {
+        if {[dict get $a bottom]} {
+            continue
+        }
+        lassign [tmc::CompactSdRect $size $a] ax0 ay0 ax1 ay1
+        foreach b $items {
+            if {![dict get $b bottom]} {
+                continue
+            }
+            lassign [tmc::CompactSdRect $size $b] bx0 by0 bx1 by1
+            if {$ax0 < $bx1 + $space && $bx0 < $ax1 + $space && $ay0 < $by1 + $space && $by0 < $ay1 + $space} {
+                error "tmc: the diffusion bar of [dict get $a net], counted from the top, comes within the\
+                    metal 1 space of the bar of [dict get $b net], counted from the bottom"
+            }
+        }
+    }
+}
+
 proc tmc::CompactSdBar {size item var short} {
     upvar 1 $var result
     dict with size {}
     set top [tmc::CompactSdTop $size $item]
     set cut_y1 [expr {$top - $bar_past}]
     set cut_y0 [expr {$cut_y1 - $licon}]
+    lassign [tmc::RowSide $size [list 0 $cut_y0 1 $cut_y1] [dict get $item bottom]] - cut_y0 - cut_y1
     foreach x [dict get $item xs] {
         set cx0 [expr {$x - $half_licon}]
         tmc::Rect mcon $cx0 $cut_y0 [expr {$cx0 + $licon}] $cut_y1
@@ -238,10 +277,13 @@ proc tmc::CompactSdBar {size item var short} {
         if {$cut_y0 < -$li_past} {
             tmc::Rect li $cx0 $cut_y0 [expr {$cx0 + $licon}] [expr {-$li_past}]
         }
+        if {$cut_y1 > $W + $li_past} {
+            tmc::Rect li $cx0 [expr {$W + $li_past}] [expr {$cx0 + $licon}] $cut_y1
+        }
         dict lappend result contacts [list [dict get $item net] \
-            [list $cx0 [tmc::min $cut_y0 -$li_past] [expr {$cx0 + $licon}] [expr {$W + $li_past}]]]
+            [list $cx0 [tmc::min $cut_y0 -$li_past] [expr {$cx0 + $licon}] [tmc::max $cut_y1 [expr {$W + $li_past}]]]]
     }
-    return [tmc::CompactBar $item [list [dict get $item x0] [expr {$top - $bar}] [dict get $item x1] $top] sd_bars]
+    return [tmc::CompactBar $item [tmc::CompactSdRect $size $item] sd_bars]
 }
 
 # Contact a diffusion column only where its bar's mcon lies: one licon as

@@ -73,9 +73,9 @@ proc tmc::RowOptions {arguments} {
         -type n -w {} -l {} -pattern {} -gates {} -sd {} -form compact
         -gatetracks {} -sdtracks {} -straps {} -stubs full -alike {} -shields {} -trim {}
         -pads {} -segments {} -sdlevels {} -gatelevels {} -unit 0 -columns full -below {} -join {}
-        -at {0 0}
+        -sdbottom {} -at {0 0}
     } {-w -l -pattern -gates -sd} {-gates -sd -gatetracks -sdtracks -straps -alike -shields -trim
-        -pads -segments -below -join}]
+        -pads -segments -below -join -sdbottom}]
     if {[dict get $o -form] ni {compact full}} {
         error "tmc: -form must be compact or full, got [dict get $o -form]"
     }
@@ -86,7 +86,7 @@ proc tmc::RowOptions {arguments} {
         error "tmc: -stubs must be full or own, got [dict get $o -stubs]"
     }
     set full_only {-straps -shields -trim}
-    set compact_only {-pads -segments -sdlevels -gatelevels -unit -columns -below -join}
+    set compact_only {-pads -segments -sdlevels -gatelevels -unit -columns -below -join -sdbottom}
     set other [expr {[dict get $o -form] eq "compact" ? $full_only : $compact_only}]
     foreach option $other {
         if {[dict get $o $option] ni {{} 0} && !($option eq "-columns" && [dict get $o $option] eq "full")} {
@@ -141,6 +141,14 @@ proc tmc::RowOptions {arguments} {
     foreach net [dict get $o -below] {
         if {$net ni $gate_list} {
             error "tmc: -below names $net, which is on no gate"
+        }
+    }
+    foreach net [dict get $o -sdbottom] {
+        if {$net ni $sd_nets} {
+            error "tmc: -sdbottom names $net, which is on no diffusion"
+        }
+        if {$net in [dict get $o -join]} {
+            error "tmc: -sdbottom names $net, which -join also names"
         }
     }
     foreach net [dict get $o -join] {
@@ -363,9 +371,10 @@ proc tmc::pair {name args} {
     set o [tmc::Options $args {
         -type n -w {} -l {} -gates {} -drains {} -source {} -off {} -split 0 -form compact
         -gatetracks {} -sdtracks {} -straps {} -stubs full -alike {} -shields {} -trim {}
-        -pads {} -segments {} -sdlevels {} -gatelevels {} -columns full -below {} -join {} -at {0 0}
+        -pads {} -segments {} -sdlevels {} -gatelevels {} -columns full -below {} -join {} -sdbottom {}
+        -at {0 0}
     } {-w -l -gates -drains -source -off} {-gates -drains -source -off -gatetracks -sdtracks
-        -straps -alike -shields -trim -pads -segments -below -join}]
+        -straps -alike -shields -trim -pads -segments -below -join -sdbottom}]
     lassign [dict get $o -gates] gate_a gate_b
     lassign [dict get $o -drains] drain_a drain_b
     set source [dict get $o -source]

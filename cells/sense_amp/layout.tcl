@@ -32,11 +32,15 @@ foreach {entry count} {input 4 nlatch 4 footer 2 inverter_p 1 platch 1 reset 1 e
 }
 set gap 0.3
 
-# Draw the NMOS rows. The NMOS latch pair is split at each unit, so that P and
-# Q carry the same diffusions and dummies.
+# Draw the NMOS rows. Every diffusion is contacted only at its own bar. The
+# input pair is its own mirror image: BL and P lie above the middle of the
+# strip and BLB and Q below it, so that each drain couples alike to its gate.
+# The NMOS latch pair is split at each unit, so that P and Q carry the same
+# diffusions and dummies, and each latch node is one bar, X above the row and
+# XB below it, with no cross-coupling wire.
 puts "layout: drawing the rows"
 set input [tmc::pair sa_input -type n -w [size input w] -l [size input l] -gates {BL BLB} \
-    -drains {P Q} -source TAIL -off VSS -columns short]
+    -drains {P Q} -source TAIL -off VSS -columns short -below BLB -sdbottom Q]
 set nlatch [tmc::pair sa_nlatch -type n -w [size nlatch w] -l [size nlatch l] -gates {XB X} \
     -drains {X XB} -source {P Q} -off VSS -split 2 -sdtracks {P Q} -columns short -below XB -join {X XB}]
 set footer [device sa_footer footer -pattern FF -gates {F SAE} -sd {VSS TAIL VSS} -sdtracks {TAIL VSS}]
@@ -59,7 +63,7 @@ set keepers [device sa_keepers keeper -pattern KL -gates {K OUT L OUTB} -sd {X V
 set buf_x [device sa_inv_p_x inverter_p -pattern I -gates {I X} -sd {OUT VDD}]
 set buf_xb [device sa_inv_p_xb inverter_p -pattern I -gates {I XB} -sd {VDD OUTB}]
 
-# Stack the NMOS rows on the axis, the output inverters beside the input pair
+# Stack the NMOS rows on the axis
 puts "layout: placing the rows"
 set footer [tmc::place $footer 0 0]
 set input [tmc::place $input 0 [expr {[lindex [dict get $footer bbox] 3] + $gap}]]
@@ -70,7 +74,8 @@ set nlatch [tmc::place $nlatch 0 [expr {$top + $gap}]]
 set pring [tmc::guard_ring sa_pring -type p -around [tmc::bounds [list $footer $input $nlatch] -axis] \
     -net VSS]
 
-# Place the PMOS tiers above it in an n-tap ring
+# Place the PMOS tiers above it in an n-tap ring: the strip between the two
+# output inverters, the keepers over the strip
 set bottom [expr {[lindex [dict get $pring bbox] 3] + [tmc::rule ptap_nwell_space] + [tmc::ring_margin n]}]
 set strip [tmc::place $strip 0 $bottom]
 set side [expr {[tmc::span_x [dict get $strip bbox]] / 2 + $gap}]
@@ -127,10 +132,10 @@ foreach sign {-1 1} index {0 1} {
 }
 
 
-# Run each latch node up a spine from the NMOS latch to the PMOS buffer,
-# joining the strip's drains and the keeper, and down to the NMOS buffer
+# Run each latch node up a spine from its bar on the NMOS latch to the keeper,
+# joining the strip's drains, and across on metal 2 to the gates of both
+# output inverters
 set x_spine 1.1
-set x_down [tmc::on_grid [expr {$x_p + 0.55}]]
 foreach {net sign side row_n row_p} [list X -1 gate $inv_x $buf_x XB 1 gate $inv_xb $buf_xb] {
     set x [expr {$sign * $x_spine}]
     set across [tmc::bar $nlatch $side $net]
@@ -156,9 +161,9 @@ foreach {net sign} {X -1 XB 1} {
 set sae_low [tmc::bar $footer gate SAE]
 tmc::riser met3 0 [list met1 $sae_low] [list met1 [tmc::bar $strip gate SAE]]
 
-# Take each output up from the NMOS buffer to the PMOS buffer and the keeper.
-# The NMOS buffer's drain is its inner diffusion, so its stack sits off the
-# pad towards the input pair's end, clear of the buffer's source.
+# Take each output across from the NMOS inverter to the PMOS inverter, both
+# with the drain on their outer side, and up to the keeper's gate on metal 3.
+# The NMOS inverter's stack sits off its drain pad, away from its source.
 foreach {net sign row_n row_p} [list OUT -1 $inv_x $buf_x OUTB 1 $inv_xb $buf_xb] {
     lassign [tmc::centre [tmc::bar $row_p sd $net]] x_high y_high
     lassign [tmc::centre [tmc::bar $keepers gate $net]] x_gate y_gate

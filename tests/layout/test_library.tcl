@@ -1085,6 +1085,41 @@ foreach {option value} {-below G -join S} {
     }
 }
 
+puts "test: diffusion bars counted from the bottom"
+set mirrored [tmc::pair cmp_mirrored -type n -w 1.0 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS \
+    -below GB -sdbottom DB -columns short -at {0 80}]
+lassign [lindex [dict get $mirrored diff] 0 1] - strip_y0 - strip_y1
+set middle [expr {($strip_y0 + $strip_y1) / 2}]
+set faults {}
+foreach {side a b} {sd DA DB gate GA GB} {
+    lassign [tmc::bar $mirrored $side $a] ax0 ay0 ax1 ay1
+    lassign [tmc::bar $mirrored $side $b] bx0 by0 bx1 by1
+    if {abs($ax0 - $bx0) > 1e-6 || abs($ax1 - $bx1) > 1e-6} {
+        lappend faults "$a and $b differ in extent"
+    }
+    if {abs(($ay1 - $middle) - ($middle - $by0)) > 1e-6 || abs(($ay0 - $middle) - ($middle - $by1)) > 1e-6} {
+        lappend faults "$b is not the mirror of $a about the middle of the strip"
+    }
+}
+check "-below GB -sdbottom DB draws GB and DB as mirror images of GA and DA, with one extent each" \
+    [expr {$faults eq ""}] $faults
+set drop [expr {[lindex [tmc::bar $mirrored sd DA] 3] - [lindex [tmc::bar $mirrored sd S] 3]}]
+check "the source S keeps its level counted from the top, one pitch under DA" \
+    [expr {abs($drop - $level_pitch) < 1e-6}] "(S [tmc::bar $mirrored sd S], $drop um under DA)"
+refuses "-sdbottom naming a gate net is refused" "*-sdbottom names GA, which is on no diffusion*" {
+    tmc::pair bad_bottom -type n -w 1.0 -l 0.15 -gates {GA GB} -drains {DA DB} -source S -off VSS -sdbottom GA
+}
+refuses "-sdbottom naming a joined net is refused" "*-sdbottom names X, which -join also names*" {
+    tmc::pair bad_bottom -type n -w 0.8 -l 0.15 -gates {XB X} -drains {X XB} -source {P Q} -off VSS -split 2 \
+        -below XB -join {X XB} -sdbottom X
+}
+refuses "a bar from the bottom that meets a bar from the top is refused" "*comes within the metal 1 space of the bar of D*" {
+    tmc::row bad_bottom -type n -w 0.42 -l 0.15 -pattern AB -gates {A G B H} -sd {S D S} -sdbottom D
+}
+refuses "-sdbottom in the full form is refused" "*-sdbottom does not apply to the full form*" {
+    tmc::row bad_option -type n -w 0.6 -l 0.15 -pattern A -gates {A G} -sd {S D} -form full -sdbottom D
+}
+
 puts "test: compact refusals"
 set row_options {-type n -w 0.6 -l 0.15 -pattern A -gates {A G} -sd {S D}}
 refuses "row of -form half is refused" "*-form must be compact or full, got half*" {

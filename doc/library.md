@@ -62,6 +62,8 @@ With `-columns short`, a diffusion is contacted only where its bar's mcon lies: 
 
 `-below NETS` contacts the gates of these nets below the strip instead of above it, with their bars on levels counted down from the contacts, as a mirror image of the gate side above. It is refused while any diffusion bar falls below the strip. `-join NETS` names nets that are both on gates and on diffusions, as the two nodes of a cross-coupled pair are, and draws each of them as one bar on its gate side: its diffusions reach that bar in local interconnect from the edge of the strip that faces it, and it gets no diffusion bar. A joined diffusion must keep the local interconnect space from every gate contact of another net on its side, which two-finger units give, since their contact sits over their own drain; single gates beside a joined diffusion are refused. The NMOS latch pair of the sense amplifier is drawn with `-below XB -join {X XB}`: X is one bar above the row and XB one bar below it, each the length of the pair, where each had a diffusion bar over the strip, a gate bar and a metal 2 riser between them. Extracted alone with its ring the row fell from 5.90 to 5.13 fF with the risers left out of both figures, and the whole cell from 29.0 to 28.1 fF (`signoff extract`, `checks/wiring.tcl`, 2026-12-25).
 
+`-sdbottom NETS` counts the diffusion levels of these nets up from the bottom of the strip, so that each such bar is the mirror image, about the middle of the strip, of the bar it would have been from the top. Together with `-below`, it draws a pair as its own mirror image: the sense amplifier's input pair takes `-below BLB -sdbottom Q`, so BL and P lie above and near the top of the strip, and BLB and Q below and near its bottom, at the same distances. Drawn with all four above, BL coupled 0.47 fF to P and BLB 0.14 fF to Q, and with the NMOS latch of the last paragraph the extracted offset without mismatch was 4.6 mV at ff_hot; mirrored, the two couplings are 0.47 and 0.49 fF and that offset is -0.76 to 0.27 mV at the seven corners (`signoff sim signoff/sense_amp.toml offset --samples 0`, 2026-12-25). A bar counted from the bottom that comes within the metal 1 space of one counted from the top is refused. `-alike` keeps one extent across both sides.
+
 Nets take their levels in the order of `-sdtracks` and `-gatetracks`, which by default is the order in which they first appear. Each bar takes the first level, counted from the strip, on which it keeps the metal 1 space from every bar already there, so nets whose contacts do not overlap share a level. `-sdlevels {NET LEVEL ...}` and `-gatelevels` give a net the lowest level that it may take, as a whole number from 0 to 20. The sense amplifier raises the gate X of its PMOS latch with `-gatelevels {X 2}`, so that the two cross-coupling wires pass each other.
 
 Three options group the contacts into bars in other ways:
@@ -112,7 +114,7 @@ With `-split 1` and two sources (`-source {SA SB}`), the strip is broken at each
 
 A cross-coupled pair is drawn by naming each drain as the other device's gate, as in `-gates {OUTB OUT} -drains {OUT OUTB}`. In the compact form its bars keep the extent of their own contacts, because each net already has one bar over the outer units and one over the inner ones, and you join each drain bar to its gate bar, for example with a riser of metal 2 (see `example_compact_split`), or you give the pair `-below` one gate net and `-join` both nets, which draws each net as one bar (see Compact form). In the full form the row straps each gate track to its drain track on metal 3, at mirrored places about the middle of the row.
 
-`-form`, `-gatetracks` and `-sdtracks` are passed to the row and replace the orders above. So are `-pads`, `-segments`, `-alike`, `-sdlevels`, `-gatelevels`, `-columns`, `-below` and `-join` in the compact form, and `-straps`, `-stubs`, `-alike`, `-shields` and `-trim` in the full form. Note that the A gates sit beside the end dummies, so the A gate net couples more to the off net than the B gate net does. Where that matters in the full form, give the B gate track one more off-net neighbour than the A gate track, as in `-gatetracks {DI VDD DIB VDD}`.
+`-form`, `-gatetracks` and `-sdtracks` are passed to the row and replace the orders above. So are `-pads`, `-segments`, `-alike`, `-sdlevels`, `-gatelevels`, `-columns`, `-below`, `-join` and `-sdbottom` in the compact form, and `-straps`, `-stubs`, `-alike`, `-shields` and `-trim` in the full form. Note that the A gates sit beside the end dummies, so the A gate net couples more to the off net than the B gate net does. Where that matters in the full form, give the B gate track one more off-net neighbour than the A gate track, as in `-gatetracks {DI VDD DIB VDD}`.
 
 ## Current mirrors
 
