@@ -27,8 +27,12 @@ part; the part stands in ``signoff/pending`` until it is built.
      - Row ``offset_layout`` of ``signoff run signoff/sense_amp.toml`` (extracted netlist, no mismatch, every
        corner). The ``lvs`` check of ``sense_amp``, whose schematic lists the dummies: their gates are on VSS and
        their diffusions on TAIL, P or Q, so the sign-off LVS keeps them as devices. The NMOS latch pair is split at
-       every unit (``DAAD|DBBD|DBBD|DAAD``), so P and Q carry the same diffusions and dummies. The layout-check
-       cases ``layout_dummy_on_drain`` and ``layout_dummy_gate_signal`` in ``tests/test_layout_check.tcl``.
+       every unit (``DAAD|DBBD|DBBD|DAAD``), so P and Q carry the same diffusions and dummies. The input pair is
+       drawn as its own mirror image (``-below BLB -sdbottom Q``), so that each drain couples alike to its own
+       gate: drawn with all its bars above, the pair gave 4.6 mV at ff_hot without mismatch once the NMOS latch
+       nodes were joined in one bar each, and -0.76 to 0.27 mV mirrored (``doc/topology.md``, Layout, attempts 11
+       and 12). The layout-check cases ``layout_dummy_on_drain`` and ``layout_dummy_gate_signal`` in
+       ``tests/test_layout_check.tcl``.
    * - R2
      - high
      - A decision read 300 ps after SAE is too early at ss_cold, so a matched amplifier measures a large offset
@@ -108,8 +112,10 @@ part; the part stands in ``signoff/pending`` until it is built.
        contact of its net), and the routing in the library (``tyrmatchcells/route.tcl``).
      - The goal on ``sense_amp.wiring_fF`` in ``signoff/sense_amp.toml`` and ``checks/wiring.tcl`` (stage
        ``wiring_budget`` of ``make test``), with the hand comparison of one node in ``tests/test_wiring_hand.tcl``.
-       The compact layout carries 32.5 fF against the 24 fF goal, and its latch nodes and P and Q are over their
-       budgets; those nodes stand as listed misses in ``signoff/pending``.
+       The compact layout carries 28.3 fF against the 24 fF goal (32.5 fF before the changes of 2026-12-25), and its
+       latch nodes and P and Q are over their budgets; those nodes stand as listed misses in ``signoff/pending``.
+       ``doc/topology.md``, Layout, records sixteen attempts on the wiring and why this floorplan stays above
+       24 fF.
    * - R12
      - high
      - A StrongARM without keepers sat metastable for more than 4 ns at ss_cold near its trip point, so the offset

@@ -6,8 +6,9 @@ offset, delay, back-to-back reads and history at every corner. It does not meet 
 tt_hot, nor the specification's 80 fJ at tt_hot. No candidate of this study met both the energy and the offset
 targets, and the attempts below record the trade-off between them. The cell in `cells/sense_amp/` is this circuit
 at the sizes of the sizing procedure, laid out in compact rows of the layout library. Its extracted netlist meets
-the offset, delay and area rows, and misses resolution, back-to-back reads and history at ss and energy, because the
-layout carries 32.5 fF of wiring against the 24 fF budget (sections Sized for layout and Layout).
+the offset, delay and area rows and the offset target without mismatch, and misses resolution and back-to-back
+reads at ss, history and energy, because the layout carries 28.3 fF of wiring against the 24 fF budget (sections
+Sized for layout and Layout).
 
 ## Chosen circuit
 
@@ -240,66 +241,98 @@ against 1.15 to 1.21 times in the study's runs with the wiring capacitors. This 
 
 ## Layout
 
-`cells/sense_amp/layout.tcl` draws the circuit in compact rows (picture in `doc/layout/sense_amp.png`). The footer,
-the input pair with the two NMOS output inverters beside it, and the NMOS latch pair split at every unit
-(`DAAD|DBBD|DBBD|DAAD`) stack in a p-tap ring. One PMOS strip holds the resets, the PMOS latch and the equaliser
-(`X R VDD A X E XB B VDD R XB`), with the keepers and the PMOS output inverters above it, in an n-tap ring. The cell
-is 10.70 x 13.085 um, 140.0 um2.
+`cells/sense_amp/layout.tcl` draws the circuit in compact rows, every diffusion contacted only at its own bar
+(picture in `doc/layout/sense_amp.png`). The footer, the input pair and the NMOS latch pair split at every unit
+(`DAAD|DBBD|DBBD|DAAD`) stack in a p-tap ring. The input pair is its own mirror image: BL and P lie above the middle
+of its strip and BLB and Q below it. Each latch node is one bar of the NMOS latch row, X above it and XB below it,
+so the row needs no cross-coupling wire. One PMOS strip holds the resets, the PMOS latch and the equaliser
+(`X R VDD A X E XB B VDD R XB`) between the two PMOS output inverters, with the keepers above it, in an n-tap ring.
+The NMOS output inverters stand outside both rings, beside the n-well and next to the PMOS inverters, each tied to
+the top of the p-tap ring. The cell is 10.70 x 12.48 um, 133.5 um2.
 
-Figures of `signoff run -j 8 signoff/sense_amp.toml` on the extracted netlist, with the schematic figures of the
-previous section for comparison (offset |mean| + 3 sigma of 40 samples, every sample decided):
+Figures of `signoff run -j 6 signoff/sense_amp.toml` at ee9a552 on the extracted netlist (offset |mean| + 3 sigma
+of 40 samples, every sample decided; resolved_100mv counts the samples that resolve):
 
 | Corner | Offset (mV) | Sigma (mV) | resolved_100mv | split_100mv_mv | Delay (ns) | back_to_back_ok | history_mv | Energy (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | | | | | 0.546 | 1 | 2.75 | 92.3 |
-| tt_cold | 22.9 | 7.61 | 40 of 40 | 1194 to 1197 | 0.499 | 1 | 1.77 | 86.8 |
-| tt_hot | 25.2 | 8.22 | 40 of 40 | 1169 to 1178 | 0.583 | 1 | 2.87 | 104.2 |
-| ss_cold | 25.1 | 8.03 | 0 of 40 | 835 to 986 | 0.822 | 0 | 3.72 | |
-| ss_hot | 27.9 | 8.72 | 0 of 40 | 714 to 865 | 0.894 | 0 | 5.13 | |
-| ff_cold | 23.6 | 7.49 | 40 of 40 | 1260 | 0.342 | 1 | 1.10 | |
-| ff_hot | 24.7 | 7.95 | 40 of 40 | 1252 to 1255 | 0.410 | 1 | 1.59 | |
-| Specification | 40 | | every sample | 912 needed | 1.0 | 1 | 1 | 80 |
+| tt | | | | | 0.495 | 1 | 1.95 | 87.3 |
+| tt_cold | 23.9 | 7.82 | 40 of 40 | 1198 to 1199 | 0.450 | 1 | 1.71 | 82.0 |
+| tt_hot | 25.0 | 8.29 | 40 of 40 | 1184 to 1189 | 0.533 | 1 | 1.89 | 98.7 |
+| ss_cold | 25.0 | 8.13 | 38 of 40 | 1016 to 1082 | 0.720 | 1 | 2.75 | |
+| ss_hot | 26.4 | 8.64 | 0 of 40 | 898 to 987 | 0.806 | 0 | 3.23 | |
+| ff_cold | 23.2 | 7.70 | 40 of 40 | 1260 | 0.313 | 1 | 1.46 | |
+| ff_hot | 24.8 | 8.15 | 40 of 40 | 1254 to 1256 | 0.378 | 1 | 1.40 | |
+| Specification | 40 | | every sample | | 1.0 | 1 | 1 | 80 |
 
-The offset of the extracted netlist without mismatch (row `offset_layout`) is -0.82 to 1.98 mV, largest at ff_cold.
-The offset row is not run at tt. Against the schematic, the layout keeps the offset and delay rows, and loses
-resolution by SAE + 1 ns at ss, the back-to-back reads at ss, the history target at every corner and 29 to 31 fJ of
-energy. Under the `narrow_input` fault the offset was 114 to 172 mV (|mean| + 3 sigma) and one sample at ss_hot gave
-no figure.
+A sample resolves when, 1 ns after SAE, the winning output is above 0.9 VDD and the losing one below 0.1 VDD; the
+two samples at ss_cold that fail have splits of 1016 and 1023 mV. The offset without mismatch (row
+`offset_layout`) is -0.76 to 0.27 mV, largest in magnitude at ss_cold. Kickback is 7.6 to 8.6 mV. Against the
+schematic of the previous section, the layout keeps the offset and delay rows and loses resolution by SAE + 1 ns at
+ss, the back-to-back read at ss_hot, the history target at every corner and 23 to 25 fJ of energy.
 
-The wiring is what the layout adds. `tclsh checks/wiring.tcl` on the extracted netlist gives 32.5 fF in all, of
-which 7.2 fF lies between VDD and VSS (5.0 fF of it the n-well's 41.3 um2 at the kit's 0.12 fF/um2), and by node:
+`signoff run -j 8 signoff/sense_amp.toml` on the layout at aea2554, with 32.5 fF of wiring, had given resolution at
+no ss sample, back-to-back reads wrong at ss_cold and ss_hot, history 1.10 to 5.13 mV and energy 86.8 to 104.2 fJ,
+with the offset without mismatch at -0.82 to 1.98 mV.
+
+The wiring is what the layout adds. `tclsh checks/wiring.tcl` on the extracted netlist gives 28.3 fF in all, of
+which 7.1 fF lies between VDD and VSS: the n-well's 40.9 um2 at the kit's 0.12 fF/um2 is 4.9 fF, and the n-tap ring's
+local interconnect and metal 1 another 1.9 fF (the ring cell extracted alone with and without them). By node:
 
 | Node | Wiring (fF) | Junction (fF) | Budget (fF) |
 | --- | --- | --- | --- |
-| X | 7.58 | 1.42 | 4 |
-| XB | 6.74 | 1.42 | 4 |
-| P | 4.66 | 6.48 | 3 |
-| Q | 3.84 | 6.48 | 3 |
-| TAIL | 2.62 | 6.11 | 3 |
+| X | 5.53 | 1.42 | 4 |
+| XB | 5.24 | 1.42 | 4 |
+| P | 3.49 | 6.48 | 3 |
+| Q | 3.19 | 6.48 | 3 |
+| TAIL | 2.22 | 6.11 | 3 |
 
 The dummies and end diffusions of the split NMOS latch put 6.5 fF of junction on each of P and Q, where the
-chosen circuit's netlist had about 1.5 fF. The hand comparison of `tests/test_wiring_hand.tcl` gives 3.30 fF for P
-from its drawn shapes and the kit's capacitance table (2.78 fF of it side-wall coupling) against 4.66 fF extracted.
+chosen circuit's netlist had about 1.5 fF. The hand comparison of `tests/test_wiring_hand.tcl` gives 2.59 fF for P
+from its drawn shapes and the kit's capacitance table (2.02 fF of it side-wall coupling) against 3.49 fF extracted.
 
 These attempts were made on the wiring, each measured with `signoff extract` and `checks/wiring.tcl`. Attempts 1 to 5
-were made at the first derived sizes (4 x 1.190/0.25 and 4 x 1.155/0.15 um).
+were made at the first derived sizes (4 x 1.190/0.25 and 4 x 1.155/0.15 um), attempt 6 on the NMOS latch row alone,
+and attempts 7 to 16 on 2026-12-25 on the whole cell, starting from 32.5 fF.
 
 1. First compact layout, NMOS latch split once (`DAAD|DBBBBD|DAAD`), two PMOS tiers: 31.6 fF in all, X 6.9, XB 6.9,
    P 4.2, Q 3.5 fF, 120 um2. P carried 8.7 fF of junction against 6.4 fF on Q, a systematic offset source, so the
    latch pair was split at every unit.
-2. Split at every unit, as drawn now: 33.1 fF, 143.5 um2 before the sizes settled.
+2. Split at every unit: 33.1 fF, 143.5 um2 before the sizes settled.
 3. One PMOS strip with the output inverters in it and the keepers beside it: 34.9 fF; the wider n-well added
    1.4 fF between VDD and VSS.
 4. The NMOS latch's long connections on metal 2 lines instead of metal 1 bars, tried on the row alone: X in the row
    fell from 3.43 to 2.79 fF and XB from 2.83 to 2.76 fF, at the cost of metal 3 crossings between the lines.
 5. Long bars placed below the strips, where they cross no contact of another net: 33.0 fF, 147.8 um2.
 6. More space between bars (0.28 um), tried on the NMOS latch row alone: X in the row fell from 3.43 to 3.10 fF.
+7. The NMOS output inverters moved out of the p-tap ring to beside the n-well, next to the PMOS inverters, so that
+   each output takes a short metal 3 hop instead of the cell's height: 32.5 to 30.8 fF. Taking the outputs' metal
+   3 out altogether had shown 2.9 fF on them.
+8. Every diffusion contacted only at its bar (`-columns short`): 30.8 to 28.7 fF, the NMOS latch row alone 6.72 to
+   5.90 fF. Kept.
+9. Metal 1 of the n-tap ring on its top and bottom sides only: 0.24 fF less, with metal 1 spacing errors where the
+   PMOS inverters' rails were tied to the top side. Dropped.
+10. The PMOS output inverters beside the strip and the keepers above it: 28.7 to 29.0 fF, X 6.85 to 6.71 fF, 135.5
+    um2. Kept for the latch nodes and the area once attempt 11 was in: with it this floorplan gives 28.1 fF, X 5.53
+    and XB 5.15 fF, against 27.8 fF, X 5.68 and XB 5.30 fF for the floorplan of attempt 8.
+11. Each latch node of the NMOS latch as one bar (`-below XB -join {X XB}`): 29.0 to 28.1 fF, X 6.71 to 5.53 fF. The
+    offset without mismatch rose to 4.6 mV at ff_hot, because the input pair's P bar lay next to its BL bar while Q
+    lay further from BLB, which the previous NMOS latch had balanced by chance with its Q bars below the row.
+12. The input pair as its own mirror image (`-below BLB -sdbottom Q`): the offset without mismatch -0.76 to 0.27 mV
+    at the seven corners, 28.3 fF. Other orders of the input pair's bars gave 2.1 to 3.4 mV in magnitude at ff_hot (Q above P:
+    -3.4; TAIL nearest the gates: -2.1 and 2.6; BLB below with Q two levels down: 2.2). Kept.
+13. The keepers turned over, gates towards the strip: 28.06 to 27.96 fF, but X and XB up 0.1 fF each. Dropped.
+14. One keeper over each PMOS inverter: the n-well grew, with LVS and DRC errors left. Dropped.
+15. The PMOS strip drawn like the NMOS latch, X and XB joined: the library refuses it, because a joined diffusion of
+    the strip lies beside the single gate contact of its neighbour.
+16. The NMOS latch's P and Q bars nearer the middle of the strip, or Q counted from the bottom: 27.6 and 28.2 fF, with
+    offsets without mismatch of 12.7 and 9.3 mV at ff_hot. Dropped.
 
-The rows themselves carry most of the wiring: extracted alone at the first derived sizes, the NMOS latch row has
-6.4 fF and the input pair 4.8 fF, mostly bars at the least metal 1 space crossing the contacts and gates of other
-nets, and the n-well adds 5.0 fF. A layout within 24 fF would need the latch nodes joined with much less metal than two bars across the split pair
-each, which none of these attempts found. The goal on `sense_amp.wiring_fF` is recorded without its bound, and the
-nodes over their budgets stand as listed misses in `signoff/pending`.
+The floor of this floorplan is well above 24 fF. The n-well and its n-tap ring hold 6.8 fF between VDD and VSS.
+The rows with their rings and rail ties but no routing between them came to 21.6 fF after attempt 8; the routing,
+the spines of the latch nodes, SAE on the axis and the output hops add the rest. A layout within 24 fF would need
+the n-well and the rows together under about 18 fF, which none of these attempts came near. The goal on
+`sense_amp.wiring_fF` is recorded without its bound, and the nodes over their budgets stand as listed misses in
+`signoff/pending`.
 
 ## First study
 
