@@ -112,7 +112,7 @@ In the full form the diffusion tracks are ordered source, A drain, B drain, sour
 
 With `-split 1` and two sources (`-source {SA SB}`), the strip is broken at each A/B boundary and every piece gets its own end dummies. The pattern becomes `DAAD|DBBBBD|DAAD`, the A pieces and their dummies sit on SA, and the B piece and its dummies on SB. In the compact form each source has one bar on each of its pieces, which you join above the row, and in the full form the diffusion tracks are SA, DA, DB, SB. Note that SA then carries two pieces' worth of end diffusions and dummies against one for SB. With `-split 2` every unit is a piece of its own, `DAAD|DBBD|DBBD|DAAD`, so both sources carry the same diffusions and dummies, at the cost of one more break. Two off nets, as in `-off {SA SB}`, put the dummies of each piece on that piece's own source, and the B pieces' dummies then take the letter E.
 
-A cross-coupled pair is drawn by naming each drain as the other device's gate, as in `-gates {OUTB OUT} -drains {OUT OUTB}`. In the compact form its bars keep the extent of their own contacts, because each net already has one bar over the outer units and one over the inner ones, and you join each drain bar to its gate bar, for example with a riser of metal 2 (see `example_compact_split`), or you give the pair `-below` one gate net and `-join` both nets, which draws each net as one bar (see Compact form). In the full form the row straps each gate track to its drain track on metal 3, at mirrored places about the middle of the row.
+A cross-coupled pair is drawn by naming each drain as the other device's gate, as in `-gates {OUTB OUT} -drains {OUT OUTB}`. In the compact form its bars keep the extent of their own contacts, because each net already has one bar over the outer units and one over the inner ones, and you join each drain bar to its gate bar, for example with a riser of metal 2 (see `example_compact_split`), or you give the pair `-below` one gate net and `-join` both nets, which draws each net as one bar (see Compact form and `example_joined_split`). In the full form the row straps each gate track to its drain track on metal 3, at mirrored places about the middle of the row.
 
 `-form`, `-gatetracks` and `-sdtracks` are passed to the row and replace the orders above. So are `-pads`, `-segments`, `-alike`, `-sdlevels`, `-gatelevels`, `-columns`, `-below`, `-join` and `-sdbottom` in the compact form, and `-straps`, `-stubs`, `-alike`, `-shields` and `-trim` in the full form. Note that the A gates sit beside the end dummies, so the A gate net couples more to the off net than the B gate net does. Where that matters in the full form, give the B gate track one more off-net neighbour than the A gate track, as in `-gatetracks {DI VDD DIB VDD}`.
 
@@ -237,6 +237,8 @@ Each procedure has an example cell in `examples/`, with a layout script and a SP
 | `example_array` | Common-centroid 2 x 4 array `ABBA BAAB` of two n devices in 0.84/0.15 um units, with dummy rows, in a p-tap ring |
 | `example_compact_pair` | Compact ABBA n pair of 4 + 4 fingers of 1.0/0.15 um with end dummies, in a p-tap ring that its dummy gate pads are tied to |
 | `example_compact_split` | Compact cross-coupled n pair of 0.5/0.15 um split unit by unit, with the pieces of each source (P, Q) joined and the latch closed on metal 2, in a p-tap ring |
+| `example_mirrored_pair` | The pair of `example_compact_pair` drawn as its own mirror image (`-below GB -sdbottom DB -columns short`), 21.99 um2 |
+| `example_joined_split` | The pair of `example_compact_split` with each node one bar (`-below XB -join {X XB} -columns short`), 35.74 um2 against 40.77 um2, since the latch needs no metal 2 to close |
 
 The same configuration runs `examples/benches/npair_balance.spice` on the extracted `example_npair`, with both gates and both drains at equal bias. It prints the difference of the two drain currents and of the two drain capacitances at 1 MHz, and each must stay within its row, so that you can see how much imbalance the drawing adds.
 
