@@ -50,6 +50,38 @@ proc example::tie {row side net ring} {
     return $stack
 }
 
+# Tie the dummy gate pads of a compact pair to its ring: the end pads to the
+# sides, and the pads between the pieces of a split pair up to the top
+proc example::tie_dummies {pair ring} {
+    set count [llength [lsearch -all -index 0 [dict get $pair gate_bars] VSS]]
+    tmc::tie $ring [tmc::bar $pair gate VSS 0] left
+    tmc::tie $ring [tmc::bar $pair gate VSS end] right
+    for {set index 1} {$index < $count - 1} {incr index} {
+        tmc::tie $ring [tmc::bar $pair gate VSS $index] top
+    }
+}
+
+# Join the sources of a compact split pair: the two outer pieces of P over the
+# row on metal 3, the two inner pieces of Q in metal 1. Returns the two wires.
+proc example::join_sources {latch} {
+    set p_bar [tmc::bar $latch sd P 0]
+    lassign [tmc::centre $p_bar] - y_p
+    set p_wire [tmc::runner met3 $y_p [list met1 $p_bar] [list met1 [tmc::bar $latch sd P 1]]]
+    set q_bar [tmc::bar $latch sd Q 1]
+    set q_wire [tmc::reach met1 [tmc::bar $latch sd Q 0] [lindex $q_bar 0]]
+    list $p_wire $q_wire
+}
+
+# Label the bars of a compact pair as ports, in the order given as side and
+# net, then VSS on the ring's left side
+proc example::pair_ports {pair ring bars} {
+    set index 0
+    foreach {side net} $bars {
+        tmc::pin met1 $net [incr index] [tmc::bar $pair $side $net]
+    }
+    tmc::pin met1 VSS [incr index] [lindex [dict get $ring ring] 2 1]
+}
+
 # Save the cell with its subcells and write the GDS
 proc example::save {name} {
     select clear

@@ -9,11 +9,7 @@ set ring [tmc::guard_ring example_compact_split_ring -type p -around [dict get $
 
 # Tie the dummies' gate pads to the ring, the end pads sideways and the
 # inner ones upwards
-tmc::tie $ring [tmc::bar $latch gate VSS 0] left
-tmc::tie $ring [tmc::bar $latch gate VSS end] right
-foreach index {1 2 3} {
-    tmc::tie $ring [tmc::bar $latch gate VSS $index] top
-}
+example::tie_dummies $latch $ring
 
 # Cross-couple the drains and gates on metal 2 beside the axis
 lassign [tmc::centre [dict get $latch bbox]] axis
@@ -21,11 +17,7 @@ tmc::riser met2 $axis [list met1 [tmc::bar $latch sd X]] [list met1 [tmc::bar $l
 tmc::riser met2 [expr {$axis - 0.45}] [list met1 [tmc::bar $latch sd XB]] [list met1 [tmc::bar $latch gate XB]]
 
 # Join the outer sources over the row on metal 3 and the inner ones in metal 1
-set p_bar [tmc::bar $latch sd P 0]
-lassign [tmc::centre $p_bar] - y_p
-set p_wire [tmc::runner met3 $y_p [list met1 $p_bar] [list met1 [tmc::bar $latch sd P 1]]]
-set q_bar [tmc::bar $latch sd Q 1]
-set q_wire [tmc::reach met1 [tmc::bar $latch sd Q 0] [lindex $q_bar 0]]
+lassign [example::join_sources $latch] p_wire q_wire
 
 # Label the ports
 tmc::pin met1 X 1 [tmc::bar $latch sd X]

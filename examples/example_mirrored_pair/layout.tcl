@@ -9,15 +9,8 @@ set pair [tmc::pair example_mirrored_pair_row -type n -w 1.0 -l 0.15 -gates {GA 
     -source S -off VSS -below GB -sdbottom DB -columns short -at {0 0}]
 set ring [tmc::guard_ring example_mirrored_pair_ring -type p -around [dict get $pair bbox] -net VSS]
 
-# Tie the dummies' gate pads to the ring
-tmc::tie $ring [tmc::bar $pair gate VSS 0] left
-tmc::tie $ring [tmc::bar $pair gate VSS end] right
-
-# Label the ports
-set index 0
-foreach {side net} {gate GA gate GB sd DA sd DB sd S} {
-    tmc::pin met1 $net [incr index] [tmc::bar $pair $side $net]
-}
-tmc::pin met1 VSS [incr index] [lindex [dict get $ring ring] 2 1]
+# Tie the dummies' gate pads to the ring and label the ports
+example::tie_dummies $pair $ring
+example::pair_ports $pair $ring {gate GA gate GB sd DA sd DB sd S}
 
 example::save example_mirrored_pair
