@@ -222,8 +222,7 @@ proc tmc::CompactLevels {items order lowest space} {
     return $placed
 }
 
-# Diffusion bars run down from the top of the strip. A column reaches a bar
-# below its own contact with local interconnect.
+# Top of a diffusion bar, its level counted down from the top of the strip
 proc tmc::CompactSdTop {size item} {
     dict with size {}
     expr {$W + $li_past + $bar_past - [dict get $item level] * $level_pitch}
@@ -259,6 +258,9 @@ proc tmc::CompactSdClash {size items} {
     }
 }
 
+# Diffusion bars run down from the top of the strip, or up from its bottom for
+# a net in -sdbottom. A column reaches a bar beyond its own contact with local
+# interconnect, or with -columns short is contacted only at its bar.
 proc tmc::CompactSdBar {size item var short} {
     upvar 1 $var result
     dict with size {}
@@ -291,7 +293,6 @@ proc tmc::CompactSdBar {size item var short} {
 # both and meets the area rule. Returns the local interconnect.
 proc tmc::ShortColumn {size cx0 cut_y0 cut_y1} {
     dict with size {}
-    set contact_type [expr {$type eq "p" ? "pdc" : "ndc"}]
     set low $contact_inset
     set high [expr {$W - $contact_inset - $licon}]
     set lic_y0 [tmc::min [tmc::max $cut_y0 $low] $high]
@@ -328,7 +329,6 @@ proc tmc::CompactGateBar {size item var short} {
         tmc::Rect li {*}$li
         dict lappend result contacts [list $net $li]
     }
-    set contact_type [expr {$type eq "p" ? "pdc" : "ndc"}]
     foreach x [dict get $item columns] {
         set cx0 [expr {$x - $half_licon}]
         tmc::Rect mcon {*}[tmc::RowSide $size [list $cx0 $cut_y0 [expr {$cx0 + $licon}] $cut_y1] $side]

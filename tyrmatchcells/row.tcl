@@ -251,7 +251,7 @@ proc tmc::RowSizes {type w l form} {
         contact_inset $contact_inset li_past $li_past column_top $column_top contact_y $contact_y \
         li_pad $li_pad li_pad_y0 [expr {$contact_y + $half_licon - $li_pad / 2}] \
         bar $bar bar_past $bar_past space $space level_pitch [expr {$bar + $space}] \
-        type $type
+        type $type contact_type [expr {$type eq "p" ? "pdc" : "ndc"}]
 }
 
 # Draw the diffusion, gates and contact columns of a row, and return where the
@@ -262,7 +262,6 @@ proc tmc::RowStrip {o size} {
     set gate_list [dict get $o gate_list]
     set diff_type [expr {$type eq "p" ? "pdiff" : "ndiff"}]
     set fet_type [expr {$type eq "p" ? "pmoslvt" : "nmoslvt"}]
-    set contact_type [expr {$type eq "p" ? "pdc" : "ndc"}]
 
     set x 0
     set x1 0
