@@ -61,15 +61,21 @@ proc example::tie_dummies {pair ring} {
     }
 }
 
-# Join the sources of a compact split pair: the two outer pieces of P over the
-# row on metal 3, the two inner pieces of Q in metal 1. Returns the two wires.
-proc example::join_sources {latch} {
+# Join the sources of a compact split pair, the two outer pieces of P over the
+# row on metal 3 and the two inner pieces of Q in metal 1, and label its
+# ports: X and XB on their bars of the given side, P and Q on those wires and
+# VSS on the ring's left side
+proc example::split_ports {latch ring side} {
     set p_bar [tmc::bar $latch sd P 0]
     lassign [tmc::centre $p_bar] - y_p
     set p_wire [tmc::runner met3 $y_p [list met1 $p_bar] [list met1 [tmc::bar $latch sd P 1]]]
     set q_bar [tmc::bar $latch sd Q 1]
     set q_wire [tmc::reach met1 [tmc::bar $latch sd Q 0] [lindex $q_bar 0]]
-    list $p_wire $q_wire
+    tmc::pin met1 X 1 [tmc::bar $latch $side X]
+    tmc::pin met1 XB 2 [tmc::bar $latch $side XB]
+    tmc::pin met3 P 3 $p_wire
+    tmc::pin met1 Q 4 $q_wire
+    tmc::pin met1 VSS 5 [lindex [dict get $ring ring] 2 1]
 }
 
 # Label the bars of a compact pair as ports, in the order given as side and

@@ -16,14 +16,8 @@ lassign [tmc::centre [dict get $latch bbox]] axis
 tmc::riser met2 $axis [list met1 [tmc::bar $latch sd X]] [list met1 [tmc::bar $latch gate X]]
 tmc::riser met2 [expr {$axis - 0.45}] [list met1 [tmc::bar $latch sd XB]] [list met1 [tmc::bar $latch gate XB]]
 
-# Join the outer sources over the row on metal 3 and the inner ones in metal 1
-lassign [example::join_sources $latch] p_wire q_wire
-
-# Label the ports
-tmc::pin met1 X 1 [tmc::bar $latch sd X]
-tmc::pin met1 XB 2 [tmc::bar $latch sd XB]
-tmc::pin met3 P 3 $p_wire
-tmc::pin met1 Q 4 $q_wire
-tmc::pin met1 VSS 5 [lindex [dict get $ring ring] 2 1]
+# Join the outer sources over the row on metal 3 and the inner ones in metal 1,
+# and label the ports
+example::split_ports $latch $ring sd
 
 example::save example_compact_split

@@ -14,14 +14,8 @@ set ring [tmc::guard_ring example_joined_split_ring -type p -around [dict get $l
 # inner ones upwards, past the X bar below them
 example::tie_dummies $latch $ring
 
-# Join the outer sources over the row on metal 3 and the inner ones in metal 1
-lassign [example::join_sources $latch] p_wire q_wire
-
-# Label the ports
-tmc::pin met1 X 1 [tmc::bar $latch gate X]
-tmc::pin met1 XB 2 [tmc::bar $latch gate XB]
-tmc::pin met3 P 3 $p_wire
-tmc::pin met1 Q 4 $q_wire
-tmc::pin met1 VSS 5 [lindex [dict get $ring ring] 2 1]
+# Join the outer sources over the row on metal 3 and the inner ones in metal 1,
+# and label the ports
+example::split_ports $latch $ring gate
 
 example::save example_joined_split
