@@ -50,17 +50,6 @@ proc example::tie {row side net ring} {
     return $stack
 }
 
-# Tie the dummy gate pads of a compact pair to its ring: the end pads to the
-# sides, and the pads between the pieces of a split pair up to the top
-proc example::tie_dummies {pair ring} {
-    set count [llength [lsearch -all -index 0 [dict get $pair gate_bars] VSS]]
-    tmc::tie $ring [tmc::bar $pair gate VSS 0] left
-    tmc::tie $ring [tmc::bar $pair gate VSS end] right
-    for {set index 1} {$index < $count - 1} {incr index} {
-        tmc::tie $ring [tmc::bar $pair gate VSS $index] top
-    }
-}
-
 # Join the sources of a compact split pair, the two outer pieces of P over the
 # row on metal 3 and the two inner pieces of Q in metal 1, and label its
 # ports: X and XB on their bars of the given side, P and Q on those wires and

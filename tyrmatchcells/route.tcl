@@ -258,6 +258,21 @@ proc tmc::reach {layer rect x} {
     tmc::draw $layer $rect
 }
 
+# Tie the dummy gate pads of a compact pair, on the off net, to its ring: the
+# first and last pads to the left and right sides, and the pads between the
+# pieces of a split pair up to the top side
+proc tmc::tie_dummies {ring pair off} {
+    set count [llength [lsearch -all -index 0 [dict get $pair gate_bars] $off]]
+    if {$count < 2} {
+        error "tmc: [dict get $pair cell] has $count pads on $off, not the two end dummies of a pair"
+    }
+    tmc::tie $ring [tmc::bar $pair gate $off 0] left
+    tmc::tie $ring [tmc::bar $pair gate $off end] right
+    for {set index 1} {$index < $count - 1} {incr index} {
+        tmc::tie $ring [tmc::bar $pair gate $off $index] top
+    }
+}
+
 # Tie a metal 1 terminal to one side of a ring with a metal 1 strap over the
 # terminal's height (left, right) or width (bottom, top). The strap spans the
 # terminal and the ring's side, so the terminal may lie inside or outside.

@@ -102,11 +102,7 @@ tmc::tie $pring [tmc::bar $footer sd VSS] bottom
 tmc::tie $pring [tmc::bar $inv_x sd VSS] top
 tmc::tie $pring [tmc::bar $inv_xb sd VSS] top
 foreach row [list $input $nlatch] {
-    tmc::tie $pring [tmc::bar $row gate VSS 0] left
-    tmc::tie $pring [tmc::bar $row gate VSS end] right
-}
-foreach index {1 2 3} {
-    tmc::tie $pring [tmc::bar $nlatch gate VSS $index] top
+    tmc::tie_dummies $pring $row VSS
 }
 tmc::tie $nring [tmc::bar $strip sd VDD] bottom
 tmc::tie $nring [tmc::bar $keepers sd VDD] top

@@ -9,7 +9,7 @@ set ring [tmc::guard_ring example_compact_split_ring -type p -around [dict get $
 
 # Tie the dummies' gate pads to the ring, the end pads sideways and the
 # inner ones upwards
-example::tie_dummies $latch $ring
+tmc::tie_dummies $ring $latch VSS
 
 # Cross-couple the drains and gates on metal 2 beside the axis
 lassign [tmc::centre [dict get $latch bbox]] axis

@@ -12,7 +12,7 @@ set ring [tmc::guard_ring example_joined_split_ring -type p -around [dict get $l
 
 # Tie the dummies' gate pads to the ring, the end pads sideways and the
 # inner ones upwards, past the X bar below them
-example::tie_dummies $latch $ring
+tmc::tie_dummies $ring $latch VSS
 
 # Join the outer sources over the row on metal 3 and the inner ones in metal 1,
 # and label the ports

@@ -10,7 +10,7 @@ set pair [tmc::pair example_mirrored_pair_row -type n -w 1.0 -l 0.15 -gates {GA 
 set ring [tmc::guard_ring example_mirrored_pair_ring -type p -around [dict get $pair bbox] -net VSS]
 
 # Tie the dummies' gate pads to the ring and label the ports
-example::tie_dummies $pair $ring
+tmc::tie_dummies $ring $pair VSS
 example::pair_ports $pair $ring {gate GA gate GB sd DA sd DB sd S}
 
 example::save example_mirrored_pair

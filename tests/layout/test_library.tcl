@@ -1301,6 +1301,9 @@ lassign [lindex [dict get $tie_ring ring] 2 1] - - rx1
 set strap [tmc::tie $tie_ring {47 4 47.29 4.29} left]
 check "a tie from the left of the ring to its left side runs from the terminal to the side's inner edge" \
     [same_rect $strap [list 47.000 4.000 $rx1 4.290]] $strap
+refuses_paint "tying the dummies of a row with one pad on the off net is refused" "*has 1 pads on VSS*" {
+    tmc::tie_dummies $tie_ring [dict create cell lone gate_bars {{VSS {50 1 50.29 1.29}}}] VSS
+}
 refuses_paint "a tie to a side named middle is refused" "*middle*" {
     tmc::tie $tie_ring {53 4 53.29 4.29} middle
 }

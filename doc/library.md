@@ -205,6 +205,7 @@ The routing procedures join placed primitives in the cell you are editing. They 
 | `tmc::runner met3 0.6 [list met1 $left] [list met1 $right]` | Paints a horizontal wire at y between two terminals in the same way |
 | `tmc::reach met1 $bar 5.2` | Stretches a terminal along x to reach x and returns the new rectangle |
 | `tmc::tie $ring [tmc::bar $pair gate VSS 0] left` | Paints a metal 1 strap from a terminal, inside or outside the ring, to one side of the ring |
+| `tmc::tie_dummies $ring $pair VSS` | Ties a compact pair's dummy gate pads to its ring: the end pads sideways, the pads between the pieces of a split pair up |
 | `tmc::track_riser 3.1 [list $low $high]` | Paints a metal 3 riser at x joining metal 2 tracks of full-width rows, with a via 2 across each track's height, and returns the riser |
 | `tmc::bounds [list $input $nlatch] -axis` | Returns the box around placed primitives, made symmetric about x = 0 with `-axis`, for a ring's `-around` |
 | `tmc::ring_margin n` | Returns the margin from a ring's outer box to what it encloses, in um |
