@@ -324,10 +324,9 @@ def edge_parts(name, wiring, own, every, table, dbu):
     reach = int(round(REACH / dbu))
     strip = int(round(STRIP / dbu))
     value, offset = table["sidewall"][name]
-    below = union(every[layer] for layer in CONDUCTORS[:CONDUCTORS.index(name)]
-                  if (name, layer) not in SAME_PLANE)
-    others = every[name] - own[name]
     lowers = [layer for layer in reversed(CONDUCTORS[:CONDUCTORS.index(name)]) if (name, layer) not in SAME_PLANE]
+    below = union(every[layer] for layer in lowers)
+    others = every[name] - own[name]
     fringe = 0.0
     left_out = 0.0
     side_length = 0.0
