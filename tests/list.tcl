@@ -8,6 +8,7 @@ set tests {
     {offset_unresolved {tclsh tests/test_offset_unresolved.tcl}}
     {energy_drift {tclsh tests/test_energy_drift.tcl}}
     {back_to_back {tclsh tests/test_back_to_back.tcl}}
+    {offset_in_use {tclsh tests/test_offset_in_use.tcl}}
     {offset_ramp {tclsh tests/test_offset_ramp.tcl}}
     {offset_agreement_logic {tclsh tests/test_offset_agreement.tcl}}
     {topology_summary {tclsh tests/test_topology_summary.tcl}}
