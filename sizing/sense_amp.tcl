@@ -25,7 +25,7 @@ set pairs {
 # Devices whose mismatch counts but which keep their sizes
 # The footer is common to both sides, so it is left out. The equaliser is a
 # single device, so its own sigma counts rather than that of a pair.
-set fixed {XMPL1 XMRS1 XMEQ XMKP1 XMB1N XMB1P}
+set fixed {XMPL1 XMRS1 XMRP XMEQ XMKP1 XMB1N XMB1P}
 set single {XMEQ}
 
 # Instances of each sizes entry in the schematic
@@ -35,6 +35,7 @@ set instances {
     nlatch     {MNL1 MNL2}
     platch     {MPL1 MPL2}
     reset      {MRS1 MRS2}
+    pq_reset   {MRP MRQ}
     equaliser  {MEQ}
     keeper     {MKP1 MKP2}
     inverter_n {MB1N MB2N}
@@ -44,19 +45,20 @@ set instances {
 }
 
 # Sizes that the procedure does not choose
-# The footer is 1 x 1.05/0.15 um drawn as two fingers around a shared drain.
+# The footer is 1 x 1.26/0.15 um drawn as two fingers around a shared drain.
 set kept {
-    footer     {type n w 0.525 l 0.15 fingers 2}
-    platch     {type p w 0.42 l 0.35 fingers 1}
-    reset      {type p w 0.42 l 0.35 fingers 1}
-    equaliser  {type p w 0.42 l 0.35 fingers 1}
-    keeper     {type p w 0.42 l 1.0 fingers 1}
+    footer     {type n w 0.63 l 0.15 fingers 2}
+    platch     {type p w 0.84 l 0.35 fingers 1}
+    reset      {type p w 0.84 l 0.35 fingers 1}
+    pq_reset   {type p w 0.42 l 0.35 fingers 1}
+    equaliser  {type p w 0.84 l 0.35 fingers 1}
+    keeper     {type p w 0.42 l 0.35 fingers 1}
     inverter_n {type n w 0.42 l 0.15 fingers 1}
-    inverter_p {type p w 0.84 l 0.35 fingers 1}
+    inverter_p {type p w 1.26 l 0.35 fingers 1}
 }
 
 # Order of the entries in the sizes file
-set order {input input_dummy footer nlatch nlatch_dummy platch reset equaliser keeper inverter_n inverter_p}
+set order {input input_dummy footer nlatch nlatch_dummy platch reset pq_reset equaliser keeper inverter_n inverter_p}
 
 # Least finger width in um
 set min_width 0.42

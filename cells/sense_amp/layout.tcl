@@ -27,7 +27,7 @@ foreach stale [glob -nocomplain -directory [file join $root build layout] sense_
 }
 cellname create sense_amp
 load sense_amp -silent
-foreach {entry count} {input 4 nlatch 4 footer 2 inverter_p 1 platch 1 reset 1 equaliser 1 keeper 1 inverter_n 1} {
+foreach {entry count} {input 4 nlatch 4 footer 2 inverter_p 1 platch 1 reset 1 pq_reset 1 equaliser 1 keeper 1 inverter_n 1} {
     fingers $entry $count
 }
 set gap 0.3
@@ -59,9 +59,12 @@ foreach entry {reset equaliser} {
 }
 set strip [device sa_strip platch -pattern RAEBS -gates {R SAE A XB E SAE B X S SAE} \
     -sd {X VDD X XB VDD XB} -sdtracks {X XB VDD} -gatetracks {XB SAE X} -gatelevels {X 2}]
-set keepers [device sa_keepers keeper -pattern KL -gates {K OUT L OUTB} -sd {X VDD XB}]
+set keeper_x [device sa_keeper_x keeper -pattern K -gates {K OUT} -sd {X VDD}]
+set keeper_xb [device sa_keeper_xb keeper -pattern K -gates {K OUTB} -sd {VDD XB}]
 set buf_x [device sa_inv_p_x inverter_p -pattern I -gates {I X} -sd {OUT VDD}]
 set buf_xb [device sa_inv_p_xb inverter_p -pattern I -gates {I XB} -sd {VDD OUTB}]
+set reset_p [device sa_reset_p pq_reset -pattern R -gates {R SAE} -sd {VDD P}]
+set reset_q [device sa_reset_q pq_reset -pattern R -gates {R SAE} -sd {Q VDD}]
 
 # Stack the NMOS rows on the axis
 puts "layout: placing the rows"
@@ -82,9 +85,17 @@ set side [expr {[tmc::span_x [dict get $strip bbox]] / 2 + $gap}]
 set buf_x [tmc::place $buf_x [expr {-$side - [tmc::span_x [dict get $buf_x bbox]] / 2}] $bottom]
 set buf_xb [tmc::place $buf_xb [expr {$side + [tmc::span_x [dict get $buf_xb bbox]] / 2}] $bottom]
 set tier [expr {[lindex [tmc::bounds [list $strip $buf_x $buf_xb]] 3] + $gap}]
-set keepers [tmc::place $keepers 0 $tier]
-set nring [tmc::guard_ring sa_nring -type n -around [tmc::bounds [list $strip $keepers $buf_x $buf_xb] -axis] \
-    -net VDD]
+set side [expr {([tmc::span_x [dict get $keeper_x bbox]] + $gap) / 2}]
+set keeper_x [tmc::place $keeper_x [expr {-$side}] $tier]
+set keeper_xb [tmc::place $keeper_xb $side $tier]
+
+# Place the resets of P and Q over the PMOS inverters, beside the keepers
+foreach var {reset_p reset_q} row_p [list $buf_x $buf_xb] {
+    lassign [dict get $row_p bbox] x0 - x1 y1
+    set $var [tmc::place [set $var] [expr {($x0 + $x1) / 2}] [expr {$y1 + $gap}]]
+}
+set nring [tmc::guard_ring sa_nring -type n -around \
+    [tmc::bounds [list $strip $keeper_x $keeper_xb $buf_x $buf_xb $reset_p $reset_q] -axis] -net VDD]
 
 # Place the NMOS output inverters outside the n-well beside the PMOS ones, with
 # their gate bars at the height of the PMOS inverters' gate bars
@@ -105,9 +116,20 @@ foreach row [list $input $nlatch] {
     tmc::tie_dummies $pring $row VSS
 }
 tmc::tie $nring [tmc::bar $strip sd VDD] bottom
-tmc::tie $nring [tmc::bar $keepers sd VDD] top
+
+# Tie each keeper's source up to the ring in a strap of the least width beside
+# its bar, on the side towards the axis, clear of the output's stack on its gate
+set width [tmc::rule m1_width]
+foreach row [list $keeper_x $keeper_xb] sign {1 -1} {
+    lassign [tmc::bar $row sd VDD] x0 y0 x1
+    set edge [expr {$sign > 0 ? $x1 : $x0}]
+    tmc::draw met1 [list [tmc::min $edge [expr {$edge + $sign * $width}]] $y0 \
+        [tmc::max $edge [expr {$edge + $sign * $width}]] [lindex [dict get $nring inner] 3]]
+}
 tmc::tie $nring [tmc::bar $buf_x sd VDD] bottom
 tmc::tie $nring [tmc::bar $buf_xb sd VDD] bottom
+tmc::tie $nring [tmc::bar $reset_p sd VDD] left
+tmc::tie $nring [tmc::bar $reset_q sd VDD] right
 
 # Join the footer to the tail beside the axis, which SAE takes
 set x_tail 0.45
@@ -127,15 +149,29 @@ foreach sign {-1 1} index {0 1} {
         [list met1 [tmc::bar $nlatch sd Q $index]]
 }
 
+# Take P from its outer NMOS latch piece and Q from its inner one up to their
+# resets on metal 3, each from its riser above with a metal 2 jog of the same
+# length
+set x_reset [tmc::on_grid [expr {($x_p + $x_q) / 2}]]
+set y_jog [lindex [tmc::centre [tmc::bar $nlatch sd P]] 1]
+foreach {net sign row start} [list P -1 $reset_p [expr {-$x_p}] Q 1 $reset_q $x_q] {
+    set x [expr {$sign * $x_reset}]
+    tmc::line met2 $start $y_jog $x $y_jog
+    tmc::via $x $y_jog met2 met3 1
+    set drain [tmc::reach met1 [tmc::bar $row sd $net] $x]
+    set y [tmc::on_grid [expr {[lindex $drain 1] - 0.1}]]
+    tmc::via $x $y met1 met3 1
+    tmc::line met3 $x $y_jog $x $y
+}
 
 # Run each latch node up a spine from its bar on the NMOS latch to the keeper,
 # joining the strip's drains, and across on metal 2 to the gates of both
 # output inverters
 set x_spine 1.1
-foreach {net sign side row_n row_p} [list X -1 gate $inv_x $buf_x XB 1 gate $inv_xb $buf_xb] {
+foreach {net sign side row_n row_p row_k} [list X -1 gate $inv_x $buf_x $keeper_x XB 1 gate $inv_xb $buf_xb $keeper_xb] {
     set x [expr {$sign * $x_spine}]
     set across [tmc::bar $nlatch $side $net]
-    set keeper [tmc::reach met1 [tmc::bar $keepers sd $net] $x]
+    set keeper [tmc::reach met1 [tmc::bar $row_k sd $net] $x]
     tmc::riser met2 $x [list met1 $across] [list met1 $keeper]
     set drains [tmc::bar $strip sd $net]
     tmc::via $x [lindex [tmc::centre $drains] 1] met1 met2
@@ -153,16 +189,27 @@ foreach {net sign} {X -1 XB 1} {
     tmc::line met2 $x $y [expr {-$sign * $x_spine}] $y
 }
 
-# Take SAE from the footer up the axis to the strip on metal 3
+# Take SAE from the footer up the axis to the strip on metal 3, and on over
+# the keepers to the gates of the resets of P and Q on metal 2
 set sae_low [tmc::bar $footer gate SAE]
 tmc::riser met3 0 [list met1 $sae_low] [list met1 [tmc::bar $strip gate SAE]]
+set y_sae [tmc::on_grid [expr {[lindex [dict get $nring inner] 3] + 0.15}]]
+lassign [tmc::centre [tmc::bar $strip gate SAE]] - y_strip
+tmc::line met3 0 $y_strip 0 $y_sae
+tmc::via 0 $y_sae met2 met3 1
+foreach row [list $reset_p $reset_q] {
+    lassign [tmc::centre [tmc::bar $row gate SAE]] x y
+    tmc::via $x $y met1 met2
+    tmc::line met2 $x $y $x $y_sae
+    tmc::line met2 $x $y_sae 0 $y_sae
+}
 
 # Take each output across from the NMOS inverter to the PMOS inverter, both
 # with the drain on their outer side, and up to the keeper's gate on metal 3.
 # The NMOS inverter's stack sits off its drain pad, away from its source.
-foreach {net sign row_n row_p} [list OUT -1 $inv_x $buf_x OUTB 1 $inv_xb $buf_xb] {
+foreach {net sign row_n row_p row_k} [list OUT -1 $inv_x $buf_x $keeper_x OUTB 1 $inv_xb $buf_xb $keeper_xb] {
     lassign [tmc::centre [tmc::bar $row_p sd $net]] x_high y_high
-    lassign [tmc::centre [tmc::bar $keepers gate $net]] x_gate y_gate
+    lassign [tmc::centre [tmc::bar $row_k gate $net]] x_gate y_gate
     set low [tmc::bar $row_n sd $net]
     lassign [tmc::centre $low] x_low y_low
     set x [tmc::on_grid [expr {$x_low - $sign * 0.2}]]

@@ -108,7 +108,7 @@ C {opin.sym} 1660 -240 0 0 {name=p5 lab=OUTB}
 C {iopin.sym} 40 -500 0 1 {name=p6 lab=VDD}
 C {iopin.sym} 40 80 0 1 {name=p7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -420 0 0 {name=MKP1
-L=1
+L=0.35
 W=0.42
 nf=1
 mult=1
@@ -117,7 +117,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -420 0 0 {name=MRS1
 L=0.35
-W=0.42
+W=0.84
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -125,7 +125,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -420 0 0 {name=MPL1
 L=0.35
-W=0.42
+W=0.84
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -133,7 +133,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -260 0 0 {name=MNL1
 L=0.15
-W=3.18
+W=4.18
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -141,14 +141,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -120 0 0 {name=MIN1
 L=0.25
-W=4.3
+W=4.6
 nf=4
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -420 0 1 {name=MKP2
-L=1
+L=0.35
 W=0.42
 nf=1
 mult=1
@@ -157,7 +157,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -420 0 1 {name=MRS2
 L=0.35
-W=0.42
+W=0.84
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -165,7 +165,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -420 0 1 {name=MPL2
 L=0.35
-W=0.42
+W=0.84
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -173,7 +173,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 -260 0 1 {name=MNL2
 L=0.15
-W=3.18
+W=4.18
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -181,7 +181,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 -120 0 1 {name=MIN2
 L=0.25
-W=4.3
+W=4.6
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -189,7 +189,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -340 0 0 {name=MEQ
 L=0.35
-W=0.42
+W=0.84
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -197,7 +197,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 0 0 0 {name=MFT
 L=0.15
-W=1.05
+W=1.26
 nf=2
 mult=1
 model=nfet_01v8_lvt
@@ -205,7 +205,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -300 0 0 {name=MB1P
 L=0.35
-W=0.84
+W=1.26
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -221,7 +221,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -300 0 0 {name=MB2P
 L=0.35
-W=0.84
+W=1.26
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -275,7 +275,7 @@ N 220 430 220 460 {lab=TAIL}
 N 220 400 260 400 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MDI
 L=0.25
-W=2.15
+W=2.3
 nf=2
 mult=1
 model=nfet_01v8_lvt
@@ -291,7 +291,7 @@ N 460 430 460 460 {lab=P}
 N 460 400 500 400 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 400 0 0 {name=MDP
 L=0.15
-W=3.18
+W=4.18
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -307,7 +307,7 @@ N 700 430 700 460 {lab=Q}
 N 700 400 740 400 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 400 0 0 {name=MDQ
 L=0.15
-W=3.18
+W=4.18
 nf=4
 mult=1
 model=nfet_01v8_lvt
@@ -318,3 +318,36 @@ C {lab_pin.sym} 620 400 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 700 460 1 0 {name=l111 lab=Q}
 C {lab_pin.sym} 740 400 0 1 {name=l112 lab=VSS}
 T {Dummies of the input pair and the NMOS latch pair} 160 300 0 0 0.3 0.3 {}
+N 960 370 960 340 {lab=VDD}
+N 920 400 880 400 {lab=SAE}
+N 960 430 960 460 {lab=P}
+N 960 400 1000 400 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 400 0 0 {name=MRP
+L=0.35
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 960 340 3 0 {name=l113 lab=VDD}
+C {lab_pin.sym} 880 400 0 0 {name=l114 lab=SAE}
+C {lab_pin.sym} 960 460 1 0 {name=l115 lab=P}
+C {lab_pin.sym} 1000 400 0 1 {name=l116 lab=VDD}
+N 1200 370 1200 340 {lab=VDD}
+N 1160 400 1120 400 {lab=SAE}
+N 1200 430 1200 460 {lab=Q}
+N 1200 400 1240 400 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 400 0 0 {name=MRQ
+L=0.35
+W=0.42
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 340 3 0 {name=l117 lab=VDD}
+C {lab_pin.sym} 1120 400 0 0 {name=l118 lab=SAE}
+C {lab_pin.sym} 1200 460 1 0 {name=l119 lab=Q}
+C {lab_pin.sym} 1240 400 0 1 {name=l120 lab=VDD}
+T {Resets of P and Q} 880 300 0 0 0.3 0.3 {}

@@ -4,15 +4,16 @@
 # in um, and the number of fingers of each device.
 
 set sizes {
-    input        {type n w 1.075 l 0.25 fingers 4}
-    input_dummy  {type n w 1.075 l 0.25 fingers 2}
-    footer       {type n w 0.525 l 0.15 fingers 2}
-    nlatch       {type n w 0.795 l 0.15 fingers 4}
-    nlatch_dummy {type n w 0.795 l 0.15 fingers 4}
-    platch       {type p w 0.42 l 0.35 fingers 1}
-    reset        {type p w 0.42 l 0.35 fingers 1}
-    equaliser    {type p w 0.42 l 0.35 fingers 1}
-    keeper       {type p w 0.42 l 1.0 fingers 1}
+    input        {type n w 1.150 l 0.25 fingers 4}
+    input_dummy  {type n w 1.150 l 0.25 fingers 2}
+    footer       {type n w 0.63 l 0.15 fingers 2}
+    nlatch       {type n w 1.045 l 0.15 fingers 4}
+    nlatch_dummy {type n w 1.045 l 0.15 fingers 4}
+    platch       {type p w 0.84 l 0.35 fingers 1}
+    reset        {type p w 0.84 l 0.35 fingers 1}
+    pq_reset     {type p w 0.42 l 0.35 fingers 1}
+    equaliser    {type p w 0.84 l 0.35 fingers 1}
+    keeper       {type p w 0.42 l 0.35 fingers 1}
     inverter_n   {type n w 0.42 l 0.15 fingers 1}
-    inverter_p   {type p w 0.84 l 0.35 fingers 1}
+    inverter_p   {type p w 1.26 l 0.35 fingers 1}
 }
