@@ -31,7 +31,7 @@ part; the part stands in ``signoff/pending`` until it is built.
        drawn as its own mirror image (``-below BLB -sdbottom Q``), so that each drain couples alike to its own
        gate: drawn with all its bars above, the pair gave 4.6 mV at ff_hot without mismatch once the NMOS latch
        nodes were joined in one bar each, and -0.76 to 0.27 mV mirrored (``doc/topology.md``, Layout, attempts 11
-       and 12). The layout-check cases ``layout_dummy_on_drain`` and ``layout_dummy_gate_signal`` in
+       and 12). The present cell gives -0.52 to 0.82 mV. The layout-check cases ``layout_dummy_on_drain`` and ``layout_dummy_gate_signal`` in
        ``tests/test_layout_check.tcl``.
    * - R2
      - high
@@ -112,8 +112,8 @@ part; the part stands in ``signoff/pending`` until it is built.
        contact of its net), and the routing in the library (``tyrmatchcells/route.tcl``).
      - The goal on ``sense_amp.wiring_fF`` in ``signoff/sense_amp.toml`` and ``checks/wiring.tcl`` (stage
        ``wiring_budget`` of ``make test``), with the hand comparison of one node in ``tests/test_wiring_hand.tcl``.
-       The compact layout carries 28.3 fF against the 24 fF goal (32.5 fF before the changes of 2026-12-25), and its
-       latch nodes and P and Q are over their budgets; those nodes stand as listed misses in ``signoff/pending``.
+       The compact layout carries 31.9 fF against the 24 fF goal, and its latch nodes and P and Q are over their
+       budgets; those nodes stand as listed misses in ``signoff/pending``.
        ``doc/topology.md``, Layout, records sixteen attempts on the wiring and why this floorplan stays above
        24 fF.
    * - R12
@@ -166,3 +166,8 @@ part; the part stands in ``signoff/pending`` until it is built.
        stops on multi-finger devices.
      - Every generated ``.spiceinit`` starts with the kit's spinit lines, then the seed.
      - ``tests/test_coefficients.tcl``: an nf=4 pair runs with the run folder's ``.spiceinit`` from an empty HOME.
+   * - R19
+     - high
+     - P and Q were still low one rated cycle after a read, so the next read's offset reached 49 mV at ss_hot.
+     - A PMOS reset of P and of Q on SAE.
+     - Rows ``offset_in_use_after_pos`` and ``offset_in_use_after_neg``.

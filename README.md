@@ -6,7 +6,7 @@ tyrmatchcells is a set of Magic Tcl procedures that draw matched layout on SKY13
 
 | Cell | Function | Status |
 | --- | --- | --- |
-| `sense_amp` | StrongARM latch sense amplifier with output-fed keepers and an X-XB equaliser, for a bitline pair precharged to VDD | laid out in compact rows, DRC and LVS clean; open rows in `signoff/pending` |
+| `sense_amp` | StrongARM latch sense amplifier with output-fed keepers, an X-XB equaliser and resets on P and Q, for a bitline pair precharged to VDD | laid out in compact rows, DRC and LVS clean; open rows in `signoff/pending` |
 | `precharge` | Bitline precharge with equaliser | laid out, DRC and LVS clean |
 | `column_mux` | 2:1 column mux | laid out, DRC and LVS clean |
 | `write_driver` | NMOS write driver for a pair of columns | laid out, DRC and LVS clean |

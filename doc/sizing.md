@@ -66,31 +66,31 @@ is low, so its gain is 0, and the same test requires it to be below 0.01 at tt.
 ## Result for the StrongARM latch
 
 The schematic lists the dummies of both pairs, whose gates are on VSS and whose diffusions are on the pair's
-sources, and the procedure sizes each dummy entry with its pair. `tclsh sizing/derive.tcl --jobs 4` started from
-4 x 1.190/0.25 um and 4 x 1.155/0.15 um, sizes derived before the dummies were in the schematic, and settled in its
-third pass. The figures below are from that run.
+sources, and the procedure sizes each dummy entry with its pair. It also holds the resets of P and Q and the sizes
+of the devices that the procedure keeps (Topology of the sense amplifier, section Sized for layout). `tclsh
+sizing/derive.tcl --jobs 8` started from 4 x 1.220/0.25 um and 4 x 1.250/0.15 um and settled in its third pass.
+The figures below are from that run.
 
 | Pair | Worst gain | Area per device (um2) | Size |
 | --- | --- | --- | --- |
-| Input, nfet_01v8_lvt | 0.998 | 1.075 | 4 x 1.075/0.25 |
-| NMOS latch, nfet_01v8_lvt | 0.436 (ss_hot) | 0.477 | 4 x 0.795/0.15 |
+| Input, nfet_01v8_lvt | 0.998 | 1.139 | 4 x 1.150/0.25 |
+| NMOS latch, nfet_01v8_lvt | 0.540 (ff_hot) | 0.617 | 4 x 1.045/0.15 |
 
-The devices that keep their sizes give 0.734 mV at their worst corner. The gains per corner were:
+The devices that keep their sizes give 0.692 mV at their worst corner. The gains per corner were:
 
 | Device | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | XMIN1 (input) | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 | 0.998 |
-| XMNL1 (NMOS latch) | 0.372 | 0.354 | 0.415 | 0.378 | 0.436 | 0.351 | 0.418 |
-| XMPL1 (PMOS latch) | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 |
-| XMRS1 (reset) | 0.012 | 0.015 | 0.009 | 0.015 | 0.012 | 0.009 | 0.009 |
+| XMNL1 (NMOS latch) | 0.470 | 0.430 | 0.525 | 0.427 | 0.513 | 0.439 | 0.540 |
+| XMPL1 (PMOS latch) | 0.000 | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 |
+| XMRS1 (reset of X) | 0.009 | 0.009 | 0.006 | 0.009 | 0.009 | 0.009 | 0.009 |
+| XMRP (reset of P) | 0.003 | 0.003 | 0.006 | 0.003 | 0.003 | 0.003 | 0.009 |
 | XMEQ (equaliser) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| XMKP1 (keeper) | 0.009 | 0.006 | 0.009 | 0.015 | 0.012 | 0.003 | 0.009 |
-| XMB1N (output inverter) | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 | 0.003 |
-| XMB1P (output inverter) | 0.003 | 0.003 | 0.015 | 0.003 | 0.009 | 0.003 | 0.015 |
+| XMKP1 (keeper) | 0.003 | 0.006 | 0.006 | 0.015 | 0.009 | 0.003 | 0.003 |
+| XMB1N (output inverter) | 0.000 | 0.000 | 0.003 | 0.000 | 0.003 | 0.000 | 0.003 |
+| XMB1P (output inverter) | 0.003 | 0.003 | 0.015 | 0.003 | 0.009 | 0.003 | 0.021 |
 
-The dummies' junctions on P and Q lowered the NMOS latch gain from 0.50 to 0.59 without them, so the latch came
-out at 0.69 times the area of the first derivation. On the sized schematic the run printed 63.5 fJ at tt, 58.7 fJ
-at tt_cold and 73.5 fJ at tt_hot.
+On the sized schematic the run printed 95.1 fJ at tt, 90.1 fJ at tt_cold and 105.8 fJ at tt_hot.
 
 ## Predicted against measured sigma
 
@@ -101,17 +101,16 @@ netlist, which has no wiring capacitors. Every sample gave a figure.
 
 | Corner | Predicted (mV) | Measured (mV) | Ratio | Mean (mV) | |mean| + 3 sigma (mV) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 8.53 | 7.85 | 0.92 | -1.9 | 25.4 |
-| tt_cold | 8.44 | 7.85 | 0.93 | -1.9 | 25.5 |
-| tt_hot | 8.78 | 7.98 | 0.91 | -1.9 | 25.9 |
-| ss_cold | 8.58 | 7.98 | 0.93 | -1.9 | 25.8 |
-| ss_hot | 8.91 | 8.14 | 0.91 | -1.9 | 26.3 |
-| ff_cold | 8.41 | 7.76 | 0.92 | -1.9 | 25.2 |
-| ff_hot | 8.80 | 7.96 | 0.90 | -1.9 | 25.8 |
+| tt | 8.52 | 7.81 | 0.92 | -1.8 | 25.2 |
+| tt_cold | 8.32 | 7.73 | 0.93 | -1.9 | 25.0 |
+| tt_hot | 8.83 | 7.99 | 0.90 | -1.8 | 25.7 |
+| ss_cold | 8.33 | 7.79 | 0.94 | -1.9 | 25.3 |
+| ss_hot | 8.76 | 8.02 | 0.92 | -1.8 | 25.9 |
+| ff_cold | 8.37 | 7.68 | 0.92 | -1.8 | 24.8 |
+| ff_hot | 8.93 | 8.02 | 0.90 | -1.7 | 25.8 |
 
-The measured sigma is 7 to 10 % below the prediction at every corner, and the worst |mean| + 3 sigma is 26.3 mV
-at ss_hot against the 33 mV design target. The mean of -1.9 mV comes from the 40 draws, since the same netlist
-without mismatch gives -0.031 mV at tt, ss_hot and ff_hot. Every corner uses the same 40 seeds, so the ratios move
-together. On the extracted netlist the worst |mean| + 3 sigma is 27.9 mV at ss_hot (Topology of the sense
-amplifier, section Layout).
-
+The measured sigma is 6 to 10 % below the prediction at every corner, and the worst |mean| + 3 sigma is 25.9 mV
+at ss_hot against the 33 mV design target. The mean of -1.7 to -1.9 mV comes from the 40 draws, since the same
+netlist without mismatch gives -0.031 mV at tt, tt_cold, ss_hot and ff_hot. Every corner uses the same 40 seeds, so
+the ratios move together. On the extracted netlist the worst |mean| + 3 sigma is 27.4 mV at ss_hot (Topology of the
+sense amplifier, section Layout).

@@ -5,10 +5,11 @@ schematic level, with diffusion areas and the full wiring budget of the plan, it
 offset, delay, back-to-back reads and history at every corner. It does not meet the 72 fJ energy target at tt or
 tt_hot, nor the specification's 80 fJ at tt_hot. No candidate of this study met both the energy and the offset
 targets, and the attempts below record the trade-off between them. The cell in `cells/sense_amp/` is this circuit
-at the sizes of the sizing procedure, laid out in compact rows of the layout library. Its extracted netlist meets
-the offset, delay and area rows and the offset target without mismatch, and misses resolution and back-to-back
-reads at ss, history and energy, because the layout carries 28.3 fF of wiring against the 24 fF budget (sections
-Sized for layout and Layout).
+with a PMOS reset on each of P and Q and the sizes of section Sized for layout, laid out in compact rows of the
+layout library. Its extracted netlist meets the offset rows, on the first read and on a read that follows a read,
+the delay, back-to-back, history and area rows and the offset target without mismatch. It misses resolution by
+SAE + 1 ns in five samples at ss_hot and the energy row, and its layout carries 31.9 fF of wiring against the 24 fF
+budget (sections Sized for layout and Layout).
 
 ## Chosen circuit
 
@@ -206,19 +207,40 @@ keeper's gate capacitance while it is off, both of which the hand figure leaves 
 
 ## Sized for layout
 
-The sizing procedure (Sizing the matched pairs) sized the chosen circuit to the 33 mV design target. The input pair
-became 4 x 1.075/0.25 um and the NMOS latch 4 x 0.795/0.15 um, each device two two-finger units in the ABBA order of
-the layout library. The footer of 1.05/0.15 um is drawn as two fingers of 0.525 um around a shared drain, and every
-other device is as in the chosen circuit. The schematic lists the dummies of both pairs, whose gates are on VSS and
-whose diffusions are on TAIL, P and Q (2 x 1.075/0.25 um on TAIL, 4 x 0.795/0.15 um each on P and on Q), because the
-sign-off LVS keeps such a dummy as a device. A first derivation without the dummies in the schematic measured an NMOS
-latch gain of 0.50 to 0.59 and gave 4 x 1.190/0.25 and 4 x 1.155/0.15 um. With the dummies' junctions on P and Q the
-gain is 0.35 to 0.44, and the NMOS latch came out at 0.69 times that area, close to the chosen circuit's.
+The cell adds a PMOS reset of 0.42/0.35 um from VDD to each of P and Q, gate on SAE. Without it P and Q recharge only
+through the NMOS latch while SAE is low, so one rated cycle after a read they are still well below their DC level
+when SAE rises, the NMOS latch conducts from the start of the evaluation and its mismatch weighs more. With the
+resets every read at the rated cycle starts with P and Q at VDD, whatever the read before it.
 
-`tclsh sizing/derive.tcl --jobs 4` predicted a sigma of 8.41 to 8.91 mV and gave 63.5, 58.7 and 73.5 fJ at tt,
+The input pair must then pull P and Q down from VDD before the latch acts, which slows the evaluation. The footer
+and the output PMOS are therefore larger than in the chosen circuit, so that reads at ss resolve within SAE + 1 ns.
+The PMOS latch, the resets of X and XB and the equaliser are 0.84 um wide and the keepers 0.35 um long, so that near
+the trip point at ss_hot the losing latch node climbs back in time and every step of the offset search decides
+within its 4 ns window.
+
+| Device | Type | Fingers x W/L (um) |
+| --- | --- | --- |
+| Input pair, gates on BL and BLB, sources on TAIL | nfet_01v8_lvt | 4 x 1.150/0.25 each |
+| Footer, gate on SAE | nfet_01v8_lvt | 2 x 0.63/0.15 |
+| NMOS latch, sources on P and Q | nfet_01v8_lvt | 4 x 1.045/0.15 each |
+| PMOS latch | pfet_01v8_lvt | 1 x 0.84/0.35 each |
+| Reset of each latch node, gate on SAE | pfet_01v8_lvt | 1 x 0.84/0.35 each |
+| X-XB equaliser, gate on SAE | pfet_01v8_lvt | 1 x 0.84/0.35 |
+| Reset of P and of Q, gate on SAE | pfet_01v8_lvt | 1 x 0.42/0.35 each |
+| Keeper of each latch node, gate on that node's own output | pfet_01v8_lvt | 1 x 0.42/0.35 each |
+| Output inverters | nfet / pfet_01v8_lvt | 0.42/0.15 and 1.26/0.35 |
+
+The sizing procedure (Sizing the matched pairs) sizes the input pair and the NMOS latch to the 33 mV design target,
+each device two two-finger units in the ABBA order of the layout library, and every other size is kept. The
+schematic lists the dummies of both pairs, whose gates are on VSS and whose diffusions are on TAIL, P and Q
+(2 x 1.150/0.25 um on TAIL, 4 x 1.045/0.15 um each on P and on Q), because the sign-off LVS keeps such a dummy as a
+device. The NMOS latch gain is 0.43 to 0.54.
+
+`tclsh sizing/derive.tcl --jobs 8` predicted a sigma of 8.32 to 8.93 mV and gave 95.1, 90.1 and 105.8 fJ at tt,
 tt_cold and tt_hot on the sized schematic. The schematic `cells/sense_amp/sense_amp.sch` has no wiring capacitors.
 Its figures come from these runs, one for each corner (energy only at tt, tt_cold and tt_hot), read with `tclsh
-doc/topology/summary.tcl schematic build/schematic_figures`:
+doc/topology/summary.tcl schematic build/schematic_figures` but for energy, which that script reads from the study's
+`energy_study` bench and which is taken from each energy run's log:
 
     signoff sim signoff/sense_amp.toml offset --schematic -j 8 --corner CORNER --samples 40 --out build/schematic_figures/offset/CORNER
     signoff sim signoff/sense_amp.toml delay --schematic -j 8 --corner CORNER --out build/schematic_figures/delay/CORNER
@@ -227,16 +249,16 @@ doc/topology/summary.tcl schematic build/schematic_figures`:
 
 | Corner | Offset (mV) | Sigma (mV) | resolved_100mv, least of 40 | Delay (ns) | back_to_back_ok | history_mv | Energy (fJ) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 25.4 | 7.85 | 1 | 0.404 | 1 | 0.06 | 63.5 |
-| tt_cold | 25.5 | 7.85 | 1 | 0.370 | 1 | 0.06 | 58.7 |
-| tt_hot | 25.9 | 7.98 | 1 | 0.428 | 1 | 0.06 | 73.5 |
-| ss_cold | 25.8 | 7.98 | 1 | 0.560 | 1 | 0.06 | |
-| ss_hot | 26.3 | 8.14 | 1 | 0.617 | 1 | 0.06 | |
-| ff_cold | 25.2 | 7.76 | 1 | 0.267 | 1 | 0.06 | |
-| ff_hot | 25.8 | 7.96 | 1 | 0.314 | 1 | 0.06 | |
+| tt | 25.2 | 7.81 | 1 | 0.378 | 1 | 0.06 | 95.1 |
+| tt_cold | 25.0 | 7.73 | 1 | 0.359 | 1 | 0.06 | 90.1 |
+| tt_hot | 25.7 | 7.99 | 1 | 0.396 | 1 | 0.06 | 105.7 |
+| ss_cold | 25.3 | 7.79 | 1 | 0.558 | 1 | 0.06 | |
+| ss_hot | 25.9 | 8.02 | 1 | 0.584 | 1 | 0.06 | |
+| ff_cold | 24.8 | 7.68 | 1 | 0.251 | 1 | 0.06 | |
+| ff_hot | 25.8 | 8.02 | 1 | 0.285 | 1 | 0.06 | |
 | Design target | 33 | | | 0.9 | 1 | 1 | 72 |
 
-Every sample gave an offset. Without wiring the Monte Carlo sigma is 0.90 to 0.93 times the procedure's prediction,
+Every sample gave an offset. Without wiring the Monte Carlo sigma is 0.90 to 0.94 times the procedure's prediction,
 against 1.15 to 1.21 times in the study's runs with the wiring capacitors. This study did not trace the difference.
 
 ## Layout
@@ -245,50 +267,50 @@ against 1.15 to 1.21 times in the study's runs with the wiring capacitors. This 
 (picture in `doc/layout/sense_amp.png`). The footer, the input pair and the NMOS latch pair split at every unit
 (`DAAD|DBBD|DBBD|DAAD`) stack in a p-tap ring. The input pair is its own mirror image: BL and P lie above the middle
 of its strip and BLB and Q below it. Each latch node is one bar of the NMOS latch row, X above it and XB below it,
-so the row needs no cross-coupling wire. One PMOS strip holds the resets, the PMOS latch and the equaliser
-(`X R VDD A X E XB B VDD R XB`) between the two PMOS output inverters, with the keepers above it, in an n-tap ring.
-The NMOS output inverters stand outside both rings, beside the n-well and next to the PMOS inverters, each tied to
-the top of the p-tap ring. The cell is 10.70 x 12.48 um, 133.5 um2.
+so the row needs no cross-coupling wire. One PMOS strip holds the resets of X and XB, the PMOS latch and the
+equaliser (`X R VDD A X E XB B VDD R XB`) between the two PMOS output inverters, in an n-tap ring. Over the strip
+stand the two keepers, one row each on either side of the axis, and over each PMOS inverter the reset of P or of Q.
+P and Q each climb from the NMOS latch to their reset on a metal 3 riser, with metal 2 jogs of the same length at
+the bottom, and SAE reaches the gates of both resets over the top of the n-tap ring on metal 2. The NMOS output
+inverters stand outside both rings, beside the n-well and next to the PMOS inverters, each tied to the top of the
+p-tap ring. The cell is 10.70 x 13.29 um, 142.2 um2.
 
-Figures of `signoff run -j 6 signoff/sense_amp.toml` at ee9a552 on the extracted netlist (offset |mean| + 3 sigma
-of 40 samples, every sample decided; resolved_100mv counts the samples that resolve):
+Figures of `signoff run -j 8 signoff/sense_amp.toml` at 44911cf on the extracted netlist (offset |mean| + 3 sigma
+of 40 samples, every sample decided; the offset after a read is the larger of rows `offset_in_use_after_pos` and
+`offset_in_use_after_neg`; resolved_100mv counts the samples that resolve):
 
-| Corner | Offset (mV) | Sigma (mV) | resolved_100mv | split_100mv_mv | Delay (ns) | back_to_back_ok | history_mv | Energy (fJ) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | | | | | 0.495 | 1 | 1.95 | 87.3 |
-| tt_cold | 23.9 | 7.82 | 40 of 40 | 1198 to 1199 | 0.450 | 1 | 1.71 | 82.0 |
-| tt_hot | 25.0 | 8.29 | 40 of 40 | 1184 to 1189 | 0.533 | 1 | 1.89 | 98.7 |
-| ss_cold | 25.0 | 8.13 | 38 of 40 | 1016 to 1082 | 0.720 | 1 | 2.75 | |
-| ss_hot | 26.4 | 8.64 | 0 of 40 | 898 to 987 | 0.806 | 0 | 3.23 | |
-| ff_cold | 23.2 | 7.70 | 40 of 40 | 1260 | 0.313 | 1 | 1.46 | |
-| ff_hot | 24.8 | 8.15 | 40 of 40 | 1254 to 1256 | 0.378 | 1 | 1.40 | |
-| Specification | 40 | | every sample | | 1.0 | 1 | 1 | 80 |
+| Corner | Offset (mV) | Sigma (mV) | Offset after a read (mV) | resolved_100mv | split_100mv_mv | Delay (ns) | back_to_back_ok | history_mv | Energy (fJ) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | | | | | | 0.482 | 1 | 0.37 | 135.3 |
+| tt_cold | 25.8 | 8.50 | 25.4 | 40 of 40 | 1200 | 0.457 | 1 | 0.24 | 129.9 |
+| tt_hot | 26.8 | 8.85 | 26.5 | 40 of 40 | 1195 to 1196 | 0.509 | 1 | 0.37 | 146.3 |
+| ss_cold | 26.9 | 8.66 | 26.6 | 40 of 40 | 1032 to 1111 | 0.762 | 1 | 0.24 | |
+| ss_hot | 27.4 | 8.93 | 26.9 | 35 of 40 | 971 to 1060 | 0.791 | 1 | 0.31 | |
+| ff_cold | 25.6 | 8.43 | 25.7 | 40 of 40 | 1260 | 0.305 | 1 | 0.31 | |
+| ff_hot | 26.9 | 8.86 | 27.1 | 40 of 40 | 1255 to 1258 | 0.352 | 1 | 0.37 | |
+| Specification | 40 | | 40 | every sample | | 1.0 | 1 | 1 | 80 |
 
 A sample resolves when, 1 ns after SAE, the winning output is above 0.9 VDD and the losing one below 0.1 VDD; the
-two samples at ss_cold that fail have splits of 1016 and 1023 mV. The offset without mismatch (row
-`offset_layout`) is -0.76 to 0.27 mV, largest in magnitude at ss_cold. Kickback is 7.6 to 8.6 mV. Against the
-schematic of the previous section, the layout keeps the offset and delay rows and loses resolution by SAE + 1 ns at
-ss, the back-to-back read at ss_hot, the history target at every corner and 23 to 25 fJ of energy.
+five samples at ss_hot that fail have splits of 971 to 1022 mV. The offset without mismatch (row `offset_layout`)
+is -0.52 to 0.82 mV, largest in magnitude at ff_hot. Kickback is 9.2 to 13.5 mV. Against the schematic of the
+previous section, the layout keeps the offset, delay, back-to-back and history rows and loses resolution by SAE + 1
+ns in five samples at ss_hot and about 40 fJ of energy.
 
-`signoff run -j 8 signoff/sense_amp.toml` on the layout at aea2554, with 32.5 fF of wiring, had given resolution at
-no ss sample, back-to-back reads wrong at ss_cold and ss_hot, history 1.10 to 5.13 mV and energy 86.8 to 104.2 fJ,
-with the offset without mismatch at -0.82 to 1.98 mV.
-
-The wiring is what the layout adds. `tclsh checks/wiring.tcl` on the extracted netlist gives 28.3 fF in all, of
-which 7.1 fF lies between VDD and VSS: the n-well's 40.9 um2 at the kit's 0.12 fF/um2 is 4.9 fF, and the n-tap ring's
-local interconnect and metal 1 another 1.9 fF (the ring cell extracted alone with and without them). By node:
+The wiring is what the layout adds. `tclsh checks/wiring.tcl` on the extracted netlist gives 31.9 fF in all, of
+which 7.5 fF lies between VDD and VSS, mostly the n-well's 44.1 um2 and the n-tap ring. By node:
 
 | Node | Wiring (fF) | Junction (fF) | Budget (fF) |
 | --- | --- | --- | --- |
-| X | 5.53 | 1.42 | 4 |
-| XB | 5.24 | 1.42 | 4 |
-| P | 3.49 | 6.48 | 3 |
-| Q | 3.19 | 6.48 | 3 |
-| TAIL | 2.22 | 6.11 | 3 |
+| X | 5.81 | 1.98 | 4 |
+| XB | 5.42 | 1.98 | 4 |
+| P | 4.66 | 8.20 | 3 |
+| Q | 4.33 | 8.20 | 3 |
+| TAIL | 2.19 | 6.58 | 3 |
 
-The dummies and end diffusions of the split NMOS latch put 6.5 fF of junction on each of P and Q, where the
-chosen circuit's netlist had about 1.5 fF. The hand comparison of `tests/test_wiring_hand.tcl` gives 2.59 fF for P
-from its drawn shapes and the kit's capacitance table (2.02 fF of it side-wall coupling) against 3.49 fF extracted.
+The dummies and end diffusions of the split NMOS latch and the drain of the reset put 8.2 fF of junction on each of
+P and Q, where the chosen circuit's netlist had about 1.5 fF. The hand comparison of `tests/test_wiring_hand.tcl`
+gives 3.40 fF for P from its drawn shapes and the kit's capacitance table (2.14 fF of it side-wall coupling) against
+4.66 fF extracted.
 
 These attempts were made on the wiring, each measured with `signoff extract` and `checks/wiring.tcl`. Attempts 1 to 5
 were made at the first derived sizes (4 x 1.190/0.25 and 4 x 1.155/0.15 um), attempt 6 on the NMOS latch row alone,
@@ -327,7 +349,8 @@ and attempts 7 to 16 on 2026-12-25 on the whole cell, starting from 32.5 fF.
 16. The NMOS latch's P and Q bars nearer the middle of the strip, or Q counted from the bottom: 27.6 and 28.2 fF, with
     offsets without mismatch of 12.7 and 9.3 mV at ff_hot. Dropped.
 
-The floor of this floorplan is well above 24 fF. The n-well and its n-tap ring hold 6.8 fF between VDD and VSS.
+The floor of this floorplan is well above 24 fF. The n-well and its n-tap ring hold most of the 7.5 fF between VDD
+and VSS.
 The rows with their rings and rail ties but no routing between them came to 21.6 fF after attempt 8; the routing,
 the spines of the latch nodes, SAE on the axis and the output hops add the rest. A layout within 24 fF would need
 the n-well and the rows together under about 18 fF, which none of these attempts came near. The goal on
