@@ -30,8 +30,8 @@ part; the part stands in ``signoff/pending`` until it is built.
        every unit (``DAAD|DBBD|DBBD|DAAD``), so P and Q carry the same diffusions and dummies. The input pair is
        drawn as its own mirror image (``-below BLB -sdbottom Q``), so that each drain couples alike to its own
        gate: drawn with all its bars above, the pair gave 4.6 mV at ff_hot without mismatch once the NMOS latch
-       nodes were joined in one bar each, and -0.76 to 0.27 mV mirrored (``doc/topology.md``, Layout, attempts 11
-       and 12). The present cell gives -0.52 to 0.82 mV. The layout-check cases ``layout_dummy_on_drain`` and ``layout_dummy_gate_signal`` in
+       nodes were joined in one bar each, and -0.76 to 0.27 mV mirrored, on the first read (``doc/topology.md``,
+       Layout, attempts 11 and 12). The present cell gives -0.52 to 0.82 mV on the first read. The layout-check cases ``layout_dummy_on_drain`` and ``layout_dummy_gate_signal`` in
        ``tests/test_layout_check.tcl``.
    * - R2
      - high

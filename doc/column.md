@@ -82,8 +82,10 @@ Run it at one corner on the schematic, or at every corner:
     signoff sim doc/column/cells.toml precharge --schematic
 
 At ss_cold on the schematic the shortest passing phase is 2.2693 ns, so the rated phase is 1.2 x 2.2693 = 2.723 ns,
-stated as 2.73 ns, the next 10 ps step up. This is below the amplifier's 3.0 ns low time of the rated cycle, so the
-amplifier does not set the read cycle.
+stated as 2.73 ns, the next 10 ps step up. The rating covers the precharge cell on this bench. In the column, the
+amplifier's side of the mux has no precharge of its own and recovers only through the mux, so at ss_cold and ss_hot a
+read right after a write of the opposite bit to another cell of the same column returns the wrong bit with a 2.73 ns
+phase.
 
 ### Sizing
 
@@ -148,7 +150,7 @@ On the extracted netlist with wire resistance, from the run logs of `signoff run
 | ff_cold | 0.402 | -43.2 | 1.143 | 1.372 |
 | ff_hot | 0.374 | -50.5 | 1.254 | 1.505 |
 
-The extracted cell meets the 5 mV split at the rated 2.73 ns at every corner, 3.36 mV at ss_cold. It needs 2.60 ns
+The extracted cell meets the 5 mV split at the rated 2.73 ns at every corner on this bench, 3.36 mV at ss_cold. It needs 2.60 ns
 at ss_cold, 14 % more than the schematic, so most of the 20 % margin goes to the layout's wiring. The lines end up
 to 51 mV above VDD at ff_hot, because the channel charge of the three devices goes to the lines as PRE_B turns
 them off. The split of 0.37 to 0.53 mV that is left at the tt and ff corners comes from the drawing, since the

@@ -275,6 +275,9 @@ the bottom, and SAE reaches the gates of both resets over the top of the n-tap r
 inverters stand outside both rings, beside the n-well and next to the PMOS inverters, each tied to the top of the
 p-tap ring. The cell is 10.70 x 13.29 um, 142.2 um2.
 
+Every figure is measured with 5 fF on each output and SAE from an ideal source with 50 ps edges; a heavier output
+load or a slower SAE edge gives a longer delay.
+
 Figures of `signoff run -j 8 signoff/sense_amp.toml` at 44911cf on the extracted netlist (offset |mean| + 3 sigma
 of 40 samples, every sample decided; the offset after a read is the larger of rows `offset_in_use_after_pos` and
 `offset_in_use_after_neg`; resolved_100mv counts the samples that resolve):
@@ -292,7 +295,8 @@ of 40 samples, every sample decided; the offset after a read is the larger of ro
 
 A sample resolves when, 1 ns after SAE, the winning output is above 0.9 VDD and the losing one below 0.1 VDD; the
 five samples at ss_hot that fail have splits of 971 to 1022 mV. The offset without mismatch (row `offset_layout`)
-is -0.52 to 0.82 mV, largest in magnitude at ff_hot. Kickback is 9.2 to 13.5 mV. Against the schematic of the
+is -0.52 to 0.82 mV on the first read from the DC state, largest in magnitude at ff_hot; a read that follows another
+read moves it by the history figure of the table. Kickback is 9.2 to 13.5 mV. Against the schematic of the
 previous section, the layout keeps the offset, delay, back-to-back and history rows and loses resolution by SAE + 1
 ns in five samples at ss_hot and about 40 fJ of energy.
 
