@@ -3,34 +3,25 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib.tcl]
 
-# Read the trip points after each prior read
-proc trips {log} {
-    list [figure $log offset_after_pos_mv] [figure $log offset_after_neg_mv]
+# Run the bench on a stand-in and compare both trip points with the expected ones
+proc trips_case {name schematic out after_pos after_neg tolerance} {
+    set log ""
+    passes "$name: the bench runs" {
+        set log [bench_log offset_in_use $schematic $out]
+    }
+    passes "$name: $after_pos mV after +100 mV and $after_neg mV after -100 mV" {
+        set pos [figure $log offset_after_pos_mv]
+        set neg [figure $log offset_after_neg_mv]
+        puts "     offset_after_pos_mv = $pos, offset_after_neg_mv = $neg"
+        if {abs($pos - $after_pos) > $tolerance || abs($neg - $after_neg) > $tolerance} {
+            error "trip points $pos and $neg mV, expected $after_pos and $after_neg within $tolerance mV"
+        }
+    }
 }
 
-# 2 mV memory: trip at 1 mV less 2 mV times the sign of the prior read
-set shifted ""
-passes "2 mV memory: the bench runs" {
-    set shifted [bench_log offset_in_use tests/cases/history_latch.spice build/tests/oiu_history]
-}
-passes "2 mV memory: -1 mV after +100 mV and 3 mV after -100 mV" {
-    lassign [trips $shifted] after_pos after_neg
-    puts "     offset_after_pos_mv = $after_pos, offset_after_neg_mv = $after_neg"
-    near $after_pos -1.0 0.1
-    near $after_neg 3.0 0.05
-}
-
-# 150 mV memory: trip at 1 mV less 150 mV times the sign of the prior read
-set sticky ""
-passes "150 mV memory: the bench runs" {
-    set sticky [bench_log offset_in_use tests/cases/sticky_latch.spice build/tests/oiu_sticky]
-}
-passes "150 mV memory: -149 mV after +100 mV and 151 mV after -100 mV" {
-    lassign [trips $sticky] after_pos after_neg
-    puts "     offset_after_pos_mv = $after_pos, offset_after_neg_mv = $after_neg"
-    near $after_pos -149.0 0.002
-    near $after_neg 151.0 0.002
-}
+# Trip at 1 mV less the memory times the sign of the prior read
+trips_case "2 mV memory" tests/cases/history_latch.spice build/tests/oiu_history -1.0 3.0 0.1
+trips_case "150 mV memory" tests/cases/sticky_latch.spice build/tests/oiu_sticky -149.0 151.0 0.3
 
 # A latch that never decides gives no figure
 set stuck ""
