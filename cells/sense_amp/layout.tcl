@@ -149,9 +149,10 @@ foreach sign {-1 1} index {0 1} {
         [list met1 [tmc::bar $nlatch sd Q $index]]
 }
 
-# Take P from its outer NMOS latch piece and Q from its inner one up to their
-# resets on metal 3, each from its riser above with a metal 2 jog of the same
-# length
+# Take P and Q up to their resets on metal 3, between the outputs' risers and
+# the strip, each from its riser to the input pair by a metal 2 jog of the same
+# length. The top stack sits just under the drain bar, so that its metal 3
+# keeps clear of the output's wire to the keeper above.
 set x_reset [tmc::on_grid [expr {($x_p + $x_q) / 2}]]
 set y_jog [lindex [tmc::centre [tmc::bar $nlatch sd P]] 1]
 foreach {net sign row start} [list P -1 $reset_p [expr {-$x_p}] Q 1 $reset_q $x_q] {
