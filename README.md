@@ -42,7 +42,7 @@ make test
 
 `make` writes the schematic netlists, testbench decks and layouts under `build/`, and `make extract` adds the extracted netlists. `make test` runs the project's tests listed in `tests/list.tcl`, then `tclsh sizing/derive.tcl --check`, which derives the amplifier's pair sizes again and fails when they differ from `cells/sense_amp/sizes.tcl`, then `make check-layout`, which checks the matched rows and guard rings of every built cell against its `structure.tcl` (all but the bitcell, which has no matched row or ring), then `tclsh checks/offset_agreement.tcl`, which measures the offset of ten samples at tt_cold and ten at ss_hot of the extracted netlist with the ramped-input bench (`benches/offset_ramp.sch`) and with the bisection, and fails where a pair differs by more than 1 mV plus 5 % unless the sample is listed as a miss in `signoff/pending`, then `tclsh checks/wiring.tcl`, which prints the wiring and junction capacitance of every internal node of the amplifier's extracted netlist and fails where a node is over its budget in `checks/wiring.toml` unless the node is listed as a miss, then `signoff run` on `signoff/library.toml`, `signoff/sense_amp.toml` and `signoff/column.toml`, and ends with a line `N passed, N failed` that counts each test and each signoff run. `JOBS` sets how many tests run at once and the `-j` of the sizing check, the agreement check and each signoff run, and defaults to the number of cores. Each test runs one simulation at a time, and the sizing check, the agreement check and the signoff runs run alone, so `make test` never runs more than `JOBS` simulations at once. CI runs `bash .ci/run`, which installs the Debian packages of any missing tool, then runs both commands and prints `signoff/pending`.
 
-On the 8-core build machine, with the default `JOBS` of 8, `.ci/run` on a clean clone of main at 61484e6 took 1067 s: about 12 s in `make` and the extraction before the tests, 31 s for the project's tests, 67 s for the sizing check, 9 s for `make check-layout`, 155 s for the agreement check, 1 s for the wiring check, 7 s for `signoff run signoff/library.toml`, 764 s for `signoff run signoff/sense_amp.toml` and 21 s for `signoff run signoff/column.toml`. The planted faults took 558 s of the sense amplifier's run, because they run the offset row again on a clean copy and under `narrow_input`. CI was not run on a 2-core machine. Nearly all of the time is simulation that shares the cores, so on 2 cores it would grow towards four times as long, near or past the 60 minutes that CI allows; most of the growth is the planted faults' second and third runs of the offset row.
+On the 8-core build machine, with the default `JOBS` of 8, `.ci/run` on a clean clone of main at d9ce370 took 1253 s: 9 s in `make`, about 1 s for the extraction and 26 s for the project's tests, 65 s for the sizing check, 9 s for `make check-layout`, 112 s for the agreement check, 1 s for the wiring check, 5 s for `signoff run signoff/library.toml`, 1005 s for `signoff run signoff/sense_amp.toml` and 19 s for `signoff run signoff/column.toml`. The sense amplifier's rows took 471 s of its run, most of it the offset rows on a first read and on a read that follows a read, and its planted faults 533 s, because they run the offset row again on a clean copy and under `narrow_input`. CI was not run on a 2-core machine. Nearly all of the time is simulation that shares the cores, so on 2 cores it would grow towards four times as long, near the 120 minutes that CI allows.
 
 The last line of `signoff run` begins with its verdict. Only `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so `make test` passes but the design is not signed off.
 
