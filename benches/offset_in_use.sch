@@ -34,13 +34,13 @@ C {gnd.sym} 560 -360 0 0 {name=l7 lab=0}
 C {vsource.sym} 100 -200 0 0 {name=VDD value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} 100 -260 0 1 {name=l8 lab=vdd}
 C {gnd.sym} 100 -140 0 0 {name=l9 lab=0}
-C {vsource.sym} 320 -200 0 0 {name=VBL value="PWL(0 \{vdd-0.05+vd_a/2\} \{t_delay+t_high+t_edge\} \{vdd-0.05+vd_a/2\} \{t_delay+t_high+2*t_edge\} \{vdd-0.05+vd_b/2\} \{t_b+t_second+t_edge\} \{vdd-0.05+vd_b/2\} \{t_b+t_second+2*t_edge\} \{vdd-0.05+vd_c/2\})" savecurrent=false}
+C {vsource.sym} 320 -200 0 0 {name=VBL value="PWL(0 \{vdd-0.05+vd_a/2\} \{t_delay+t_high+t_edge\} \{vdd-0.05+vd_a/2\} \{t_delay+t_high+2*t_edge\} \{vdd-0.05+vd_b/2\})" savecurrent=false}
 C {lab_pin.sym} 320 -260 0 1 {name=l10 lab=bl}
 C {gnd.sym} 320 -140 0 0 {name=l11 lab=0}
-C {vsource.sym} 540 -200 0 0 {name=VBLB value="PWL(0 \{vdd-0.05-vd_a/2\} \{t_delay+t_high+t_edge\} \{vdd-0.05-vd_a/2\} \{t_delay+t_high+2*t_edge\} \{vdd-0.05-vd_b/2\} \{t_b+t_second+t_edge\} \{vdd-0.05-vd_b/2\} \{t_b+t_second+2*t_edge\} \{vdd-0.05-vd_c/2\})" savecurrent=false}
+C {vsource.sym} 540 -200 0 0 {name=VBLB value="PWL(0 \{vdd-0.05-vd_a/2\} \{t_delay+t_high+t_edge\} \{vdd-0.05-vd_a/2\} \{t_delay+t_high+2*t_edge\} \{vdd-0.05-vd_b/2\})" savecurrent=false}
 C {lab_pin.sym} 540 -260 0 1 {name=l12 lab=blb}
 C {gnd.sym} 540 -140 0 0 {name=l13 lab=0}
-C {vsource.sym} 760 -200 0 0 {name=VSAE value="PWL(0 0 \{t_delay\} 0 \{t_delay+t_edge\} \{first_on*vdd\} \{t_delay+t_high\} \{first_on*vdd\} \{t_delay+t_high+t_edge\} 0 \{t_b\} 0 \{t_b+t_edge\} \{vdd\} \{t_b+t_second\} \{vdd\} \{t_b+t_second+t_edge\} 0 \{t_c\} 0 \{t_c+t_edge\} \{third_on*vdd\} \{t_c+t_high\} \{third_on*vdd\} \{t_c+t_high+t_edge\} 0)" savecurrent=false}
+C {vsource.sym} 760 -200 0 0 {name=VSAE value="PWL(0 0 \{t_delay\} 0 \{t_delay+t_edge\} \{vdd\} \{t_delay+t_high\} \{vdd\} \{t_delay+t_high+t_edge\} 0 \{t_b\} 0 \{t_b+t_edge\} \{vdd\} \{t_b+t_second\} \{vdd\} \{t_b+t_second+t_edge\} 0)" savecurrent=false}
 C {lab_pin.sym} 760 -260 0 1 {name=l14 lab=sae}
 C {gnd.sym} 760 -140 0 0 {name=l15 lab=0}
 C {capa.sym} 1020 -200 0 0 {name=COUT m=1 value=5f}
@@ -49,7 +49,7 @@ C {gnd.sym} 1020 -140 0 0 {name=l17 lab=0}
 C {capa.sym} 1200 -200 0 0 {name=COUTB m=1 value=5f}
 C {lab_pin.sym} 1200 -260 0 1 {name=l18 lab=outb}
 C {gnd.sym} 1200 -140 0 0 {name=l19 lab=0}
-C {code_shown.sym} 860 -640 0 0 {name=CONTROL only_toplevel=false value=".param vd_a=0.1 vd_b=0 vd_c=0 first_on=1 third_on=0
+C {code_shown.sym} 860 -640 0 0 {name=CONTROL only_toplevel=false value=".param vd_a=0.1 vd_b=0
 .include ../../benches/control/timing.spice
-.param t_second=\{t_window + t_edge\} t_b=\{t_delay + t_high + t_low\} t_c=\{t_b + t_second + t_low\}
+.param t_second=\{t_window + t_edge\} t_b=\{t_delay + t_high + t_low\}
 .include ../../benches/control/offset_in_use.spice"}

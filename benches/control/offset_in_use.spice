@@ -21,7 +21,6 @@ foreach prior 1 -1
   while (step lt 13) & (undecided_step eq 0)
     let mid = (lo + hi) / 2
     alterparam vd_b = $&mid
-    alterparam vd_c = $&mid
     reset
     tran 5p $&t_decide
     let last = length(time) - 1
